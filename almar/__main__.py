@@ -1,0 +1,3 @@
+from almar.cli import main
+
+raise SystemExit(main())

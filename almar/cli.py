@@ -1,0 +1,63 @@
+import argparse
+import sys
+
+from almar import spice
+from almar.blocks.input_pair import input_pair
+from almar.devices import DescriptionError
+
+CELLS = {"input_pair": input_pair}
+
+
+def build_cell(name):
+    if name not in CELLS:
+        raise DescriptionError(f"no cell named {name} (known: {', '.join(sorted(CELLS))})")
+    return CELLS[name]()
+
+
+def run_netlist(arguments):
+    spice.write(build_cell(arguments.cell), arguments.output)
+
+
+def run_layout(arguments):
+    from almar.layout import draw
+    from almar.layout.gds import write
+
+    cell = build_cell(arguments.cell)
+    write(draw(cell), arguments.output)
+
+
+def run_ring_check(arguments):
+    from almar.layout.rings import check_file
+
+    failures = 0
+    for path in arguments.gds:
+        report = check_file(path)
+        print(report.text())
+        failures += not report.passed
+    return 1 if failures else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="almar")
+    steps = parser.add_subparsers(dest="step", required=True)
+
+    netlist = steps.add_parser("netlist", help="write a cell's SPICE netlist")
+    netlist.add_argument("cell")
+    netlist.add_argument("output")
+    netlist.set_defaults(run=run_netlist)
+
+    layout = steps.add_parser("layout", help="write a cell's GDS")
+    layout.add_argument("cell")
+    layout.add_argument("output")
+    layout.set_defaults(run=run_layout)
+
+    rings = steps.add_parser("ring-check", help="check that every MOS device lies in a closed tap ring of its type")
+    rings.add_argument("gds", nargs="+")
+    rings.set_defaults(run=run_ring_check)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.run(arguments) or 0
+    except (DescriptionError, ValueError, OSError) as error:
+        print(f"almar {arguments.step}: {error}", file=sys.stderr)
+        return 1

@@ -1,0 +1,152 @@
+from dataclasses import dataclass, fields
+
+GRID_UM = 0.005
+KIT = "sky130"
+
+MOS_MODELS = {
+    "sky130_fd_pr__nfet_g5v0d10v5": {"type": "n", "min_l": 0.5, "min_w": 0.42},
+    "sky130_fd_pr__pfet_g5v0d10v5": {"type": "p", "min_l": 0.5, "min_w": 0.42},
+}
+
+RESISTOR_MODELS = {
+    "sky130_fd_pr__res_high_po_0p35": {"w": 0.35},
+    "sky130_fd_pr__res_high_po_0p69": {"w": 0.69},
+    "sky130_fd_pr__res_high_po_1p41": {"w": 1.41},
+    "sky130_fd_pr__res_high_po_2p85": {"w": 2.85},
+    "sky130_fd_pr__res_high_po_5p73": {"w": 5.73},
+}
+
+CAPACITOR_MODELS = {
+    "sky130_fd_pr__cap_mim_m3_1": {"min_side": 1.0},
+}
+
+
+class DescriptionError(ValueError):
+    pass
+
+
+def snap(value):
+    return round(round(value / GRID_UM) * GRID_UM, 3)
+
+
+def _fail(device, field, message):
+    raise DescriptionError(f"{type(device).__name__} {device.name}: field {field} {message}")
+
+
+def _check_model(device, models):
+    if device.model not in models:
+        known = ", ".join(sorted(models))
+        _fail(device, "model", f"'{device.model}' is not a {KIT} device of this kind (known: {known})")
+
+
+def _check_nets(device, names):
+    for name in names:
+        net = getattr(device, name)
+        if not isinstance(net, str) or not net.strip():
+            _fail(device, name, "has no net")
+
+
+def _snap_sizes(device, names):
+    for name in names:
+        value = getattr(device, name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            _fail(device, name, f"must be a number in um, not {value!r}")
+        object.__setattr__(device, name, snap(value))
+
+
+def _check_count(device, name):
+    value = getattr(device, name)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        _fail(device, name, f"must be a whole number of at least 1, not {value!r}")
+
+
+@dataclass(frozen=True)
+class Mos:
+    name: str
+    model: str
+    w: float
+    l: float
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    fingers: int = 1
+    multiplier: int = 1
+
+    terminals = ("drain", "gate", "source", "bulk")
+
+    def __post_init__(self):
+        _check_model(self, MOS_MODELS)
+        _snap_sizes(self, ("w", "l"))
+        limits = MOS_MODELS[self.model]
+        if self.l < limits["min_l"]:
+            _fail(self, "l", f"= {self.l:g} um is below the minimum {limits['min_l']:g} um of {self.model}")
+        if self.w < limits["min_w"]:
+            _fail(self, "w", f"= {self.w:g} um is below the minimum {limits['min_w']:g} um of {self.model}")
+        _check_count(self, "fingers")
+        _check_count(self, "multiplier")
+        _check_nets(self, self.terminals)
+
+    @property
+    def polarity(self):
+        return MOS_MODELS[self.model]["type"]
+
+    @property
+    def total_width(self):
+        return snap(self.w * self.fingers)
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    model: str
+    l: float
+    plus: str
+    minus: str
+    bulk: str
+    multiplier: int = 1
+
+    terminals = ("plus", "minus", "bulk")
+
+    def __post_init__(self):
+        _check_model(self, RESISTOR_MODELS)
+        _snap_sizes(self, ("l",))
+        if self.l <= 0:
+            _fail(self, "l", f"= {self.l:g} um must be positive")
+        _check_count(self, "multiplier")
+        _check_nets(self, self.terminals)
+
+    @property
+    def w(self):
+        return RESISTOR_MODELS[self.model]["w"]
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    model: str
+    w: float
+    l: float
+    top: str
+    bottom: str
+    multiplier: int = 1
+
+    terminals = ("top", "bottom")
+
+    def __post_init__(self):
+        _check_model(self, CAPACITOR_MODELS)
+        _snap_sizes(self, ("w", "l"))
+        side = CAPACITOR_MODELS[self.model]["min_side"]
+        for name in ("w", "l"):
+            if getattr(self, name) < side:
+                _fail(self, name, f"= {getattr(self, name):g} um is below the minimum {side:g} um of {self.model}")
+        _check_count(self, "multiplier")
+        _check_nets(self, self.terminals)
+
+
+def nets_of(device):
+    return [getattr(device, name) for name in device.terminals]
+
+
+def field_names(device):
+    return [field.name for field in fields(device)]
