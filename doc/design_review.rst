@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and by hand calculation. Each finding below gives the failing case, its severity, the fix in the plan or the reason for none, and the test or run that covers it. A finding whose test does not exist yet is listed in ``signoff/pending`` as ``almar:review:<ID>``.
+The findings below come from reading the plan and from hand calculation, before any design work. Each finding below gives the failing case, its severity, the fix in the plan or the reason for none, and the test or run that covers it. A finding whose test does not exist yet is listed in ``signoff/pending`` as ``almar:review:<ID>``.
 
 High severity means that a row of the specification or a planted fault could pass while the design is wrong, or that CI could not finish. Medium means that a figure would be wrong or a step would fail loudly. Low means that the finding did not hold.
 
