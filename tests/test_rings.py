@@ -86,3 +86,75 @@ def test_command_exit_status(pair_gds, tmp_path, capsys):
     assert main(["ring-check", str(pair_gds)]) == 0
     assert main(["ring-check", str(pair_gds), str(tmp_path / "absent.gds")]) == 1
     assert "FAIL" in capsys.readouterr().out
+
+
+def test_ring_of_pieces_meeting_at_corners_fails(pair_gds, tmp_path):
+    width = 0.5
+
+    def corner_pieces(cell):
+        left, bottom, right, top = ring_box(cell)
+        pieces = [
+            gdstk.rectangle((left, bottom + width), (left + width, top - width)),
+            gdstk.rectangle((right - width, bottom + width), (right, top - width)),
+            gdstk.rectangle((left + width, bottom), (right - width, bottom + width)),
+            gdstk.rectangle((left + width, top - width), (right - width, top)),
+        ]
+        replace_layer(cell, layers.TAP, pieces)
+
+    report = check_file(edited_copy(pair_gds, tmp_path / "corners.gds", corner_pieces))
+    assert not report.passed
+    assert "outside a closed p+ tap ring" in report.text()
+
+
+def test_diffusion_running_out_over_the_ring_fails(pair_gds, tmp_path):
+    def run_out(cell):
+        main = max(on_layer(cell, layers.DIFF), key=lambda polygon: polygon.area())
+        (_, bottom), (right, top) = main.bounding_box()
+        outer = ring_box(cell)[2]
+        middle = round((bottom + top) / 2, 3)
+        cell.add(gdstk.rectangle((right - 0.1, middle - 0.25), (outer + 1.0, middle + 0.25), layer=65, datatype=20))
+
+    report = check_file(edited_copy(pair_gds, tmp_path / "run_out.gds", run_out))
+    assert not report.passed
+
+
+def band(outer, inner, layer):
+    shapes = gdstk.boolean(gdstk.rectangle(*outer), gdstk.rectangle(*inner), "not", layer=layer[0], datatype=layer[1])
+    assert len(shapes) == 1
+    return shapes[0]
+
+
+def pmos_in_ring(path, ring_implant=layers.NSDM, ring_on_device_well=True):
+    cell = gdstk.Cell("pmos")
+    cell.add(gdstk.rectangle((0, 0), (2, 1), layer=65, datatype=20))
+    cell.add(gdstk.rectangle((0.8, -0.3), (1.2, 1.3), layer=66, datatype=20))
+    cell.add(gdstk.rectangle((-0.2, -0.2), (2.2, 1.2), layer=94, datatype=20))
+    cell.add(band(((-2.5, -2.5), (4.5, 3.5)), ((-2.0, -2.0), (4.0, 3.0)), layers.TAP))
+    cell.add(band(((-2.625, -2.625), (4.625, 3.625)), ((-1.875, -1.875), (3.875, 2.875)), ring_implant))
+    if ring_on_device_well:
+        cell.add(gdstk.rectangle((-3, -3), (5, 4), layer=64, datatype=20))
+    else:
+        cell.add(gdstk.rectangle((-1, -1), (3, 2), layer=64, datatype=20))
+        cell.add(band(((-2.8, -2.8), (4.8, 3.8)), ((-1.6, -1.6), (3.6, 2.6)), layers.NWELL))
+    library = gdstk.Library()
+    library.add(cell)
+    library.write_gds(str(path))
+    return path
+
+
+def test_pmos_inside_an_n_ring_on_its_well_passes(tmp_path):
+    report = check_file(pmos_in_ring(tmp_path / "pmos.gds"))
+    assert report.passed, report.text()
+    assert report.checked == 1
+
+
+def test_pmos_inside_a_p_ring_fails(tmp_path):
+    report = check_file(pmos_in_ring(tmp_path / "pmos.gds", ring_implant=layers.PSDM))
+    assert not report.passed
+    assert "PMOS gate" in report.text() and "closed n+ tap ring" in report.text()
+
+
+def test_pmos_whose_ring_sits_on_another_well_fails(tmp_path):
+    report = check_file(pmos_in_ring(tmp_path / "pmos.gds", ring_on_device_well=False))
+    assert not report.passed
+    assert "closed n+ tap ring" in report.text()

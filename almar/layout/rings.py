@@ -37,9 +37,11 @@ def ring_taps(layout, top):
     nsdm = region(layout, top, layers.NSDM)
     psdm = region(layout, top, layers.PSDM)
     nwell = region(layout, top, layers.NWELL)
+
+    # merge with minimum coherence, so that pieces meeting only at a corner do not close a ring
     return {
-        "p+": ((tap & psdm) - nwell).merged(),
-        "n+": ((tap & nsdm) & nwell).merged(),
+        "p+": ((tap & psdm) - nwell).merged(True, 0),
+        "n+": ((tap & nsdm) & nwell).merged(True, 0),
     }
 
 
@@ -54,7 +56,10 @@ def enclosed_areas(taps):
 
 def check_layout(layout, top, path=""):
     report = RingReport(path=str(path), cell=top.name)
-    inside = {kind: enclosed_areas(taps) for kind, taps in ring_taps(layout, top).items()}
+    taps = ring_taps(layout, top)
+    inside = {kind: enclosed_areas(rings) for kind, rings in taps.items()}
+    diff = region(layout, top, layers.DIFF)
+    nwell = region(layout, top, layers.NWELL)
     unit = layout.dbu
     for polarity, gate in gates(layout, top):
         report.checked += 1
@@ -64,7 +69,11 @@ def check_layout(layout, top, path=""):
             report.failures.append(f"gate at {where} has neither an NMOS nor a PMOS implant and well")
             continue
         wanted = RING_OF[polarity]
-        if (gate - inside[wanted]).is_empty():
+        area = inside[wanted]
+        if polarity == "p":
+            # an n+ ring only serves a PMOS when it taps the well that the PMOS sits in
+            area = enclosed_areas(taps[wanted].interacting(nwell.interacting(gate)))
+        if (diff.interacting(gate) - area).is_empty():
             continue
         report.failures.append(f"{DEVICE_OF[polarity]} gate at {where} lies outside a closed {wanted} tap ring")
     return report
