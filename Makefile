@@ -6,9 +6,13 @@ SOURCES = $(wildcard almar/*.py almar/*/*.py)
 NETLISTS = $(CELLS:%=build/spice/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout ring-check test signoff check clean
+JOBS ?= $(shell nproc)
+TABLES = build/tables/tables.done
+TABLE_SOURCES = almar/gmid/grid.py almar/gmid/sweep.py almar/gmid/build.py
 
-all: netlists layout
+.PHONY: all netlists layout tables ring-check accuracy bench-tables test signoff check clean
+
+all: netlists layout tables
 
 netlists: $(NETLISTS)
 
@@ -20,10 +24,23 @@ build/spice/%.spice: $(SOURCES)
 build/gds/%.gds: $(SOURCES)
 	$(ALMAR) layout $* $@
 
+tables: $(TABLES)
+
+$(TABLES): $(TABLE_SOURCES)
+	rm -f $@
+	$(ALMAR) tables --jobs $(JOBS)
+	touch $@
+
+accuracy:
+	$(PYTHON) -m pytest -q -s tests/test_lookup_accuracy.py
+
+bench-tables:
+	$(PYTHON) -m almar bench-tables --jobs $(JOBS) --root build/bench
+
 ring-check: $(LAYOUTS)
 	$(ALMAR) ring-check $(LAYOUTS)
 
-test:
+test: $(TABLES)
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout

@@ -37,6 +37,21 @@ def run_ring_check(arguments):
     return 1 if failures else 0
 
 
+def run_tables(arguments):
+    from almar.gmid.build import build_tables
+    from almar.gmid.grid import all_tables
+
+    selected = [entry for entry in all_tables()
+                if not arguments.device or entry[0] in arguments.device]
+    build_tables(arguments.root, arguments.jobs, selected)
+
+
+def run_bench_tables(arguments):
+    from almar.gmid.bench import bench
+
+    bench(arguments.root, arguments.jobs)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="almar")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -55,9 +70,20 @@ def main(argv=None):
     rings.add_argument("gds", nargs="+")
     rings.set_defaults(run=run_ring_check)
 
+    tables = steps.add_parser("tables", help="sweep the gm/ID tables in ngspice")
+    tables.add_argument("--root", default="build/tables")
+    tables.add_argument("--jobs", type=int, default=None, help="tables run at once (default: the core count)")
+    tables.add_argument("--device", action="append", help="only this device (repeatable)")
+    tables.set_defaults(run=run_tables)
+
+    timing = steps.add_parser("bench-tables", help="time one table, all tables and the lookup")
+    timing.add_argument("--root", default="build/bench")
+    timing.add_argument("--jobs", type=int, default=None)
+    timing.set_defaults(run=run_bench_tables)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0
-    except (DescriptionError, ValueError, OSError) as error:
+    except (DescriptionError, ValueError, OSError, RuntimeError) as error:
         print(f"almar {arguments.step}: {error}", file=sys.stderr)
         return 1

@@ -36,7 +36,7 @@ Findings on the plan
      - A lookup keyed on gm/ID sees the same overdrive at every corner, so the headroom check misses the 60 mV that the gcn diode loses at sf_cold_low, and a wrong-corner lookup cannot be caught.
      - High
      - The lookup takes gm/ID, I_D/W or V_GS as its key. Sized devices are evaluated at each corner with the I_D/W key. The accuracy test compares at a fixed V_GS.
-     - The lookup accuracy test, ``[[fault]] wrong_corner_lookup`` and a headroom test at ff_cold_high and sf_cold_low. Not built yet.
+     - ``test_lookup_matches_ngspice_at_fixed_gate_voltage`` in ``tests/test_lookup_accuracy.py`` compares I_D and gm at V_GS = 1.0 V (PMOS V_SG = 1.2 V) at tt 27 C and ss 125 C within 2 %. ``[[fault]] wrong_corner_lookup`` fails it, because the NMOS current at ss 125 C is 27 % above that at tt 27 C. ``test_diode_headroom_figures_match_ngspice`` holds a diode at 10 uA to ngspice within 5 mV at tt, ff_cold_high and sf_cold_low, where its V_GS is 0.973, 0.989 and 0.949 V. ``test_least_headroom_picks_the_smallest_margin_in_any_order`` in ``tests/test_lookup.py`` covers the choice of corner.
    * - R5
      - Shunting ``ib`` to ``vss`` in power-down keeps 10 uA flowing from the battery while a bench that feeds ``ib`` from its own supply reports tens of nA.
      - Medium
@@ -51,7 +51,7 @@ Findings on the plan
      - A sweep that calls ``reset`` for every L and V_SB pays about 160 s of model loading per table, so 30 tables take over 40 min on 2 cores.
      - High
      - One deck per table with one device for each L, V_DS and V_SB changed with ``alter``, and no ``reset``.
-     - The measured table time in the README. Not built yet.
+     - ``make bench-tables``, whose figures are in the README: one table takes 7.1 s and all 30 take 36.1 s on 8 cores and 140.8 s on 2. ``test_deck_sweeps_once_without_reset`` in ``tests/test_sweep.py`` holds the deck to one model load and no ``reset``.
    * - R8
      - On the symmetric schematic the differential response to supply ripple or input common mode is zero, so PSRR and CMRR are meaningless and the M15 and M16 offset is never judged.
      - High
@@ -60,13 +60,13 @@ Findings on the plan
    * - R9
      - Linear interpolation in L is about 12 % off between grid points, so W of a device at L = 1.5 um comes out 11 % small.
      - Medium
-     - L points of 1.5 and 3 um are added, interpolation in L is done on I_D·L/W, gds·L and C_gg/(W·L), and the accuracy test uses L = 1.2 um.
-     - The lookup accuracy test at L = 1.2 um. Not built yet.
+     - L points of 1.5 and 3 um are added, interpolation in L is done on I_D·L/W, gds·L and C_gg/(W·L), and the accuracy test uses L = 1.2 um. The weights are taken in 1/L, because with weights linear in L the PMOS at L = 1.2 um read 2.3 % high at tt.
+     - The lookup accuracy test at L = 1.2 um, whose largest difference at tt and ss 125 C is 0.57 %. ``test_length_interpolation_keeps_the_normalised_current`` in ``tests/test_lookup.py``.
    * - R10
      - Switches and dummies sit off the table grid, so a lookup that never clips raises at every corner.
      - Medium
      - Only devices with a gm/ID target are predicted, and the rest are listed as not predicted. The V_GS axis ends at 3.65 V.
-     - A test of the not-predicted listing and of an out-of-grid request. Not built yet.
+     - ``test_axis_edges`` and ``test_derived_key_edges`` in ``tests/test_lookup.py`` pass at each end of every axis and fail just past it, naming the axis. The listing of devices that are not predicted belongs to the predictions step, which stands in ``signoff/pending`` as ``almar:predictions``.
    * - R11
      - Mixed resistor and capacitor corners were read as impossible to write.
      - Low
@@ -120,6 +120,12 @@ The input pair is held to two measurements of ALMAR's own. The ring check reads 
      - ``tests/test_centroid.py``
    * - One M1 or M2 gate moved by 50 nm (centroids 6.25 nm apart)
      - fails
+     - ``tests/test_centroid.py``
+   * - Tap pieces meeting only at corners, a diffusion running out over the ring, a PMOS whose n+ ring sits on another well
+     - ring check fails
+     - ``tests/test_rings.py``
+   * - Gates left floating, an input net in two labelled pieces, both input labels on one net
+     - the centroid measurement fails
      - ``tests/test_centroid.py``
    * - The ring left out of the generator
      - ``make ring-check`` fails
