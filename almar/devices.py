@@ -1,4 +1,4 @@
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 
 GRID_UM = 0.005
 KIT = "sky130"
@@ -147,6 +147,3 @@ class Capacitor:
 def nets_of(device):
     return [getattr(device, name) for name in device.terminals]
 
-
-def field_names(device):
-    return [field.name for field in fields(device)]

@@ -54,8 +54,6 @@ def bounding(boxes):
 
 
 class Canvas:
-    """Rectangles in integer nanometres on (layer, datatype) pairs, written out through gdstk."""
-
     def __init__(self, name):
         self.name = name
         self.shapes = []
@@ -67,12 +65,6 @@ class Canvas:
 
     def label(self, text, layer, x, y):
         self.labels.append((text, layer, x, y))
-
-    def boxes(self, layer):
-        return [box for shape_layer, box in self.shapes if shape_layer == layer]
-
-    def extent(self):
-        return bounding(box for _, box in self.shapes)
 
     def to_gdstk(self):
         cell = gdstk.Cell(self.name)

@@ -1,6 +1,6 @@
 from almar.blocks.input_pair import ROWS
 from almar.layout import layers
-from almar.layout.geometry import Box, Canvas, bounding, centered
+from almar.layout.geometry import Box, Canvas, bounding
 from almar.layout.primitives import (END_STRIP, ENDCAP, HVI_ENCLOSURE, HVNTM_ENCLOSURE, IMPLANT_ENCLOSURE,
                                      LI_ENCLOSURE, LICON, NPC_ENCLOSURE, POLY_ENCLOSURE, contact_column,
                                      gate_contacts, mos_island, tap_ring, via_stack)
@@ -18,10 +18,6 @@ STRAP_WIDTH = 500
 STRAP_PITCH = 1500
 PIN_REACH = 1000
 
-GATE_NETS = {"A": "inp", "B": "inn"}
-DRAIN_NETS = {"A": "d1", "B": "d2"}
-BUS_ORDER = ("d1", "tail", "d2")
-STRAP_ORDER = ("d1", "inp", "tail", "inn", "d2")
 
 
 def nm(value_um):
@@ -54,13 +50,17 @@ def draw_band(canvas, contact_xs, band_y, nets=True):
 
 def draw(cell):
     first = cell.device("M1")
+    devices = {"A": first, "B": cell.device("M2")}
+    tail = first.source
+    bus_order = (devices["A"].drain, tail, devices["B"].drain)
+    strap_order = (devices["A"].drain, devices["A"].gate, tail, devices["B"].gate, devices["B"].drain)
     width = nm(first.w)
     length = nm(first.l)
     per_letter = first.fingers // 4
-    stack = len(BUS_ORDER) * BUS_HEIGHT + (len(BUS_ORDER) - 1) * BUS_SPACE
+    stack = len(bus_order) * BUS_HEIGHT + (len(bus_order) - 1) * BUS_SPACE
     if width < stack + 2 * BUS_MARGIN:
         raise ValueError(f"input_pair layout: field w = {first.w:g} um of M1 leaves no room for "
-                         f"{len(BUS_ORDER)} met2 buses over each row (at least {(stack + 2 * BUS_MARGIN) / 1000:g} um)")
+                         f"{len(bus_order)} met2 buses over each row (at least {(stack + 2 * BUS_MARGIN) / 1000:g} um)")
     canvas = Canvas(cell.name)
 
     row_bottoms = [width + ROW_GAP, 0]
@@ -94,13 +94,13 @@ def draw(cell):
         strip_nets = []
         for index, x in enumerate(strips):
             if index % 2 == 0:
-                strip_nets.append("tail")
+                strip_nets.append(tail)
             else:
-                strip_nets.append(DRAIN_NETS[letters[index - 1]])
+                strip_nets.append(devices[letters[index - 1]].drain)
             contact_column(canvas, x, diffusion.bottom, diffusion.top)
 
         first_bus = diffusion.center_y + stack // 2 - BUS_HEIGHT // 2
-        for index, net in enumerate(BUS_ORDER):
+        for index, net in enumerate(bus_order):
             y = first_bus - index * (BUS_HEIGHT + BUS_SPACE)
             bus = canvas.add(layers.MET2, Box(strips[0] - 200, y - BUS_HEIGHT // 2, strips[-1] + 200, y + BUS_HEIGHT // 2))
             buses[(row, net)] = bus
@@ -150,13 +150,13 @@ def draw(cell):
 
     center = diffusions[0].center_x
     pin_top = outer.top + PIN_REACH
-    for index, net in enumerate(STRAP_ORDER):
-        x = center + (index - len(STRAP_ORDER) // 2) * STRAP_PITCH
-        if net in BUS_ORDER:
+    for index, net in enumerate(strap_order):
+        x = center + (index - len(strap_order) // 2) * STRAP_PITCH
+        if net in bus_order:
             points = [(x, buses[(row, net)].center_y) for row in range(len(ROWS))]
             for point in points:
                 via_stack(canvas, point[0], point[1], "met2", "met3")
-        elif net == "inp":
+        elif net == devices["A"].gate:
             points = [(x, bands["top"]), (x, bands["bottom"])]
             for point in points:
                 via_stack(canvas, point[0], point[1], "li", "met3")
@@ -171,5 +171,5 @@ def draw(cell):
 
     pin = Box(outer.left, inner.center_y - RING_WIDTH // 2, outer.left + RING_WIDTH, inner.center_y + RING_WIDTH // 2)
     canvas.add(layers.PIN[layers.MET1], pin)
-    canvas.label("vss", layers.LABEL[layers.MET1], pin.center_x, pin.center_y)
+    canvas.label(first.bulk, layers.LABEL[layers.MET1], pin.center_x, pin.center_y)
     return canvas

@@ -61,7 +61,7 @@ def area_centroid(polygon):
     loops += [list(polygon.each_point_hole(index)) for index in range(polygon.holes())]
     area = moment_x = moment_y = 0.0
     for number, points in enumerate(loops):
-        signed = moment = 0.0
+        signed = 0.0
         loop_x = loop_y = 0.0
         for a, b in zip(points, points[1:] + points[:1]):
             cross = float(a.x) * b.y - float(b.x) * a.y

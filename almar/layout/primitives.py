@@ -4,7 +4,6 @@ from almar.layout.geometry import Box, centered
 LICON = 170
 LICON_SPACE = 200
 MCON = 170
-MCON_SPACE = 200
 VIA1 = 150
 VIA2 = 200
 
