@@ -180,3 +180,20 @@ def test_corners_file_must_exist(tmp_path):
     (tmp_path / "empty.toml").write_text('kind = "analog"\n')
     with pytest.raises(TableError, match="no \\[\\[corner\\]\\]"):
         corners_from_limits(tmp_path / "empty.toml")
+
+
+def test_leakage_floor_is_kept_out_of_the_keys(tmp_path):
+    write_synthetic(tmp_path)
+    path = table_path(NMOS, "tt", 27, tmp_path)
+    with np.load(path) as archive:
+        contents = {name: archive[name].copy() for name in archive.files}
+    floor = contents["id"][..., :5].max()
+    contents["id"][..., :12] = floor * (1 + 0.01 * np.cos(np.arange(12)))
+    np.savez(path, **contents)
+    table = open_table(NMOS, "tt", 27, tmp_path)
+    width = table.record["width_um"]
+    strong = lookup(table, 1.0, 1.65, 0.0, vgs=1.2)
+    assert lookup(table, 1.0, 1.65, 0.0, id_per_w=strong.id / width).vgs == pytest.approx(1.2, abs=1e-4)
+    assert lookup(table, 1.0, 1.65, 0.0, gm_id=strong.gm_id).vgs == pytest.approx(1.2, abs=1e-3)
+    with pytest.raises(GridError, match="^I_D/W = "):
+        lookup(table, 1.0, 1.65, 0.0, id_per_w=floor / 2)

@@ -5,7 +5,7 @@ import subprocess
 import pytest
 
 from almar.gmid import grid
-from almar.gmid.lookup import lookup, open_table
+from almar.gmid.lookup import GridError, lookup, open_table
 from almar.gmid.sweep import kit_library
 
 LENGTH_UM = 1.2
@@ -113,3 +113,24 @@ def test_diode_headroom_figures_match_ngspice(tmp_path, name, process, temperatu
           f"V_dsat from the table {point.vdsat:.4f} V, from ngspice {saturation:.4f} V")
     assert abs(point.vgs - gate) <= DIODE_LIMIT_V, "lookup disagrees with ngspice on the diode's V_GS"
     assert abs(point.vdsat - saturation) <= DIODE_LIMIT_V, "lookup disagrees with ngspice on the diode's V_dsat"
+
+
+@pytest.mark.parametrize("device", sorted(grid.DEVICES))
+def test_every_table_serves_the_derived_keys(device):
+    model = grid.DEVICES[device]["model"]
+    for process, temperature in [(p, t) for p in grid.PROCESSES for t in grid.TEMPERATURES]:
+        table = open_table(model, process, temperature)
+        for length in (0.5, 1.0, 4.0):
+            for drain in (0.3, 1.65, 3.63):
+                for body in (0.0, 1.2):
+                    for ratio in (6.0, 12.0):
+                        point = lookup(table, length, drain, body, gm_id=ratio)
+                        assert point.gm_id == pytest.approx(ratio, rel=0.02)
+                        again = lookup(table, length, drain, body, id_per_w=point.id / table.record["width_um"])
+                        assert again.vgs == pytest.approx(point.vgs, abs=2e-3)
+
+
+def test_weak_inversion_ceiling_at_125_c_is_refused():
+    table = open_table(grid.DEVICES["nfet_g5v0d10v5"]["model"], "tt", 125)
+    with pytest.raises(GridError, match=r"^gm/ID = 15 1/V is outside the table"):
+        lookup(table, 1.0, 1.65, 0.0, gm_id=15.0)

@@ -150,24 +150,29 @@ def within(value, low, high, name):
     return min(max(value, low), high)
 
 
+def monotonic_tail(values, rising):
+    """First index of the longest run that ends at the top of the V_GS axis and rises (or falls) at every step."""
+    steps = np.diff(values)
+    broken = np.nonzero(steps <= 0 if rising else steps >= 0)[0]
+    return int(broken[-1]) + 1 if len(broken) else 0
+
+
 def gate_voltage(table, curve, key, value):
     axis = table.axes["vgs"]
     if key == "vgs":
         bracket(axis, value, "vgs")
         return value
+
+    # the leakage floor at low V_GS is flat or noisy, so only the branch that runs up to the top of the axis serves as a key
     if key == "id_per_w":
         current = curve["id"]
-        value = within(value, current[0], current[-1], "id_per_w")
-        if np.any(np.diff(current) <= 0):
-            raise TableError(f"{table.path}: I_D/W does not rise steadily with V_GS, so it cannot serve as a key")
-        return float(np.interp(value, current, axis))
+        start = monotonic_tail(current, rising=True)
+        value = within(value, current[start], current[-1], "id_per_w")
+        return float(np.interp(value, current[start:], axis[start:]))
     ratio = curve["gm"] / (curve["id"] * table.record["width_um"])
-    peak = int(np.argmax(ratio))
-    falling = ratio[peak:]
-    value = within(value, falling[-1], falling[0], "gm_id")
-    if np.any(np.diff(falling) >= 0):
-        raise TableError(f"{table.path}: gm/ID does not fall steadily above its peak, so it cannot serve as a key")
-    return float(np.interp(value, falling[::-1], axis[peak:][::-1]))
+    start = monotonic_tail(ratio, rising=False)
+    value = within(value, ratio[-1], ratio[start], "gm_id")
+    return float(np.interp(value, ratio[start:][::-1], axis[start:][::-1]))
 
 
 def at_gate(table, curve, vgs):

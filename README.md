@@ -37,7 +37,7 @@ Each table holds one device at one process and temperature: nfet_g5v0d10v5 and p
 
 Every point stores I_D/W, gm, gds, gmb, C_gg (intrinsic plus overlap), C_gd, V_th and V_dsat. A table is written as `build/tables/<device>/<process>_<temperature>.npz` only after the run has ended and every sweep has been read back whole.
 
-`almar.gmid.lookup` takes gm/ID, I_D/W or V_GS as its key. Between grid points it interpolates linearly in V_GS, V_DS and V_SB. Across L it interpolates I_D·L/W, gds·L and C_gg/(W·L) with weights taken in 1/L, because the kit's binned model parameters vary with 1/L. With weights linear in L the PMOS at L = 1.2 um and V_SG = 1.2 V came out 2.3 % above ngspice at tt, and with weights in 1/L 0.4 % above. A request outside the grid raises an error that names the axis and the value, and a table whose recorded device, process or temperature differs from the request is refused.
+`almar.gmid.lookup` takes gm/ID, I_D/W or V_GS as its key. Between grid points it interpolates linearly in V_GS, V_DS and V_SB. Across L it interpolates I_D·L/W, gds·L and C_gg/(W·L) with weights taken in 1/L, because the kit's binned model parameters vary with 1/L. With weights linear in L the PMOS at L = 1.2 um and V_SG = 1.2 V came out 2.3 % above ngspice at tt, and with weights in 1/L 0.4 % above. The gm/ID and I_D/W keys use only the branch of each curve that runs monotonically up to V_GS = 3.65 V, because the leakage floor below threshold is flat or noisy. At 125 C that branch of the NMOS starts near a gm/ID of 14, so a higher target is refused. A request outside the grid raises an error that names the axis and the value, and a table whose recorded device, process or temperature differs from the request is refused.
 
 Near threshold at the shortest lengths the lookup is poor. A PMOS at L = 0.55 um and V_SG = 1.0 V at ff, -40 C reads 26 % above ngspice. That case stays in the tests as a listed miss.
 
