@@ -197,3 +197,17 @@ def test_leakage_floor_is_kept_out_of_the_keys(tmp_path):
     assert lookup(table, 1.0, 1.65, 0.0, gm_id=strong.gm_id).vgs == pytest.approx(1.2, abs=1e-3)
     with pytest.raises(GridError, match="^I_D/W = "):
         lookup(table, 1.0, 1.65, 0.0, id_per_w=floor / 2)
+
+
+def test_request_on_a_grid_length_ignores_its_neighbour(tmp_path):
+    write_synthetic(tmp_path)
+    path = table_path(NMOS, "tt", 27, tmp_path)
+    with np.load(path) as archive:
+        contents = {name: archive[name].copy() for name in archive.files}
+    contents["gm"][2] *= 0.5
+    np.savez(path, **contents)
+    table = open_table(NMOS, "tt", 27, tmp_path)
+    ceiling = lookup(table, 1.0, 1.65, 0.0, vgs=0.0).gm_id
+    assert lookup(table, 1.0, 1.65, 0.0, gm_id=ceiling * 0.99).gm_id == pytest.approx(ceiling * 0.99, rel=1e-3)
+    with pytest.raises(GridError, match="^gm/ID = "):
+        lookup(table, 0.9, 1.65, 0.0, gm_id=ceiling * 0.99)

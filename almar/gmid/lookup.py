@@ -194,8 +194,10 @@ def lookup(table, l, vds, vsb, *, w=None, vgs=None, gm_id=None, id_per_w=None):
     weight = (1 / l - 1 / lengths[lower]) / (1 / lengths[upper] - 1 / lengths[lower])
     weight = float(min(max(weight, 0.0), 1.0))
 
+    # a length of zero weight is left out, so that a request on a grid length is not refused by its neighbour
     normalised = []
-    for index in (lower, upper):
+    shares = [(index, share) for index, share in ((lower, 1 - weight), (upper, weight)) if share > 0]
+    for index, _ in shares:
         length = float(lengths[index])
         curve = curves(table, index, vsb, vds)
         wanted = value * l / length if key == "id_per_w" else value
@@ -213,7 +215,7 @@ def lookup(table, l, vds, vsb, *, w=None, vgs=None, gm_id=None, id_per_w=None):
             "vth": values["vth"],
             "vdsat": values["vdsat"],
         })
-    mixed = {name: normalised[0][name] * (1 - weight) + normalised[1][name] * weight for name in normalised[0]}
+    mixed = {name: sum(values[name] * share for values, (_, share) in zip(normalised, shares)) for name in normalised[0]}
     current = mixed["id_l_w"] / l * w
     return Point(vgs=mixed["vgs"], id=current, gm=mixed["gm_id"] * current, gds=mixed["gds_l"] / l * w,
                  gmb=mixed["gmb_id"] * current, cgg=mixed["cgg_wl"] * w * l, cgd=mixed["cgd_w"] * w,
