@@ -22,7 +22,7 @@ python3 -m venv .venv
 | `make ring-check` | checks that every MOS gate in the built GDS lies inside a closed tap ring of its type |
 | `make bench-tables` | times one table, all 30 tables and the lookup |
 
-`.ci/run` installs the system packages and the Python environment, runs `make check` with an empty `HOME` and prints `signoff/pending`.
+`.ci/run` installs the system packages and the Python environment, runs `make check` with an empty `HOME` and prints `signoff/pending`. On 2026-12-25 a run on a clean clone took 3 min 42 s on 8 cores and 5 min 8 s pinned to 2 cores with `taskset -c 0,1`, of which the tables took 43 s and 148 s.
 
 ## gm/ID tables
 
