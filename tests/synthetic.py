@@ -1,7 +1,7 @@
 import numpy as np
 
 from almar.gmid import grid
-from almar.gmid.lookup import table_path, write_table
+from almar.gmid.lookup import table_axes, table_path, table_record, write_table
 
 
 def synthetic_arrays(threshold=0.7, slope=0.06, scale=2e-6, saturation=0.2):
@@ -29,9 +29,7 @@ def synthetic_arrays(threshold=0.7, slope=0.06, scale=2e-6, saturation=0.2):
 
 
 def write_synthetic(root, device="nfet_g5v0d10v5", process="tt", temperature=27, recorded=None, **shape):
-    record = {"kit": "sky130", "device": device, "model": grid.DEVICES[device]["model"],
-              "polarity": grid.DEVICES[device]["polarity"], "process": process,
-              "temperature": float(temperature), "width_um": grid.WIDTH_UM}
+    record = table_record(device, process, temperature)
     record.update(recorded or {})
-    axes = {"l_um": grid.LENGTHS_UM, "vsb": grid.VSB, "vds": grid.VDS, "vgs": grid.vgs_axis()}
-    return write_table(table_path(device, process, temperature, root), record, axes, synthetic_arrays(**shape))
+    return write_table(table_path(device, process, temperature, root), record, table_axes(),
+                       synthetic_arrays(**shape))

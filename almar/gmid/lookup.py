@@ -97,6 +97,17 @@ class Table:
             raise TableError(f"{self.path}: table of kit {self.record['kit']}, expected {KIT}")
 
 
+def table_record(device, process, temperature):
+    short = device_key(device)
+    return {"kit": KIT, "device": short, "model": grid.DEVICES[short]["model"],
+            "polarity": grid.DEVICES[short]["polarity"], "process": process,
+            "temperature": float(temperature), "width_um": grid.WIDTH_UM}
+
+
+def table_axes():
+    return {"l_um": grid.LENGTHS_UM, "vsb": grid.VSB, "vds": grid.VDS, "vgs": grid.vgs_axis()}
+
+
 def write_table(path, record, axes, arrays):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -5,9 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from almar.devices import KIT
 from almar.gmid import grid
-from almar.gmid.lookup import write_table
+from almar.gmid.lookup import table_axes, table_record, write_table
 
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
 DONE = "almar sweep complete"
@@ -161,8 +160,4 @@ def run(device, process, temperature, build="build/tables", ngspice="ngspice"):
             raise SweepError(f"{device} {name}: ngspice reported '{line.strip()}'")
 
     arrays = collect(folder, device)
-    record = {"kit": KIT, "device": device, "model": grid.DEVICES[device]["model"],
-              "polarity": grid.DEVICES[device]["polarity"], "process": process,
-              "temperature": float(temperature), "width_um": grid.WIDTH_UM}
-    axes = {"l_um": grid.LENGTHS_UM, "vsb": grid.VSB, "vds": grid.VDS, "vgs": grid.vgs_axis()}
-    return write_table(target, record, axes, arrays)
+    return write_table(target, table_record(device, process, temperature), table_axes(), arrays)

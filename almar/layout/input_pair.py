@@ -19,7 +19,6 @@ STRAP_PITCH = 1500
 PIN_REACH = 1000
 
 
-
 def nm(value_um):
     return int(round(value_um * 1000))
 
@@ -39,7 +38,7 @@ def draw_poly(canvas, finger, side, band_y, diffusion):
     canvas.add(layers.POLY, box)
 
 
-def draw_band(canvas, contact_xs, band_y, nets=True):
+def draw_band(canvas, contact_xs, band_y):
     low = min(contact_xs) - LICON // 2
     high = max(contact_xs) + LICON // 2
     half = LICON // 2

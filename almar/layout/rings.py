@@ -57,7 +57,7 @@ def enclosed_areas(taps):
 def check_layout(layout, top, path=""):
     report = RingReport(path=str(path), cell=top.name)
     taps = ring_taps(layout, top)
-    inside = {kind: enclosed_areas(rings) for kind, rings in taps.items()}
+    inside_p = enclosed_areas(taps["p+"])
     diff = region(layout, top, layers.DIFF)
     nwell = region(layout, top, layers.NWELL)
     unit = layout.dbu
@@ -69,8 +69,9 @@ def check_layout(layout, top, path=""):
             report.failures.append(f"gate at {where} has neither an NMOS nor a PMOS implant and well")
             continue
         wanted = RING_OF[polarity]
-        area = inside[wanted]
-        if polarity == "p":
+        if polarity == "n":
+            area = inside_p
+        else:
             # an n+ ring only serves a PMOS when it taps the well that the PMOS sits in
             area = enclosed_areas(taps[wanted].interacting(nwell.interacting(gate)))
         if (diff.interacting(gate) - area).is_empty():
