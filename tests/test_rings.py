@@ -1,4 +1,5 @@
 import gdstk
+import pytest
 
 from almar.cli import main
 from almar.layout import layers
@@ -45,17 +46,43 @@ def test_gap_of_one_grid_step_fails(pair_gds, tmp_path):
     assert "outside a closed p+ tap ring" in report.text()
 
 
-def test_nmos_inside_n_ring_fails(pair_gds, tmp_path):
+@pytest.mark.parametrize("ring_on_well", [True, False])
+def test_nmos_inside_n_ring_fails(pair_gds, tmp_path, ring_on_well):
     def swap_implant(cell):
         for polygon in on_layer(cell, layers.PSDM):
-            well = polygon.copy()
-            well.layer, well.datatype = layers.NWELL
-            cell.add(well)
+            if ring_on_well:
+                well = polygon.copy()
+                well.layer, well.datatype = layers.NWELL
+                cell.add(well)
             polygon.layer, polygon.datatype = layers.NSDM
 
     report = check_file(edited_copy(pair_gds, tmp_path / "n_ring.gds", swap_implant))
     assert not report.passed
-    assert "NMOS gate" in report.text()
+    assert len(report.failures) == 20
+    assert "NMOS gate" in report.text() and "closed p+ tap ring" in report.text()
+
+
+def test_gate_without_implant_fails(pair_gds, tmp_path):
+    def strip_implant(cell):
+        for polygon in on_layer(cell, layers.NSDM):
+            cell.remove(polygon)
+
+    report = check_file(edited_copy(pair_gds, tmp_path / "no_implant.gds", strip_implant))
+    assert not report.passed
+    assert len(report.failures) == 20
+    assert "neither an NMOS nor a PMOS implant and well" in report.text()
+
+
+def test_nmos_implant_on_n_well_fails(pair_gds, tmp_path):
+    def add_well(cell):
+        (left, bottom), (right, top) = gdstk.Cell("array").add(
+            *[polygon.copy() for polygon in on_layer(cell, layers.DIFF)]).bounding_box()
+        cell.add(gdstk.rectangle((left - 0.4, bottom - 0.4), (right + 0.4, top + 0.4), layer=64, datatype=20))
+
+    report = check_file(edited_copy(pair_gds, tmp_path / "nmos_on_well.gds", add_well))
+    assert not report.passed
+    assert len(report.failures) == 20
+    assert "neither an NMOS nor a PMOS implant and well" in report.text()
 
 
 def test_missing_gds_fails(tmp_path):
@@ -124,18 +151,16 @@ def band(outer, inner, layer):
     return shapes[0]
 
 
-def pmos_in_ring(path, ring_implant=layers.NSDM, ring_on_device_well=True):
+def pmos_in_ring(path, ring_implant=layers.NSDM, wells=None):
     cell = gdstk.Cell("pmos")
     cell.add(gdstk.rectangle((0, 0), (2, 1), layer=65, datatype=20))
     cell.add(gdstk.rectangle((0.8, -0.3), (1.2, 1.3), layer=66, datatype=20))
     cell.add(gdstk.rectangle((-0.2, -0.2), (2.2, 1.2), layer=94, datatype=20))
     cell.add(band(((-2.5, -2.5), (4.5, 3.5)), ((-2.0, -2.0), (4.0, 3.0)), layers.TAP))
     cell.add(band(((-2.625, -2.625), (4.625, 3.625)), ((-1.875, -1.875), (3.875, 2.875)), ring_implant))
-    if ring_on_device_well:
-        cell.add(gdstk.rectangle((-3, -3), (5, 4), layer=64, datatype=20))
-    else:
-        cell.add(gdstk.rectangle((-1, -1), (3, 2), layer=64, datatype=20))
-        cell.add(band(((-2.8, -2.8), (4.8, 3.8)), ((-1.6, -1.6), (3.6, 2.6)), layers.NWELL))
+    for well in wells or [gdstk.rectangle((-3, -3), (5, 4))]:
+        well.layer, well.datatype = layers.NWELL
+        cell.add(well)
     library = gdstk.Library()
     library.add(cell)
     library.write_gds(str(path))
@@ -155,6 +180,52 @@ def test_pmos_inside_a_p_ring_fails(tmp_path):
 
 
 def test_pmos_whose_ring_sits_on_another_well_fails(tmp_path):
-    report = check_file(pmos_in_ring(tmp_path / "pmos.gds", ring_on_device_well=False))
+    wells = [gdstk.rectangle((-1, -1), (3, 2)),
+             band(((-2.8, -2.8), (4.8, 3.8)), ((-1.6, -1.6), (3.6, 2.6)), layers.NWELL)]
+    report = check_file(pmos_in_ring(tmp_path / "pmos.gds", wells=wells))
     assert not report.passed
     assert "closed n+ tap ring" in report.text()
+
+
+def test_pmos_whose_well_reaches_one_side_of_the_ring_fails(tmp_path):
+    # the well runs halfway into the left side only, so the rest of the n+ ring lies off the well
+    report = check_file(pmos_in_ring(tmp_path / "pmos.gds", wells=[gdstk.rectangle((-2.25, -1), (3, 2))]))
+    assert not report.passed
+    assert "PMOS gate" in report.text() and "closed n+ tap ring" in report.text()
+
+
+def nmos_by_tap(path, taps):
+    cell = gdstk.Cell("nmos")
+    cell.add(gdstk.rectangle((0, 0), (2, 1), layer=65, datatype=20))
+    cell.add(gdstk.rectangle((0.8, -0.3), (1.2, 1.3), layer=66, datatype=20))
+    cell.add(gdstk.rectangle((-0.2, -0.2), (2.2, 1.2), layer=93, datatype=44))
+    for tap in taps:
+        for layer in (layers.TAP, layers.PSDM):
+            shape = tap.copy()
+            shape.layer, shape.datatype = layer
+            cell.add(shape)
+    library = gdstk.Library()
+    library.add(cell)
+    library.write_gds(str(path))
+    return path
+
+
+RING = band(((-2.5, -2.5), (4.5, 3.5)), ((-2.0, -2.0), (4.0, 3.0)), layers.TAP)
+
+
+def test_nmos_inside_a_p_ring_passes(tmp_path):
+    report = check_file(nmos_by_tap(tmp_path / "nmos.gds", [RING]))
+    assert report.passed, report.text()
+    assert report.checked == 1
+
+
+@pytest.mark.parametrize("taps", [
+    [band(((-6.0, -2.5), (-2.5, 3.5)), ((-5.5, -2.0), (-3.0, 3.0)), layers.TAP),
+     gdstk.rectangle((-2.5, -2.5), (4.5, -2.0))],
+    gdstk.boolean(RING, gdstk.rectangle((-2.0, 2.9), (4.0, 3.6)), "not"),
+], ids=["beside_a_ring", "open_ring"])
+def test_nmos_inside_the_box_of_a_tap_but_not_its_hole_fails(tmp_path, taps):
+    # each tap merges into one polygon whose bounding box holds the device
+    report = check_file(nmos_by_tap(tmp_path / "nmos.gds", taps))
+    assert not report.passed
+    assert "NMOS gate" in report.text() and "outside a closed p+ tap ring" in report.text()
