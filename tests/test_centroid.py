@@ -7,20 +7,30 @@ from almar.layout.reader import LayoutError, load
 from conftest import edited_copy, on_layer
 
 
-def shift_one_gate(source, target, net, step):
+def move_one_gate(source, target, net, axis, step):
     layout, top = load(source)
     unit = layout.dbu
-    chosen = next(gate for name, gate, _ in gate_nets(layout, top) if name == net).bbox()
-    x, y = chosen.center().x * unit, chosen.center().y * unit
+    box = next(gate for name, gate, _ in gate_nets(layout, top) if name == net).bbox()
+    left, bottom, right, top_edge = (value * unit for value in (box.left, box.bottom, box.right, box.top))
+    x, y = box.center().x * unit, box.center().y * unit
 
-    def shift(cell):
+    def move_in_x(cell):
         for polygon in on_layer(cell, layers.POLY):
             if polygon.contain(x, y):
                 polygon.translate(step, 0)
                 return
         raise AssertionError("no poly under the chosen gate")
 
-    return edited_copy(source, target, shift)
+    # the poly runs past the diffusion at both ends, so the diffusion under the finger is moved instead
+    def move_in_y(cell):
+        island = next(polygon for polygon in on_layer(cell, layers.DIFF) if polygon.contain(x, y))
+        rest = gdstk.boolean(island, gdstk.rectangle((left, bottom), (right, top_edge)), "not")
+        moved = gdstk.boolean(rest, gdstk.rectangle((left, bottom + step), (right, top_edge + step)), "or",
+                              layer=layers.DIFF[0], datatype=layers.DIFF[1])
+        cell.remove(island)
+        cell.add(*moved)
+
+    return edited_copy(source, target, move_in_x if axis == "x" else move_in_y)
 
 
 def test_built_pair_is_common_centroid(pair_gds):
@@ -30,17 +40,49 @@ def test_built_pair_is_common_centroid(pair_gds):
     assert "over 8 gates" in text
 
 
-def test_offset_at_the_limit_passes(pair_gds, tmp_path):
-    passed, text = check_common_centroid(shift_one_gate(pair_gds, tmp_path / "edge.gds", "inp", 0.040))
+@pytest.mark.parametrize("axis", ["x", "y"])
+def test_offset_at_the_limit_passes(pair_gds, tmp_path, axis):
+    # one of the 8 equal gates of M1 moved by 40 nm moves the centroid of inp by 5 nm
+    passed, text = check_common_centroid(move_one_gate(pair_gds, tmp_path / "edge.gds", "inp", axis, 0.040))
     assert passed, text
     assert "5 nm apart" in text
 
 
+@pytest.mark.parametrize("axis", ["x", "y"])
 @pytest.mark.parametrize("net", ["inp", "inn"])
-def test_offset_just_past_the_limit_fails(pair_gds, tmp_path, net):
-    passed, text = check_common_centroid(shift_one_gate(pair_gds, tmp_path / "off.gds", net, 0.050))
+def test_offset_just_past_the_limit_fails(pair_gds, tmp_path, net, axis):
+    passed, text = check_common_centroid(move_one_gate(pair_gds, tmp_path / "off.gds", net, axis, 0.045))
     assert not passed, text
-    assert "6.25 nm apart" in text
+    assert "5.625 nm apart" in text
+    assert "um2 of gate" not in text
+
+
+def lengthen_gates(source, target, net, step):
+    layout, top = load(source)
+    unit = layout.dbu
+    points = [(gate.bbox().center().x * unit, gate.bbox().center().y * unit)
+              for name, gate, _ in gate_nets(layout, top) if name == net]
+
+    def lengthen(cell):
+        fingers = [polygon for polygon in on_layer(cell, layers.POLY) if any(polygon.contain(*point) for point in points)]
+        assert len(fingers) == len(points)
+        for finger in fingers:
+            (left, bottom), (right, top_edge) = finger.bounding_box()
+            cell.remove(finger)
+            cell.add(gdstk.rectangle((left - step / 2, bottom), (right + step / 2, top_edge),
+                                     layer=layers.POLY[0], datatype=layers.POLY[1]))
+
+    return edited_copy(source, target, lengthen)
+
+
+@pytest.mark.parametrize("net, areas", [("inp", "32.32 um2 of gate against 32 um2"),
+                                        ("inn", "32 um2 of gate against 32.32 um2")], ids=["inp", "inn"])
+def test_unequal_gate_area_on_one_centroid_fails(pair_gds, tmp_path, net, areas):
+    # every finger of one device lengthened by 10 nm about its centre keeps both centroids on one point
+    passed, text = check_common_centroid(lengthen_gates(pair_gds, tmp_path / "long.gds", net, 0.010))
+    assert not passed, text
+    assert "0 nm apart" in text and text.count("over 8 gates") == 2
+    assert areas in text
 
 
 def test_missing_net_fails(pair_gds):
@@ -51,6 +93,13 @@ def test_missing_net_fails(pair_gds):
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(LayoutError, match="no such GDS file"):
         check_common_centroid(tmp_path / "absent.gds")
+
+
+def test_garbled_gds_fails(pair_gds, tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(pair_gds.read_bytes()[:700] + b"\x00\x17garbage" * 40)
+    with pytest.raises(LayoutError, match="cannot be read as GDS"):
+        check_common_centroid(garbled)
 
 
 def test_generator_follows_the_description(tmp_path):
@@ -69,12 +118,32 @@ def test_generator_follows_the_description(tmp_path):
     assert centroids["inp"].area == pytest.approx(16 * 2.5 * 0.5)
 
 
-def test_generator_refuses_a_row_too_narrow_for_its_buses(tmp_path):
+def test_generator_draws_a_row_at_the_bus_limit(tmp_path):
+    import klayout.db as db
+    from almar.blocks.input_pair import input_pair
+    from almar.layout import draw
+    from almar.layout.gds import write
+    from almar.layout.reader import region
+    from almar.layout.rings import check_file
+
+    # three met2 buses of 0.4 um at 0.3 um spacing with 0.2 um to each edge of the row
+    path = write(draw(input_pair(w=2.2)), tmp_path / "narrow.gds")
+    assert check_file(path).passed
+    layout, top = load(path)
+    met2 = region(layout, top, layers.MET2)
+    rows = sorted(region(layout, top, layers.DIFF).each(), key=lambda polygon: polygon.area())[-2:]
+    for row in rows:
+        buses = (met2 & db.Region(row)).bbox()
+        assert (buses.bottom - row.bbox().bottom, row.bbox().top - buses.top) == (200, 200)
+
+
+@pytest.mark.parametrize("w", [1.5, 2.195])
+def test_generator_refuses_a_row_too_narrow_for_its_buses(w):
     from almar.blocks.input_pair import input_pair
     from almar.layout import draw
 
-    with pytest.raises(ValueError, match="field w = 1.5 um of M1"):
-        draw(input_pair(w=1.5))
+    with pytest.raises(ValueError, match=rf"field w = {w:g} um of M1 .* \(at least 2\.2 um\)"):
+        draw(input_pair(w=w))
 
 
 def test_area_centroid_against_a_hand_calculation():
