@@ -39,8 +39,12 @@ def run_ring_check(arguments):
 
 def run_tables(arguments):
     from almar.gmid.build import build_tables
-    from almar.gmid.grid import all_tables
+    from almar.gmid.grid import DEVICES, all_tables
 
+    for device in arguments.device or ():
+        if device not in DEVICES:
+            raise DescriptionError(
+                f"field --device: no device {device} has tables (known: {', '.join(sorted(DEVICES))})")
     selected = [entry for entry in all_tables()
                 if not arguments.device or entry[0] in arguments.device]
     build_tables(arguments.root, arguments.jobs, selected)

@@ -1,3 +1,5 @@
+import math
+import re
 from dataclasses import dataclass
 
 GRID_UM = 0.005
@@ -21,8 +23,23 @@ CAPACITOR_MODELS = {
 }
 
 
+# names that SPICE reads as one token and that no simulator takes for ground or a number
+SPICE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+# the kit's own subcircuits are named in this namespace
+KIT_NAMESPACE = "sky130_fd_"
+
+
 class DescriptionError(ValueError):
     pass
+
+
+def spice_safe(name):
+    return isinstance(name, str) and SPICE_NAME.match(name) is not None
+
+
+def describe_name(name):
+    return "is empty" if not isinstance(name, str) or not name.strip() else (
+        f"{name!r} is not SPICE-safe (a letter or _, then letters, digits or _)")
 
 
 def snap(value):
@@ -39,11 +56,18 @@ def _check_model(device, models):
         _fail(device, "model", f"'{device.model}' is not a {KIT} device of this kind (known: {known})")
 
 
+def _check_name(device):
+    if not spice_safe(device.name):
+        raise DescriptionError(f"{type(device).__name__} {device.name!r}: field name {describe_name(device.name)}")
+
+
 def _check_nets(device, names):
     for name in names:
         net = getattr(device, name)
         if not isinstance(net, str) or not net.strip():
             _fail(device, name, "has no net")
+        if not spice_safe(net):
+            _fail(device, name, f"names net {describe_name(net)}")
 
 
 def _snap_sizes(device, names):
@@ -51,6 +75,8 @@ def _snap_sizes(device, names):
         value = getattr(device, name)
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             _fail(device, name, f"must be a number in um, not {value!r}")
+        if not math.isfinite(value):
+            _fail(device, name, f"must be a finite number in um, not {value!r}")
         object.__setattr__(device, name, snap(value))
 
 
@@ -76,6 +102,7 @@ class Mos:
     terminals = ("drain", "gate", "source", "bulk")
 
     def __post_init__(self):
+        _check_name(self)
         _check_model(self, MOS_MODELS)
         _snap_sizes(self, ("w", "l"))
         limits = MOS_MODELS[self.model]
@@ -95,6 +122,13 @@ class Mos:
     def total_width(self):
         return snap(self.w * self.fingers)
 
+    @property
+    def finger_names(self):
+        """The name of each finger's own kit instance: the device's name alone for one finger."""
+        if self.fingers == 1:
+            return [self.name]
+        return [f"{self.name}_f{index + 1}" for index in range(self.fingers)]
+
 
 @dataclass(frozen=True)
 class Resistor:
@@ -109,6 +143,7 @@ class Resistor:
     terminals = ("plus", "minus", "bulk")
 
     def __post_init__(self):
+        _check_name(self)
         _check_model(self, RESISTOR_MODELS)
         _snap_sizes(self, ("l",))
         if self.l <= 0:
@@ -134,6 +169,7 @@ class Capacitor:
     terminals = ("top", "bottom")
 
     def __post_init__(self):
+        _check_name(self)
         _check_model(self, CAPACITOR_MODELS)
         _snap_sizes(self, ("w", "l"))
         side = CAPACITOR_MODELS[self.model]["min_side"]
@@ -147,3 +183,7 @@ class Capacitor:
 def nets_of(device):
     return [getattr(device, name) for name in device.terminals]
 
+
+def spice_names(device):
+    """The names under which a device's kit instances are written, without the leading X."""
+    return device.finger_names if isinstance(device, Mos) else [device.name]

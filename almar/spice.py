@@ -1,31 +1,48 @@
-from pathlib import Path
-
 from almar.devices import Capacitor, Mos, Resistor
+from almar.files import write_atomically
 
 
 def number(value):
-    return f"{value:.4g}" if abs(value) < 1e4 else f"{value:g}"
+    """A size as SPICE reads it, with every digit that the 5 nm grid and its areas hold."""
+    return f"{round(value, 6):.12g}"
 
 
-def device_line(device):
+def finger_lines(device):
+    """One kit instance for each finger of a Mos, W the finger width and nf=1, with the drain and source
+    areas and perimeters of the diffusion strips that its layout gives that finger.
+
+    ngspice picks a kit model bin from the total W of an nf device and evaluates it at the finger width,
+    and the kit's corner shift of the threshold takes the total W too; Magic extracts one device a finger."""
+    from almar.layout.primitives import finger_diffusion
+
+    width = int(round(device.w * 1000))
+    lines = []
+    for name, figures in zip(device.finger_names, finger_diffusion(width, device.fingers)):
+        sizes = " ".join(f"{key}={number(figures[key])}" for key in ("ad", "as", "pd", "ps"))
+        lines.append(f"X{name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model}"
+                     f" L={number(device.l)} W={number(device.w)} nf=1 {sizes}")
+    return lines
+
+
+def device_lines(device):
     if isinstance(device, Mos):
-        line = (f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model}"
-                f" L={number(device.l)} W={number(device.total_width)} nf={device.fingers}")
+        lines = finger_lines(device)
     elif isinstance(device, Resistor):
-        line = f"X{device.name} {device.plus} {device.minus} {device.bulk} {device.model} L={number(device.l)}"
+        lines = [f"X{device.name} {device.plus} {device.minus} {device.bulk} {device.model} L={number(device.l)}"]
     elif isinstance(device, Capacitor):
-        line = f"X{device.name} {device.top} {device.bottom} {device.model} W={number(device.w)} L={number(device.l)}"
+        lines = [f"X{device.name} {device.top} {device.bottom} {device.model} W={number(device.w)} L={number(device.l)}"]
     else:
         raise TypeError(f"no SPICE line for {device!r}")
-    # the kit devices are subcircuits of the kit, where m= is honoured
+    # the kit devices are subcircuits of the kit, where m= is honoured; own subcircuits never carry it
     if device.multiplier > 1:
-        line += f" m={device.multiplier}"
-    return line
+        lines = [f"{line} m={device.multiplier}" for line in lines]
+    return lines
 
 
 def subckt(cell):
     lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
-    lines += [device_line(device) for device in cell.devices]
+    for device in cell.devices:
+        lines += device_lines(device)
     for instance in cell.instances:
         nets = " ".join(instance.connections[port] for port in instance.cell.ports)
         lines.append(f"X{instance.name} {nets} {instance.cell.name}")
@@ -34,13 +51,14 @@ def subckt(cell):
 
 
 def netlist(cell):
-    blocks = [subckt(sub) for sub in cell.subcells()] + [subckt(cell)]
+    # cells are mutable, so every one is checked again as it is written
+    cells = cell.subcells() + [cell]
+    for each in cells:
+        each.check()
+    blocks = [subckt(sub) for sub in cells]
     return f"* {cell.name}, written by almar.spice\n" + "\n\n".join(blocks) + "\n"
 
 
 def write(cell, path):
     text = netlist(cell)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+    return write_atomically(path, lambda partial: partial.write_text(text))

@@ -1,7 +1,9 @@
+import math
+
 import pytest
 
 from almar import cli, spice
-from almar.blocks.input_pair import input_pair
+from almar.blocks.input_pair import PORTS, input_pair
 from almar.circuit import Cell, Instance
 from almar.devices import Capacitor, DescriptionError, Mos, Resistor
 
@@ -102,8 +104,11 @@ def test_input_pair_netlist():
     text = spice.netlist(input_pair())
     lines = text.splitlines()
     assert ".subckt input_pair inp inn d1 d2 tail vss" in lines
-    assert f"XM1 d1 inp tail vss {NMOS} L=1 W=32 nf=8" in lines
-    assert f"XM2 d2 inn tail vss {NMOS} L=1 W=32 nf=8" in lines
+    for device, drain, gate in (("M1", "d1", "inp"), ("M2", "d2", "inn")):
+        fingers = [line for line in lines if line.startswith(f"X{device}_f")]
+        assert len(fingers) == 8
+        assert all(line.split()[1:6] == [drain, gate, "tail", "vss", NMOS] for line in fingers)
+        assert all(" L=1 W=4 nf=1 " in line for line in fingers)
     assert sum(line.startswith("XMD") and line.split()[1:5] == ["vss"] * 4 for line in lines) == 4
 
 
@@ -119,7 +124,149 @@ def test_own_subcircuit_instances_carry_no_multiplier():
         Instance("X2", leaf, {"d": "a", "g": "a", "s": "b", "b": "b"}),
     ])
     text = spice.netlist(top)
-    assert f"XM1 d g s b {NMOS} L=1 W=8 nf=2 m=2" in text
+    assert f"XM1_f1 d g s b {NMOS} L=1 W=4 nf=1 ad=0.94 as=1.68 pd=4.47 ps=8.84 m=2" in text
+    assert f"XM1_f2 d g s b {NMOS} L=1 W=4 nf=1 ad=0.94 as=1.68 pd=4.47 ps=8.84 m=2" in text
     instances = [line for line in text.splitlines() if line.startswith("XX")]
     assert instances == ["XX1 a a b b leaf", "XX2 a a b b leaf"]
     assert text.index(".subckt leaf") < text.index(".subckt top")
+    assert all(" m=" not in line for line in text.splitlines() if not line.startswith("XM"))
+
+
+def pair_connections():
+    return {port: port for port in PORTS}
+
+
+def test_two_cells_of_one_name_with_different_contents_are_refused():
+    with pytest.raises(DescriptionError, match="Cell amp: field instances reaches two different cells named input_pair"):
+        Cell("amp", PORTS, instances=[Instance("X1", input_pair(), pair_connections()),
+                                      Instance("X2", input_pair(w=5.0), pair_connections())])
+
+
+def test_two_cells_of_one_name_are_refused_when_written_too():
+    amp = Cell("amp", PORTS, instances=[Instance("X1", input_pair(), pair_connections())])
+    amp.instances.append(Instance("X2", input_pair(l=2.0), pair_connections()))
+    with pytest.raises(DescriptionError, match="two different cells named input_pair"):
+        spice.netlist(amp)
+
+
+def test_cell_names_that_differ_only_in_case_are_refused():
+    leaf = Cell("leaf", ("d", "g", "s", "b"), [nmos()])
+    other = Cell("LEAF", ("d", "g", "s", "b"), [nmos()])
+    with pytest.raises(DescriptionError, match="field instances reaches two different cells named leaf and LEAF"):
+        Cell("top", ("a", "b"), instances=[Instance("X1", leaf, {"d": "a", "g": "a", "s": "b", "b": "b"}),
+                                           Instance("X2", other, {"d": "a", "g": "a", "s": "b", "b": "b"})])
+
+
+def test_cell_holding_a_cell_of_its_own_name_is_refused():
+    leaf = Cell("pair", ("d", "g", "s", "b"), [nmos()])
+    with pytest.raises(DescriptionError, match="Cell pair: field instances holds a cell named pair"):
+        Cell("pair", ("a", "b"), instances=[Instance("X1", leaf, {"d": "a", "g": "a", "s": "b", "b": "b"})])
+
+
+def test_one_cell_used_twice_is_written_once():
+    amp = Cell("amp", PORTS, instances=[Instance("X1", input_pair(), pair_connections()),
+                                        Instance("X2", input_pair(), pair_connections())])
+    assert spice.netlist(amp).count(".subckt input_pair ") == 1
+
+
+def test_net_that_breaks_spice_is_refused():
+    with pytest.raises(DescriptionError, match="Mos M1: field drain names net 'd 1' is not SPICE-safe"):
+        nmos(drain="d 1")
+
+
+def test_device_name_that_breaks_spice_is_refused():
+    with pytest.raises(DescriptionError, match="Mos 'M 1': field name 'M 1' is not SPICE-safe"):
+        nmos(name="M 1")
+
+
+def test_ports_that_differ_only_in_case_are_refused():
+    with pytest.raises(DescriptionError, match="Cell pair: field ports names a and A, which are one node in SPICE"):
+        Cell("pair", ("a", "A", "g", "b"), [nmos(drain="a", source="A")])
+
+
+def test_nets_that_differ_only_in_case_are_refused():
+    with pytest.raises(DescriptionError, match="Mos M2 field source names net X, and Mos M1 field source names x; "
+                                               "they are one node in SPICE"):
+        Cell("pair", ("d", "g", "b"), [nmos(source="x"), nmos(name="M2", source="X")])
+    with pytest.raises(DescriptionError, match="Mos M2 field drain names net D, and field ports names d"):
+        Cell("pair", ("d", "g", "s", "b"), [nmos(), nmos(name="M2", drain="D")])
+
+
+def test_devices_that_differ_only_in_case_are_refused():
+    with pytest.raises(DescriptionError, match="Cell pair: field devices: .*Mos m1 and .*Mos M1 .*one name in SPICE"):
+        Cell("pair", ("d", "g", "s", "b"), [nmos(), nmos(name="m1")])
+
+
+def test_cell_named_as_a_kit_model_is_refused():
+    with pytest.raises(DescriptionError, match="Cell sky130_fd_pr__nfet_g5v0d10v5: field name is in the kit's namespace"):
+        Cell(NMOS, ("d", "g", "s", "b"), [nmos()])
+
+
+def test_instance_and_its_nets_must_be_spice_safe():
+    leaf = Cell("leaf", ("d", "g", "s", "b"), [nmos()])
+    with pytest.raises(DescriptionError, match="instance 'X 1' field name"):
+        Cell("top", ("a", "b"), instances=[Instance("X 1", leaf, {"d": "a", "g": "a", "s": "b", "b": "b"})])
+    with pytest.raises(DescriptionError, match="instance X1 field connections names net 'a,b' is not SPICE-safe"):
+        Cell("top", ("a", "b"), instances=[Instance("X1", leaf, {"d": "a", "g": "a,b", "s": "b", "b": "b"})])
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+@pytest.mark.parametrize("field", ["w", "l"])
+def test_size_that_is_not_finite_is_refused(field, value):
+    with pytest.raises(DescriptionError, match=f"Mos M1: field {field} must be a finite number in um"):
+        nmos(**{field: value})
+    with pytest.raises(DescriptionError, match=f"Capacitor C1: field {field} must be a finite number"):
+        Capacitor("C1", "sky130_fd_pr__cap_mim_m3_1", **{"w": 2, "l": 2, field: value}, top="a", bottom="b")
+
+
+def test_resistor_length_limit():
+    assert Resistor("R1", "sky130_fd_pr__res_high_po_0p35", l=0.005, plus="a", minus="b", bulk="vss").l == 0.005
+    with pytest.raises(DescriptionError, match="Resistor R1: field l = 0 um must be positive"):
+        Resistor("R1", "sky130_fd_pr__res_high_po_0p35", l=0.0, plus="a", minus="b", bulk="vss")
+
+
+@pytest.mark.parametrize("field", ["w", "l"])
+def test_capacitor_side_limit(field):
+    sizes = {"w": 2.0, "l": 2.0}
+    assert getattr(Capacitor("C1", "sky130_fd_pr__cap_mim_m3_1", **{**sizes, field: 1.0}, top="a", bottom="b"),
+                   field) == 1.0
+    with pytest.raises(DescriptionError, match=f"Capacitor C1: field {field} = 0.995 um is below the minimum 1 um"):
+        Capacitor("C1", "sky130_fd_pr__cap_mim_m3_1", **{**sizes, field: 0.995}, top="a", bottom="b")
+
+
+def test_unknown_table_device_is_refused_before_any_sweep(tmp_path, monkeypatch, capsys):
+    import almar.gmid.build
+
+    swept = []
+    monkeypatch.setattr(almar.gmid.build, "build_tables", lambda *arguments: swept.append(arguments))
+    root = tmp_path / "tables"
+    assert cli.main(["tables", "--device", "nfet_g5v0d10v5", "--device", "nfet_5v", "--root", str(root)]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert "field --device: no device nfet_5v has tables (known: nfet_g5v0d10v5, pfet_g5v0d10v5)" in error
+    assert not swept and not root.exists()
+    assert cli.main(["tables", "--device", "pfet_g5v0d10v5", "--root", str(root)]) == 0
+    assert [entry[0] for entry in swept[0][2]] == ["pfet_g5v0d10v5"] * 15
+
+
+@pytest.mark.parametrize("step", ["netlist", "layout"])
+def test_output_that_is_a_directory_is_refused(tmp_path, capsys, step):
+    folder = tmp_path / "out"
+    folder.mkdir()
+    assert cli.main([step, "input_pair", str(folder)]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert f"almar {step}: field output: {folder} is a directory" in error
+    assert list(tmp_path.rglob("*")) == [folder]
+
+
+def test_failed_write_leaves_no_partial_file(tmp_path):
+    from almar.files import write_atomically
+
+    def broken(partial):
+        partial.write_text("half")
+        raise OSError("disk full")
+
+    with pytest.raises(OSError, match="disk full"):
+        write_atomically(tmp_path / "cell.spice", broken)
+    assert list(tmp_path.iterdir()) == []

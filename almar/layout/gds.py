@@ -1,6 +1,6 @@
-from pathlib import Path
-
 import gdstk
+
+from almar.files import write_atomically
 
 
 def library(*canvases):
@@ -11,9 +11,4 @@ def library(*canvases):
 
 
 def write(lib, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".partial")
-    lib.write_gds(str(temporary))
-    temporary.replace(path)
-    return path
+    return write_atomically(path, lambda partial: lib.write_gds(str(partial)))

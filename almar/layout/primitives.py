@@ -104,6 +104,35 @@ def mos_island(canvas, x0, y0, width, length, gates):
     return diffusion, strips, fingers
 
 
+def island_strips(count):
+    """For each finger of an island of count fingers drawn by mos_island, with the source on the even strips
+    and the drain on the odd ones, as the input pair and single-finger devices are drawn: the index of its
+    source strip and of its drain strip (strip 0 and strip count are the end strips)."""
+    return [(index, index + 1) if index % 2 == 0 else (index + 1, index) for index in range(count)]
+
+
+def strip_share(strip, count, width):
+    """The diffusion area (nm2) and perimeter (nm) of strip `strip` of an island of count fingers of width
+    width (nm) that one of its fingers takes. An end strip, END_STRIP wide, is the finger's own; an inner strip,
+    INNER_STRIP wide, lies between two gates, so each of them takes half. The perimeter runs all round the
+    strip, the gate edges included, which is what BSIM4 takes with perMod = 1 (every bin of the kit's
+    g5v0d10v5 models) and what Magic extracts."""
+    if strip in (0, count):
+        return END_STRIP * width, 2 * (END_STRIP + width)
+    return INNER_STRIP * width // 2, INNER_STRIP + width
+
+
+def finger_diffusion(width, count):
+    """ad, as, pd and ps of each finger of an island in um2 and um, from a finger width in nm."""
+    figures = []
+    for source, drain in island_strips(count):
+        drain_area, drain_perimeter = strip_share(drain, count, width)
+        source_area, source_perimeter = strip_share(source, count, width)
+        figures.append({"ad": drain_area / 1e6, "as": source_area / 1e6,
+                        "pd": drain_perimeter / 1e3, "ps": source_perimeter / 1e3})
+    return figures
+
+
 def tap_ring(canvas, inner, width, kind="p"):
     """A closed ring of tap with its implant, contacted on li and met1 all round."""
     outer = inner.grow(width)
