@@ -1,4 +1,10 @@
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+# The project's own environment, made from requirements.txt the first time it is needed and only then.
+# Give PYTHON=... to use another interpreter; nothing is then installed.
+VENV = .venv
+ifeq ($(origin PYTHON),undefined)
+PYTHON = $(VENV)/bin/python
+SETUP = $(PYTHON)
+endif
 ALMAR = $(PYTHON) -m almar
 CELLS = input_pair
 SOURCES = $(wildcard almar/*.py almar/*/*.py)
@@ -10,31 +16,36 @@ JOBS ?= $(shell nproc)
 TABLES = build/tables/tables.done
 TABLE_SOURCES = almar/gmid/grid.py almar/gmid/sweep.py almar/gmid/build.py
 
-.PHONY: all netlists layout tables ring-check accuracy bench-tables test signoff check clean
+.PHONY: all netlists layout tables ring-check accuracy bench-tables test signoff check extracted-currents clean
 
 all: netlists layout tables
+
+$(VENV)/bin/python:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV) && $(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt \
+		|| { rm -rf $(VENV); exit 1; }
 
 netlists: $(NETLISTS)
 
 layout: $(LAYOUTS)
 
-build/spice/%.spice: $(SOURCES)
+build/spice/%.spice: $(SOURCES) | $(SETUP)
 	$(ALMAR) netlist $* $@
 
-build/gds/%.gds: $(SOURCES)
+build/gds/%.gds: $(SOURCES) | $(SETUP)
 	$(ALMAR) layout $* $@
 
 tables: $(TABLES)
 
-$(TABLES): $(TABLE_SOURCES)
+$(TABLES): $(TABLE_SOURCES) | $(SETUP)
 	rm -f $@
 	$(ALMAR) tables --jobs $(JOBS)
 	touch $@
 
-accuracy:
+accuracy: | $(SETUP)
 	$(PYTHON) -m pytest -q -s tests/test_lookup_accuracy.py
 
-bench-tables:
+bench-tables: | $(SETUP)
 	$(PYTHON) -m almar bench-tables --jobs $(JOBS) --root build/bench
 
 ring-check: $(LAYOUTS)
@@ -45,6 +56,11 @@ test: $(TABLES)
 
 signoff: netlists layout
 	signoff run signoff/amplifier.toml
+
+# schematic against Magic's extraction of the input pair: drain currents at the five corners
+extracted-currents: netlists layout
+	signoff extract signoff/amplifier.toml input_pair
+	$(PYTHON) tests/compare_extracted.py build/spice/input_pair.spice build/extracted/input_pair.spice
 
 check: test ring-check signoff
 
