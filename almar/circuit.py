@@ -128,8 +128,7 @@ class Cell:
         raise KeyError(f"cell {self.name} has no device {name}")
 
     def subcells(self):
-        """Every cell below this one, each once, deepest first. Two different cells under one name
-        (SPICE ignores case) would be written as one .subckt, so they are refused."""
+        """Every cell below this one, each once, deepest first."""
         seen = {}
 
         def add(cell):
@@ -148,7 +147,6 @@ class Cell:
 
 
 def contents(cell):
-    """What a cell's .subckt is written from."""
     return (cell.ports, tuple(cell.devices),
             tuple((instance.name, instance.cell.name, tuple(sorted(instance.connections.items())))
                   for instance in cell.instances))

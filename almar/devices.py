@@ -119,10 +119,6 @@ class Mos:
         return MOS_MODELS[self.model]["type"]
 
     @property
-    def total_width(self):
-        return snap(self.w * self.fingers)
-
-    @property
     def finger_names(self):
         """The name of each finger's own kit instance: the device's name alone for one finger."""
         if self.fingers == 1:

@@ -2,8 +2,6 @@ from pathlib import Path
 
 
 def write_atomically(path, write):
-    """Write a view through write(partial) to a file beside path, then move it onto path, so that a failed
-    write leaves nothing behind; a directory as the output is refused before anything is made."""
     path = Path(path)
     if path.is_dir():
         raise IsADirectoryError(f"field output: {path} is a directory; give the path of the file to write")

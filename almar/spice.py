@@ -1,20 +1,15 @@
 from almar.devices import Capacitor, Mos, Resistor
 from almar.files import write_atomically
+from almar.layout.primitives import finger_diffusion
 
 
 def number(value):
-    """A size as SPICE reads it, with every digit that the 5 nm grid and its areas hold."""
     return f"{round(value, 6):.12g}"
 
 
 def finger_lines(device):
-    """One kit instance for each finger of a Mos, W the finger width and nf=1, with the drain and source
-    areas and perimeters of the diffusion strips that its layout gives that finger.
-
-    ngspice picks a kit model bin from the total W of an nf device and evaluates it at the finger width,
-    and the kit's corner shift of the threshold takes the total W too; Magic extracts one device a finger."""
-    from almar.layout.primitives import finger_diffusion
-
+    # ngspice bins an nf device by its total W and the kit's corner shift takes the total W too, so each
+    # finger is its own kit instance, as Magic extracts it
     width = int(round(device.w * 1000))
     lines = []
     for name, figures in zip(device.finger_names, finger_diffusion(width, device.fingers)):
@@ -33,7 +28,7 @@ def device_lines(device):
         lines = [f"X{device.name} {device.top} {device.bottom} {device.model} W={number(device.w)} L={number(device.l)}"]
     else:
         raise TypeError(f"no SPICE line for {device!r}")
-    # the kit devices are subcircuits of the kit, where m= is honoured; own subcircuits never carry it
+    # the kit devices are subcircuits of the kit, where m= is honoured
     if device.multiplier > 1:
         lines = [f"{line} m={device.multiplier}" for line in lines]
     return lines

@@ -1,9 +1,3 @@
-"""Drain currents of the input pair, schematic against Magic's extraction, at the five corners of
-signoff/amplifier.limits.toml: both gates 1.0 V above vss, tail at vss, drains at 1.65 V, one ngspice
-thread a run. Not part of the tests; `make extracted-currents` runs it.
-
-    python tests/compare_extracted.py build/spice/input_pair.spice build/extracted/input_pair.spice
-"""
 import os
 import re
 import subprocess

@@ -105,25 +105,22 @@ def mos_island(canvas, x0, y0, width, length, gates):
 
 
 def island_strips(count):
-    """For each finger of an island of count fingers drawn by mos_island, with the source on the even strips
-    and the drain on the odd ones, as the input pair and single-finger devices are drawn: the index of its
-    source strip and of its drain strip (strip 0 and strip count are the end strips)."""
+    """Source and drain strip of each finger, with the source on the even strips as mos_island's users draw it."""
     return [(index, index + 1) if index % 2 == 0 else (index + 1, index) for index in range(count)]
 
 
 def strip_share(strip, count, width):
-    """The diffusion area (nm2) and perimeter (nm) of strip `strip` of an island of count fingers of width
-    width (nm) that one of its fingers takes. An end strip, END_STRIP wide, is the finger's own; an inner strip,
-    INNER_STRIP wide, lies between two gates, so each of them takes half. The perimeter runs all round the
-    strip, the gate edges included, which is what BSIM4 takes with perMod = 1 (every bin of the kit's
-    g5v0d10v5 models) and what Magic extracts."""
+    """Area (nm2) and perimeter (nm) of a strip that one finger takes: an end strip whole, an inner strip half.
+
+    The perimeter runs all round the strip, gate edges included, because every bin of the kit's g5v0d10v5
+    models has perMod = 1, and Magic extracts it so."""
     if strip in (0, count):
         return END_STRIP * width, 2 * (END_STRIP + width)
     return INNER_STRIP * width // 2, INNER_STRIP + width
 
 
 def finger_diffusion(width, count):
-    """ad, as, pd and ps of each finger of an island in um2 and um, from a finger width in nm."""
+    """ad, as, pd and ps of each finger in um2 and um, from a finger width in nm."""
     figures = []
     for source, drain in island_strips(count):
         drain_area, drain_perimeter = strip_share(drain, count, width)
