@@ -1,5 +1,4 @@
-# The project's own environment, made from requirements.txt the first time it is needed and only then.
-# Give PYTHON=... to use another interpreter; nothing is then installed.
+# the environment is made from requirements.txt only when it is missing, and PYTHON=... skips it
 VENV = .venv
 ifeq ($(origin PYTHON),undefined)
 PYTHON = $(VENV)/bin/python
@@ -14,9 +13,9 @@ LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
 JOBS ?= $(shell nproc)
 TABLES = build/tables/tables.done
-TABLE_SOURCES = almar/gmid/grid.py almar/gmid/sweep.py almar/gmid/build.py
+TABLE_SOURCES = almar/gmid/grid.py almar/gmid/sweep.py almar/gmid/build.py almar/gmid/lookup.py
 
-.PHONY: all netlists layout tables ring-check accuracy bench-tables test signoff check extracted-currents clean
+.PHONY: all netlists layout tables ring-check accuracy bench-tables bench-lookup test signoff check extracted-currents clean
 
 all: netlists layout tables
 
@@ -46,7 +45,10 @@ accuracy: | $(SETUP)
 	$(PYTHON) -m pytest -q -s tests/test_lookup_accuracy.py
 
 bench-tables: | $(SETUP)
-	$(PYTHON) -m almar bench-tables --jobs $(JOBS) --root build/bench
+	$(ALMAR) bench-tables --jobs $(JOBS) --root build/bench
+
+bench-lookup: $(TABLES)
+	$(ALMAR) bench-lookup --jobs $(JOBS)
 
 ring-check: $(LAYOUTS)
 	$(ALMAR) ring-check $(LAYOUTS)

@@ -56,6 +56,12 @@ def run_bench_tables(arguments):
     bench(arguments.root, arguments.jobs)
 
 
+def run_bench_lookup(arguments):
+    from almar.gmid.accuracy import bench
+
+    bench(arguments.folder, arguments.root, arguments.jobs)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="almar")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -84,6 +90,12 @@ def main(argv=None):
     timing.add_argument("--root", default="build/bench")
     timing.add_argument("--jobs", type=int, default=None)
     timing.set_defaults(run=run_bench_tables)
+
+    accuracy = steps.add_parser("bench-lookup", help="compare the lookup with ngspice at the off-grid cases")
+    accuracy.add_argument("--root", default="build/tables")
+    accuracy.add_argument("--folder", default="build/bench-lookup")
+    accuracy.add_argument("--jobs", type=int, default=None)
+    accuracy.set_defaults(run=run_bench_lookup)
 
     arguments = parser.parse_args(argv)
     try:

@@ -26,11 +26,11 @@ def corners_from_limits(path):
     return corners
 
 
-def diode_point(table, l, w, current, vsb=0.0, steps=20):
+def diode_point(table, l, w, current, vsb=0.0, fingers=1, steps=20):
     """A diode-connected device carrying current, found by setting V_DS to V_GS until they agree."""
     vds = 1.0
     for _ in range(steps):
-        point = lookup(table, l, vds, vsb, w=w, id_per_w=current / w)
+        point = lookup(table, l, vds, vsb, w=w, fingers=fingers, id_per_w=current / (w * fingers))
         if abs(point.vgs - vds) < 1e-5:
             return point
         vds = point.vgs
@@ -41,11 +41,11 @@ def headroom(point, vds):
     return vds - (point.vdsat + MARGIN_V)
 
 
-def least_headroom(model, w, l, current, vds, vsb, corners, root="build/tables"):
+def least_headroom(model, w, l, current, vds, vsb, corners, root="build/tables", fingers=1):
     worst = None
     for corner in corners:
         table = open_table(model, corner.process, corner.temperature, root)
-        point = lookup(table, l, vds, vsb, w=w, id_per_w=current / w)
+        point = lookup(table, l, vds, vsb, w=w, fingers=fingers, id_per_w=current / (w * fingers))
         margin = headroom(point, vds)
         if worst is None or margin < worst[1]:
             worst = (corner, margin, point)

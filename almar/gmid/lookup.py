@@ -1,3 +1,5 @@
+import math
+import numbers
 import zipfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,10 +9,22 @@ import numpy as np
 from almar.devices import KIT
 from almar.gmid import grid
 
-AXIS_NAMES = {"l": "L", "vds": "V_DS", "vsb": "V_SB", "vgs": "V_GS", "id_per_w": "I_D/W", "gm_id": "gm/ID"}
-AXIS_UNITS = {"l": "um", "vds": "V", "vsb": "V", "vgs": "V", "id_per_w": "A/um", "gm_id": "1/V"}
-RECORD = ("kit", "device", "model", "polarity", "process", "temperature", "width_um")
-AXES = ("l_um", "vsb", "vds", "vgs")
+AXIS_NAMES = {"w": "W", "l": "L", "vds": "V_DS", "vsb": "V_SB", "vgs": "V_GS", "id_per_w": "I_D/W", "gm_id": "gm/ID"}
+AXIS_UNITS = {"w": "um", "l": "um", "vds": "V", "vsb": "V", "vgs": "V", "id_per_w": "A/um", "gm_id": "1/V"}
+RECORD = ("kit", "device", "model", "polarity", "process", "temperature")
+AXES = ("w_um", "l_um", "vsb", "vds", "vgs")
+EDGE_TOLERANCE = 1e-9
+
+# currents and conductances are interpolated as logarithms, so exponential subthreshold curves stay exact
+POSITIVE = ("id", "isub", "gm", "gds", "gmb")
+FLOOR = 1e-30
+
+# each quantity is carried across L as q * L**power, which varies little with L
+LENGTH_POWER = {"id": 1, "isub": 1, "gm": 1, "gmb": 1, "gds": 1, "cgg": -1, "cgd": 0, "vth": 0, "vdsat": 0}
+
+LENGTH_ORDER = 2
+BODY_ORDER = 2
+DRAIN_ORDER = 2
 
 
 class TableError(ValueError):
@@ -29,6 +43,7 @@ class GridError(TableError):
 class Point:
     vgs: float
     id: float
+    isub: float
     gm: float
     gds: float
     gmb: float
@@ -41,6 +56,11 @@ class Point:
     def gm_id(self):
         return self.gm / self.id
 
+    @property
+    def terminal(self):
+        """Drain terminal current: the channel current and the substrate current that impact ionisation adds."""
+        return self.id + self.isub
+
 
 def device_key(name):
     short = name.split("__", 1)[1] if "__" in name else name
@@ -50,12 +70,48 @@ def device_key(name):
     return short
 
 
+def table_record(device, process, temperature):
+    short = device_key(device)
+    return {"kit": KIT, "device": short, "model": grid.DEVICES[short]["model"],
+            "polarity": grid.DEVICES[short]["polarity"], "process": process, "temperature": float(temperature)}
+
+
+def table_axes():
+    return {"w_um": grid.WIDTHS_UM, "l_um": grid.LENGTHS_UM, "vsb": grid.VSB, "vds": grid.VDS, "vgs": grid.vgs_axis()}
+
+
+def read_record(path, contents):
+    record = {}
+    for name in RECORD:
+        value = contents[name]
+        if value.shape != ():
+            raise TableError(f"{path}: record field {name} has shape {value.shape}, not a single value")
+        value = value.item()
+        if name == "temperature":
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+                raise TableError(f"{path}: record field temperature holds {value!r}, not a number of degrees")
+            value = float(value)
+        elif not isinstance(value, str):
+            raise TableError(f"{path}: record field {name} holds {value!r}, not text")
+        record[name] = value
+    return record
+
+
 class Table:
     def __init__(self, path, record, axes, data):
         self.path = path
         self.record = record
         self.axes = axes
         self.data = data
+        self.length_pieces = length_pieces(axes["l_um"])
+
+        # the lookup blends whole curves, so they are held once, carried across L and as logarithms
+        self.quantities = tuple(data)
+        lengths = axes["l_um"][None, :, None, None, None]
+        self.curves = np.stack([np.log(np.maximum(values * lengths ** LENGTH_POWER[quantity], FLOOR))
+                                if quantity in POSITIVE else values * lengths ** LENGTH_POWER[quantity]
+                                for quantity, values in data.items()])
+        self.thresholds = np.median(data["vth"], axis=-1)
 
     @classmethod
     def load(cls, path):
@@ -70,42 +126,44 @@ class Table:
         missing = [name for name in RECORD + AXES + grid.QUANTITIES if name not in contents]
         if missing:
             raise TableError(f"{path}: the table has no {', '.join(missing)}")
-        record = {name: contents[name].item() for name in RECORD}
-        axes = {name: np.asarray(contents[name], dtype=float) for name in AXES}
+        record = read_record(path, contents)
+        axes = {}
+        for name in AXES:
+            try:
+                axes[name] = np.asarray(contents[name], dtype=float)
+            except ValueError:
+                raise TableError(f"{path}: the {name} axis is not numeric") from None
+            if axes[name].ndim != 1 or len(axes[name]) < 2 or np.any(np.diff(axes[name]) <= 0):
+                raise TableError(f"{path}: the {name} axis is not an increasing list")
+        steps = np.diff(axes["vgs"])
+        if not np.allclose(steps, steps[0], rtol=1e-6):
+            raise TableError(f"{path}: the vgs axis is not evenly spaced")
         shape = tuple(len(axes[name]) for name in AXES)
         data = {}
         for quantity in grid.QUANTITIES:
-            values = np.asarray(contents[quantity], dtype=float)
+            try:
+                values = np.asarray(contents[quantity], dtype=float)
+            except ValueError:
+                raise TableError(f"{path}: {quantity} is not numeric") from None
             if values.shape != shape:
                 raise TableError(f"{path}: {quantity} has shape {values.shape}, expected {shape}")
             if not np.all(np.isfinite(values)):
                 raise TableError(f"{path}: {quantity} holds values that are not finite")
             data[quantity] = values
-        for name in AXES:
-            if np.any(np.diff(axes[name]) <= 0):
-                raise TableError(f"{path}: the {name} axis is not increasing")
         return cls(path, record, axes, data)
 
     def require(self, device, process, temperature):
-        wanted = {"device": device_key(device), "process": process, "temperature": float(temperature)}
-        for name, value in wanted.items():
-            if self.record[name] != value:
-                raise TableError(f"{self.path}: table of {self.record['device']} at {self.record['process']}, "
-                                 f"{self.record['temperature']:g} C was asked for {wanted['device']} at "
-                                 f"{process}, {float(temperature):g} C ({name} differs)")
-        if self.record["kit"] != KIT:
-            raise TableError(f"{self.path}: table of kit {self.record['kit']}, expected {KIT}")
-
-
-def table_record(device, process, temperature):
-    short = device_key(device)
-    return {"kit": KIT, "device": short, "model": grid.DEVICES[short]["model"],
-            "polarity": grid.DEVICES[short]["polarity"], "process": process,
-            "temperature": float(temperature), "width_um": grid.WIDTH_UM}
-
-
-def table_axes():
-    return {"l_um": grid.LENGTHS_UM, "vsb": grid.VSB, "vds": grid.VDS, "vgs": grid.vgs_axis()}
+        wanted = table_record(device, process, temperature)
+        for name in ("kit", "device", "model", "polarity", "process", "temperature"):
+            if self.record[name] != wanted[name]:
+                raise TableError(f"{self.path}: table of {self.record['kit']} {self.record['device']} "
+                                 f"({self.record['model']}, {self.record['polarity']}) at {self.record['process']}, "
+                                 f"{self.record['temperature']:g} C was asked for {wanted['kit']} {wanted['device']} "
+                                 f"({wanted['model']}, {wanted['polarity']}) at {process}, {float(temperature):g} C "
+                                 f"({name} differs)")
+        for name, values in table_axes().items():
+            if self.axes[name].shape != (len(values),) or not np.allclose(self.axes[name], values, rtol=0, atol=1e-9):
+                raise TableError(f"{self.path}: the {name} axis differs from the grid of this version; run make tables")
 
 
 def write_table(path, record, axes, arrays):
@@ -113,7 +171,9 @@ def write_table(path, record, axes, arrays):
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
     with open(partial, "wb") as handle:
-        np.savez(handle, **record, **{name: np.asarray(axes[name]) for name in AXES}, **arrays)
+        # single precision keeps seven digits, ample for the lookup, at half the size of the build
+        np.savez(handle, **record, **{name: np.asarray(axes[name]) for name in AXES},
+                 **{name: np.asarray(values, dtype=np.float32) for name, values in arrays.items()})
     partial.replace(path)
     return path
 
@@ -122,41 +182,166 @@ def table_path(device, process, temperature, root="build/tables"):
     return Path(root) / device_key(device) / f"{grid.table_name(process, temperature)}.npz"
 
 
+def table_temperature(temperature):
+    if isinstance(temperature, bool) or not isinstance(temperature, numbers.Real) or not math.isfinite(temperature):
+        raise TableError(f"temperature {temperature!r} is not a number of degrees")
+    if float(temperature).is_integer() and int(temperature) in grid.TEMPERATURES:
+        return int(temperature)
+    raise TableError(f"temperature {temperature:g} C has no tables (known: {', '.join(map(str, grid.TEMPERATURES))})")
+
+
 def open_table(device, process, temperature, root="build/tables"):
     short = device_key(device)
     if process not in grid.PROCESSES:
         raise TableError(f"process {process} has no tables (known: {', '.join(grid.PROCESSES)})")
-    if temperature not in grid.TEMPERATURES:
-        raise TableError(f"temperature {temperature} C has no tables (known: {', '.join(map(str, grid.TEMPERATURES))})")
+    temperature = table_temperature(temperature)
     table = Table.load(table_path(short, process, temperature, root))
     table.require(short, process, temperature)
     return table
 
 
-def bracket(axis, value, name):
+def finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise TableError(f"{AXIS_NAMES[name]} = {value!r} is not a finite number")
+    return float(value)
+
+
+def check_range(axis, value, name):
     low, high = float(axis[0]), float(axis[-1])
-    if not low - 1e-9 <= value <= high + 1e-9:
+    if not low - EDGE_TOLERANCE <= value <= high + EDGE_TOLERANCE:
         raise GridError(name, value, low, high)
-    upper = int(np.searchsorted(axis, value, side="left"))
+
+
+def lagrange(points, value):
+    """Weights of the polynomial through points, evaluated at value."""
+    weights = []
+    for index, point in enumerate(points):
+        weight = 1.0
+        for other_index, other in enumerate(points):
+            if other_index != index:
+                weight *= (value - other) / (point - other)
+        weights.append(weight)
+    return weights
+
+
+def on_grid(axis, value):
+    hits = np.nonzero(np.abs(axis - value) <= EDGE_TOLERANCE)[0]
+    return int(hits[0]) if len(hits) else None
+
+
+def window(axis, value, order):
+    """The order + 1 grid indices nearest to value that include the two around it."""
+    upper = int(np.searchsorted(axis, value))
     upper = min(max(upper, 1), len(axis) - 1)
-    lower = upper - 1
-    weight = (value - axis[lower]) / (axis[upper] - axis[lower])
-    return lower, upper, float(min(max(weight, 0.0), 1.0))
+    chosen = [upper - 1, upper]
+    while len(chosen) < min(order + 1, len(axis)):
+        below, above = chosen[0] - 1, chosen[-1] + 1
+        if below < 0:
+            chosen.append(above)
+        elif above >= len(axis) or value - axis[below] <= axis[above] - value:
+            chosen.insert(0, below)
+        else:
+            chosen.append(above)
+    return chosen
 
 
-def curves(table, length_index, vsb, vds):
-    body = bracket(table.axes["vsb"], vsb, "vsb")
-    drain = bracket(table.axes["vds"], vds, "vds")
+def axis_weights(axis, value, name, order):
+    check_range(axis, value, name)
+    exact = on_grid(axis, value)
+    if exact is not None:
+        return [(exact, 1.0)]
+    chosen = window(axis, value, order)
+    return list(zip(chosen, lagrange([float(axis[index]) for index in chosen], value)))
+
+
+def length_pieces(lengths):
+    """Runs of grid lengths inside one kit bin; a bin edge and the length one step past it start new runs."""
+    pieces = [[0]]
+    for index in range(1, len(lengths)):
+        edge = float(lengths[index - 1])
+        past = any(abs(edge - bin_edge) <= EDGE_TOLERANCE for bin_edge in grid.LENGTH_EDGES_UM)
+        if past and abs(lengths[index] - edge - grid.EDGE_STEP_UM) <= EDGE_TOLERANCE:
+            pieces.append([])
+        pieces[-1].append(index)
+    return pieces
+
+
+def length_weights(table, l):
+    lengths = table.axes["l_um"]
+    check_range(lengths, l, "l")
+    exact = on_grid(lengths, l)
+    if exact is not None:
+        return [(exact, 1.0)]
+    members = next((piece for piece in table.length_pieces
+                    if lengths[piece[0]] - EDGE_TOLERANCE <= l <= lengths[piece[-1]] + EDGE_TOLERANCE), None)
+    if members is None:
+        # between a bin edge and the length just past it, the two sides of the edge are blended
+        upper = int(np.searchsorted(lengths, l))
+        members = [upper - 1, upper]
+    piece = lengths[members]
+    chosen = [members[index] for index in window(piece, l, LENGTH_ORDER)]
+
+    # weigh the lengths in 1/L, as the kit's binned parameters vary with 1/L
+    return list(zip(chosen, lagrange([1 / float(lengths[index]) for index in chosen], 1 / l)))
+
+
+def width_index(table, w):
+    if w <= 0:
+        raise TableError(f"W = {w:g} um must be positive")
+    index = on_grid(table.axes["w_um"], w)
+    if index is None:
+        held = ", ".join(f"{width:g}" for width in table.axes["w_um"])
+        raise TableError(f"W = {w:g} um is a finger width that no table holds (tables hold {held} um)")
+    return index
+
+
+def cubic(axis, values, points):
+    """Values of shape (quantity, plane, axis) read at points of shape (plane, point) through the four nearest steps
+    of an evenly spaced axis, and carried on straight past its ends."""
+    step = axis[1] - axis[0]
+    position = (points - axis[0]) / step
+    last = len(axis) - 1
+    first = np.clip(np.floor(position).astype(int) - 1, 0, last - 3)
+    local = np.clip(position, 0, last) - first
+    planes = np.arange(values.shape[1])[:, None]
+    result = 0.0
+    for node in range(4):
+        weight = np.ones_like(local)
+        for other in range(4):
+            if other != node:
+                weight = weight * (local - other) / (node - other)
+        result = result + weight * values[:, planes, first + node]
+    below = np.minimum(position, 0)
+    above = np.maximum(position - last, 0)
+    return result + below * (values[:, planes, 1] - values[:, planes, 0]) + above * (
+        values[:, planes, last] - values[:, planes, last - 1])
+
+
+def curve(table, width, l, vds, vsb):
+    """Every quantity per um of width at L, V_DS and V_SB, along the V_GS axis."""
+    lengths, length_shares = zip(*length_weights(table, l))
+    bodies, body_shares = zip(*axis_weights(table.axes["vsb"], vsb, "vsb", BODY_ORDER))
+    drains, drain_shares = zip(*axis_weights(table.axes["vds"], vds, "vds", DRAIN_ORDER))
+    shares = np.einsum("i,j,k->ijk", length_shares, body_shares, drain_shares).ravel()
+    index = np.ix_(lengths, bodies, drains)
+    planes = table.curves[:, width][(slice(None),) + index].reshape(len(table.quantities), len(shares), -1)
+    thresholds = table.thresholds[width][index].ravel()
+    axis = table.axes["vgs"]
+
+    # each plane is read at the overdrive of the request, because a current exponential in V_th does not
+    # interpolate at equal V_GS
+    target = float(shares @ thresholds)
+    blended = np.einsum("p,qpg->qg", shares, cubic(axis, planes, axis[None, :] + (thresholds - target)[:, None]))
+
     result = {}
-    for quantity, values in table.data.items():
-        plane = values[length_index]
-        low = plane[body[0]] * (1 - body[2]) + plane[body[1]] * body[2]
-        result[quantity] = low[drain[0]] * (1 - drain[2]) + low[drain[1]] * drain[2]
+    for quantity, values in zip(table.quantities, blended):
+        scale = l ** LENGTH_POWER[quantity]
+        result[quantity] = (np.exp(values) if quantity in POSITIVE else values) / scale
     return result
 
 
 def within(value, low, high, name):
-    if not low - 1e-9 * abs(low) <= value <= high + 1e-9 * abs(high):
+    if not low - EDGE_TOLERANCE * abs(low) <= value <= high + EDGE_TOLERANCE * abs(high):
         raise GridError(name, value, low, high)
     return min(max(value, low), high)
 
@@ -168,66 +353,48 @@ def monotonic_tail(values, rising):
     return int(broken[-1]) + 1 if len(broken) else 0
 
 
-def gate_voltage(table, curve, key, value):
+def gate_voltage(table, values, key, value):
     axis = table.axes["vgs"]
     if key == "vgs":
-        bracket(axis, value, "vgs")
-        return value
+        check_range(axis, value, "vgs")
+        return min(max(value, float(axis[0])), float(axis[-1]))
 
     # the leakage floor at low V_GS is flat or noisy, so only the branch that runs up to the top of the axis serves as a key
     if key == "id_per_w":
-        current = curve["id"]
+        current = values["id"]
         start = monotonic_tail(current, rising=True)
         value = within(value, current[start], current[-1], "id_per_w")
-        return float(np.interp(value, current[start:], axis[start:]))
-    ratio = curve["gm"] / (curve["id"] * table.record["width_um"])
+        return float(np.interp(math.log(value), np.log(current[start:]), axis[start:]))
+    ratio = values["gm"] / values["id"]
     start = monotonic_tail(ratio, rising=False)
     value = within(value, ratio[-1], ratio[start], "gm_id")
     return float(np.interp(value, ratio[start:][::-1], axis[start:][::-1]))
 
 
-def at_gate(table, curve, vgs):
-    axis = table.axes["vgs"]
-    return {quantity: float(np.interp(vgs, axis, values)) for quantity, values in curve.items()}
+def at_gate(table, values, vgs):
+    stacked = np.stack([np.log(np.maximum(values[quantity], FLOOR)) if quantity in POSITIVE else values[quantity]
+                        for quantity in table.quantities])
+    read = cubic(table.axes["vgs"], stacked[:, None, :], np.array([[vgs]]))[:, 0, 0]
+    return {quantity: float(np.exp(value) if quantity in POSITIVE else value)
+            for quantity, value in zip(table.quantities, read)}
 
 
-def lookup(table, l, vds, vsb, *, w=None, vgs=None, gm_id=None, id_per_w=None):
+def lookup(table, l, vds, vsb, *, w, fingers=1, vgs=None, gm_id=None, id_per_w=None):
+    """One device of fingers of width w at L, V_DS and V_SB, found by one key: vgs, gm_id or id_per_w (A per um)."""
     keys = {name: value for name, value in (("vgs", vgs), ("gm_id", gm_id), ("id_per_w", id_per_w)) if value is not None}
     if len(keys) != 1:
         raise TableError("give exactly one key of vgs, gm_id or id_per_w")
     (key, value), = keys.items()
-    width = table.record["width_um"]
-    w = width if w is None else w
-    lengths = table.axes["l_um"]
-    lower, upper, _ = bracket(lengths, l, "l")
+    l, vds, vsb, w, value = (finite(name, number) for name, number in
+                             (("l", l), ("vds", vds), ("vsb", vsb), ("w", w), (key, value)))
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise TableError(f"fingers = {fingers!r} must be a whole number of at least 1")
+    width = width_index(table, w)
 
-    # weigh the two lengths in 1/L, as the kit's binned parameters vary with 1/L
-    weight = (1 / l - 1 / lengths[lower]) / (1 / lengths[upper] - 1 / lengths[lower])
-    weight = float(min(max(weight, 0.0), 1.0))
-
-    # a length of zero weight is left out, so that a request on a grid length is not refused by its neighbour
-    normalised = []
-    shares = [(index, share) for index, share in ((lower, 1 - weight), (upper, weight)) if share > 0]
-    for index, _ in shares:
-        length = float(lengths[index])
-        curve = curves(table, index, vsb, vds)
-        wanted = value * l / length if key == "id_per_w" else value
-        gate = gate_voltage(table, curve, key, wanted)
-        values = at_gate(table, curve, gate)
-        current = values["id"] * width
-        normalised.append({
-            "vgs": gate,
-            "id_l_w": values["id"] * length,
-            "gm_id": values["gm"] / current,
-            "gmb_id": values["gmb"] / current,
-            "gds_l": values["gds"] / width * length,
-            "cgg_wl": values["cgg"] / (width * length),
-            "cgd_w": values["cgd"] / width,
-            "vth": values["vth"],
-            "vdsat": values["vdsat"],
-        })
-    mixed = {name: sum(values[name] * share for values, (_, share) in zip(normalised, shares)) for name in normalised[0]}
-    current = mixed["id_l_w"] / l * w
-    return Point(vgs=mixed["vgs"], id=current, gm=mixed["gm_id"] * current, gds=mixed["gds_l"] / l * w,
-                 gmb=mixed["gmb_id"] * current, cgg=mixed["cgg_wl"] * w * l, cgd=mixed["cgd_w"] * w,
-                 vth=mixed["vth"], vdsat=mixed["vdsat"])
+    values = curve(table, width, l, vds, vsb)
+    gate = gate_voltage(table, values, key, value)
+    point = at_gate(table, values, gate)
+    total = w * fingers
+    return Point(vgs=gate, id=point["id"] * total, isub=point["isub"] * total, gm=point["gm"] * total,
+                 gds=point["gds"] * total, gmb=point["gmb"] * total, cgg=point["cgg"] * total,
+                 cgd=point["cgd"] * total, vth=point["vth"], vdsat=point["vdsat"])

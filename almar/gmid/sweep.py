@@ -10,7 +10,8 @@ from almar.gmid.lookup import table_axes, table_record, write_table
 
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
 DONE = "almar sweep complete"
-PARAMETERS = ("gm", "gds", "gmbs", "cgg", "cgd", "cgso", "cgdo", "cgbo", "vth", "vdsat")
+PARAMETERS = ("id", "isub", "gm", "gds", "gmbs", "cgg", "cgd", "cgso", "cgdo", "cgbo", "vth", "vdsat")
+SWEEP = "v-sweep"
 
 
 class SweepError(RuntimeError):
@@ -36,9 +37,11 @@ def instance(device, index):
 
 
 def vectors(device, index):
-    names = [f"vd{index}#branch"]
-    names += [f"@{instance(device, index)}[{parameter}]" for parameter in PARAMETERS]
-    return names
+    return [f"@{instance(device, index)}[{parameter}]" for parameter in PARAMETERS]
+
+
+def block_name(vsb, vds):
+    return f"sweep_{number(vsb)}_{number(vds)}.raw"
 
 
 def deck(device, process, temperature, library=None):
@@ -51,10 +54,10 @@ def deck(device, process, temperature, library=None):
              "vg g 0 0",
              "vd d 0 0",
              "vb b 0 0"]
-    for index, length in enumerate(grid.LENGTHS_UM):
-        lines.append(f"vd{index} d d{index} 0")
-        lines.append(f"xm{index} d{index} g 0 b {model} W={number(grid.WIDTH_UM)} L={number(length)} nf=1")
-    saved = [name for index in range(len(grid.LENGTHS_UM)) for name in vectors(device, index)]
+    devices = grid.sweep_devices()
+    for index, (width, length) in enumerate(devices):
+        lines.append(f"xm{index} d g 0 b {model} W={number(width)} L={number(length)} nf=1")
+    saved = [name for index in range(len(devices)) for name in vectors(device, index)]
     lines.append(".save " + " ".join(saved))
 
     stop = sign * grid.VGS_STOP
@@ -64,14 +67,13 @@ def deck(device, process, temperature, library=None):
     lines += [".control",
               "set num_threads=1",
               f"set rndseed={grid.SEED}",
-              "set wr_singlescale",
-              "set wr_vecnames",
+              "set filetype=binary",
               f"foreach vsb {' '.join(number(v) for v in grid.VSB)}",
               f"  foreach vds {' '.join(number(v) for v in grid.VDS)}",
               f"    alter vb dc = {body_sign}$vsb",
               f"    alter vd dc = {drain_sign}$vds",
               f"    dc vg 0 {number(stop)} {number(step)}",
-              "    wrdata sweep_{$vsb}_{$vds}.txt " + " ".join(saved),
+              "    write sweep_{$vsb}_{$vds}.raw " + " ".join(saved),
               "    destroy all",
               "  end",
               "end",
@@ -81,54 +83,90 @@ def deck(device, process, temperature, library=None):
     return "\n".join(lines) + "\n"
 
 
-def read_block(path, device):
+def read_raw(path):
+    """Names and data of an ngspice binary raw file holding one real plot."""
     if not path.is_file():
         raise SweepError(f"{path.name} was not written")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise SweepError(f"{path.name}: unreadable data ({error})") from None
-    if data.shape != (grid.VGS_POINTS, len(header)):
-        raise SweepError(f"{path.name}: {data.shape[0]} rows of {data.shape[1] if data.ndim == 2 else 0} columns, "
-                         f"expected {grid.VGS_POINTS} of {len(header)}")
+    content = path.read_bytes()
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise SweepError(f"{path.name}: no binary section")
+    header = content[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    names = []
+    listing = False
+    for line in header:
+        if listing:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit():
+                raise SweepError(f"{path.name}: unreadable variable line '{line.strip()}'")
+            names.append(parts[1])
+            continue
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            listing = True
+        else:
+            fields[key] = value.strip()
+    if fields.get("Flags") != "real":
+        raise SweepError(f"{path.name}: flags '{fields.get('Flags')}', expected real")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SweepError(f"{path.name}: no variable or point count in the header") from None
+    if count != len(names):
+        raise SweepError(f"{path.name}: {len(names)} variables listed, header says {count}")
+    body = content[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise SweepError(f"{path.name}: {len(body)} bytes of data, expected {8 * count * points}")
+    data = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    # ngspice wraps current vectors as i(...) and the sweep as v(v-sweep)
+    names = [name[2:-1] if name[:2] in ("i(", "v(") and name.endswith(")") else name for name in names]
+    return names, data
+
+
+def read_block(path, device):
+    names, data = read_raw(path)
+    if data.shape[0] != grid.VGS_POINTS:
+        raise SweepError(f"{path.name}: {data.shape[0]} points, expected {grid.VGS_POINTS}")
     if not np.all(np.isfinite(data)):
         raise SweepError(f"{path.name}: holds values that are not finite")
-    columns = {name: data[:, position] for position, name in enumerate(header)}
-    sweep = np.abs(columns["v-sweep"])
-    if not np.allclose(sweep, grid.vgs_axis(), atol=1e-6):
+    columns = dict(zip(names, data.T))
+    if SWEEP not in columns:
+        raise SweepError(f"{path.name}: no column {SWEEP}")
+    if not np.allclose(np.abs(columns[SWEEP]), grid.vgs_axis(), atol=1e-6):
         raise SweepError(f"{path.name}: the V_GS axis differs from the grid")
-    block = {quantity: np.empty((len(grid.LENGTHS_UM), grid.VGS_POINTS)) for quantity in grid.QUANTITIES}
-    for index in range(len(grid.LENGTHS_UM)):
+    devices = grid.sweep_devices()
+    block = {quantity: np.empty((len(devices), grid.VGS_POINTS)) for quantity in grid.QUANTITIES}
+    for index, (width, _) in enumerate(devices):
         def column(parameter):
             name = f"@{instance(device, index)}[{parameter}]"
             if name not in columns:
                 raise SweepError(f"{path.name}: no column {name}")
             return columns[name]
 
-        current = columns.get(f"vd{index}#branch")
-        if current is None:
-            raise SweepError(f"{path.name}: no column vd{index}#branch")
-        block["id"][index] = np.abs(current) / grid.WIDTH_UM
-        block["gm"][index] = np.abs(column("gm"))
-        block["gds"][index] = np.abs(column("gds"))
-        block["gmb"][index] = np.abs(column("gmbs"))
-        block["cgg"][index] = column("cgg") + column("cgso") + column("cgdo") + column("cgbo")
-        block["cgd"][index] = column("cgdo") - column("cgd")
+        block["id"][index] = np.abs(column("id")) / width
+        block["isub"][index] = np.abs(column("isub")) / width
+        block["gm"][index] = np.abs(column("gm")) / width
+        block["gds"][index] = np.abs(column("gds")) / width
+        block["gmb"][index] = np.abs(column("gmbs")) / width
+        block["cgg"][index] = (column("cgg") + column("cgso") + column("cgdo") + column("cgbo")) / width
+        block["cgd"][index] = (column("cgdo") - column("cgd")) / width
         block["vth"][index] = np.abs(column("vth"))
         block["vdsat"][index] = np.abs(column("vdsat"))
     return block
 
 
 def collect(folder, device):
-    shape = (len(grid.LENGTHS_UM), len(grid.VSB), len(grid.VDS), grid.VGS_POINTS)
+    widths, lengths = len(grid.WIDTHS_UM), len(grid.LENGTHS_UM)
+    shape = (widths, lengths, len(grid.VSB), len(grid.VDS), grid.VGS_POINTS)
     arrays = {quantity: np.empty(shape) for quantity in grid.QUANTITIES}
     for body_index, vsb in enumerate(grid.VSB):
         for drain_index, vds in enumerate(grid.VDS):
-            block = read_block(folder / f"sweep_{number(vsb)}_{number(vds)}.txt", device)
+            block = read_block(folder / block_name(vsb, vds), device)
             for quantity in grid.QUANTITIES:
-                arrays[quantity][:, body_index, drain_index, :] = block[quantity]
+                arrays[quantity][:, :, body_index, drain_index, :] = block[quantity].reshape(
+                    widths, lengths, grid.VGS_POINTS)
     return arrays
 
 
@@ -160,4 +198,9 @@ def run(device, process, temperature, build="build/tables", ngspice="ngspice"):
             raise SweepError(f"{device} {name}: ngspice reported '{line.strip()}'")
 
     arrays = collect(folder, device)
-    return write_table(target, table_record(device, process, temperature), table_axes(), arrays)
+    path = write_table(target, table_record(device, process, temperature), table_axes(), arrays)
+
+    # the raw sweeps are many times the table's size, so only the deck and the log stay
+    for raw in folder.glob("*.raw"):
+        raw.unlink()
+    return path
