@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from reading the plan and from hand calculation, before any design work. Each finding below gives the failing case, its severity, the fix in the plan or the reason for none, and the test or run that covers it. A finding whose test does not exist yet is listed in ``signoff/pending`` as ``almar:review:<ID>``.
+The first three sections hold findings that came from reading the plan and from hand calculation. The fourth holds findings of probes of the built tables, lookup, netlist writer and checks. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test does not exist yet is listed in ``signoff/pending`` as ``almar:review:<ID>``.
 
 High severity means that a row of the specification or a planted fault could pass while the design is wrong, or that CI could not finish. Medium means that a figure would be wrong or a step would fail loudly. Low means that the finding did not hold.
 
@@ -98,6 +98,136 @@ These cases concern the comparator, which is not built yet. Each rule below is t
      - A wake bench releases ``pd`` with a 10 mV input of each polarity and requires a correct, stable output within 3 us at every corner. This is a project check, because the locked comparator rows hold no wake limit.
      - The comparator wake bench. Not built yet.
 
+Findings on the changed plan
+----------------------------
+
+These findings come from the review of the plan after the first landing. The reviewer worked the cases by hand and ran about 20 single-thread operating points of small structures of 5 um fingers. R15 and R18 are covered by the tables and the lookup. R14, R16 and R17 belong to the sizing and the Monte Carlo run, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R14
+     - The relations never see the resistor and capacitor corners. With RB alone at about 40 kOhm, res_high_po at 1.21 times nominal at ss_hot_low drops V_SD of the replica MB2 to 0.28 V, under its V_dsat of 0.365 V, and the output common mode moves by at least 27 mV against the 20 mV row.
+     - High
+     - Sizing evaluates every relation at the five sign-off corners with their supply and the kit's resistor and MIM values. The replica reference gets two relations of its own: V_SD of MB2 at least V_dsat + 150 mV, and within 50 mV of V_SD of M3.
+     - The sizing test at ss_hot_low and fs_hot_high and ``spec:output_cm_error`` at five corners. Not built yet.
+   * - R15
+     - With 5 um fingers and L of at most 4 um the weakest gcn diode is 5/4, which leaves the sink M9 short of its V_dsat + 150 mV rule at every corner.
+     - High
+     - The tables hold lengths of 6 and 8 um and a finger width of 2 um beside 5 um.
+     - ``test_a_longer_or_narrower_diode_clears_the_sink_headroom`` in ``tests/test_headroom.py`` works the stack of the gcn diode at Ib and M7 and M9 at 4 x 5/1 um and 2 Ib from the tables at the five sign-off corners. The 5/4 diode leaves M9 53 to 63 mV short, a 5/8 diode clears it by 48 mV or more and a 2/4 diode by 100 mV or more. ``test_stack_from_the_tables_matches_ngspice`` holds gcn and the drain of M9 to ngspice within 5 mV at tt, where they agree within 0.3 mV. The relation that sizes the diode belongs to the sizing.
+   * - R16
+     - A ``[[rebuilt]]`` check of a file that the build overwrites proves nothing, because sizing would write the committed ``design/amplifier.json`` before sign-off compares it.
+     - Medium
+     - Sizing and views write under ``build/``, and ``[[rebuilt]]`` compares those files with the committed copies.
+     - The ``[[rebuilt]]`` entry in ``signoff run``. Not built yet.
+   * - R17
+     - The mismatch rows run at the typical corner only, so the 40 samples never see ss_hot_low, where the error of R14 and the lowest gm/ID of M15 sit.
+     - Medium
+     - The locked rows stay. ``make montecarlo`` adds 40 samples of the op bench at ss_hot_low and fs_hot_high outside CI, and a miss there is a listed row.
+     - ``make montecarlo``. Not built yet.
+   * - R18
+     - A nested ``.dc`` at 25 mV steps of V_DS multiplies the data by 14.6, to about 4.3 GB of raw sweep text and 1.65 GB of tables, past the 3 GB beyond which sign-off treats each fault's copy of the build differently.
+     - High
+     - V_DS points are added where gds changes fastest, the current is interpolated across V_SB as its logarithm at equal V_GS - V_th, the sweeps are written as binary raw files and deleted once a table is written, and the tables are stored in single precision.
+     - ``test_complete_run_writes_a_table_and_deletes_the_sweeps`` in ``tests/test_sweep.py``. ``make bench-tables`` gives the size of the 30 tables, and the off-grid test gives the accuracy. The README holds both figures.
+
+Findings of the probes
+----------------------
+
+The landed tables, lookup, netlist writer and checks were probed in three ways. The lookup was compared with single-device ngspice runs at 160 random off-grid points, the finger forms of one device were simulated side by side, and small mutations were planted in copies of the ring check, the centroid measurement and the lookup. R31 to R33 were found while the repairs were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R19
+     - ngspice chooses a kit model bin from the total W of an ``nf`` device and evaluates it at the finger width, and the kit's corner threshold shift also takes the total W. At tt, L = 1 um and V_DS = 1.65 V, ``W=32 nf=8`` carried 89.6 uA at V_GS = 1.0 V against 83.3 uA for eight 4 um fingers, and a PMOS 16 % less. Magic extracts one device per finger, so the schematic and the extracted netlist simulated differently.
+     - High
+     - The SPICE writer writes one kit instance per finger with W the finger width, nf = 1, and ad, as, pd and ps of the strips that the layout draws. An inner strip is shared by two fingers, and every perimeter runs round its strip, because the kit's models take perMod = 1.
+     - ``tests/test_spice.py`` checks the finger lines of 1, 2, 3 and 8 fingers against hand values and the summed areas against the drawn GDS. ``make extracted-currents`` simulates the input pair's schematic and Magic's extraction at the five corners, which agree within 0.001 pA. LVS matches 20 devices and 6 ports.
+   * - R20
+     - The tables held one finger width, 5 um. A 4 um PMOS finger read 4.5 % low in I_D and 3 % high in gm/ID at tt.
+     - Medium
+     - The tables hold fingers of 2 and 5 um. The lookup takes the finger width and the finger count, and refuses a width that no table holds.
+     - ``test_width_that_no_table_holds_is_refused`` and ``test_each_finger_width_reads_its_own_plane`` in ``tests/test_lookup.py``.
+   * - R21
+     - Off the grid, gds differed from ngspice by a median of 5.4 % and at worst a factor of 2, nearly always high, where V_DS lay between two coarse steps near the edge of saturation. gm was off by up to 5 % there.
+     - High
+     - V_DS points of 0.15, 0.25, 0.4, 0.575, 0.65 and 1.0 V are added, and every quantity is interpolated across V_DS and V_SB through the three nearest points, currents and conductances as logarithms.
+     - The off-grid test ``tests/test_lookup_offgrid.py``, whose 54 cases all pass. Its worst gds is 2.0 % and its worst gm 0.8 % (``make bench-lookup``). A wider probe of 2,085 points found gds past 5 % at 9 of them, all a PMOS at large overdrive with V_SD between 0.75 and 1.0 V. The two worst are listed misses in ``test_lookup_at_the_worst_points_of_the_probe``, at +7.2 % and -5.9 %.
+   * - R22
+     - Below 0.15 V of overdrive the current read high by a median of 10 % and up to 17 % between V_SB grid points, and the V_GS that the gm/ID key returned gave a gm/ID up to 19 % above the request.
+     - High
+     - Each neighbouring plane is read at the overdrive of the request, with V_th itself interpolated through three V_SB points, and currents are blended as logarithms.
+     - ``test_threshold_shift_with_body_is_followed_in_weak_inversion`` in ``tests/test_lookup.py`` and the off-grid test, whose gm/ID key is within 0.4 % in every case.
+   * - R23
+     - The table's I_D was the drain terminal current, which holds the substrate current. For a PMOS above 2.5 V of V_SD with L between 1.5 and 2 um the substrate current changes by four decades across the kit's bin edge at 2 um, so the interpolated terminal current read 37 % low while the channel current read 9 % high.
+     - Medium
+     - The table stores the channel current and the substrate current apart. ``Point.id`` and the I_D/W key are the channel current and ``Point.terminal`` is their sum. The accuracy tests compare the channel current with ngspice's channel current.
+     - ``test_substrate_current_is_its_own_quantity`` in ``tests/test_lookup.py`` and the two accuracy tests.
+   * - R24
+     - The raw sweep text stayed in ``build/`` after each table was written, and nothing held the build or the table time to a budget.
+     - Medium
+     - The sweeps are binary raw files that are deleted once their table is written, the tables are stored in single precision, and ``make bench-tables`` reports the time and the size.
+     - ``test_complete_run_writes_a_table_and_deletes_the_sweeps`` in ``tests/test_sweep.py`` and the figures of ``make bench-tables`` in the README.
+   * - R25
+     - The only accuracy test sat at one L and one V_DS, with V_SB on the grid, and compared I_D and gm only. gds, C_gg or gmb could be doubled and every test passed.
+     - High
+     - A test draws 54 off-grid points with a fixed seed over both devices, tt, ss and ff, three temperatures and both finger widths, and compares I_D, gm, gds, C_gg and gmb with ngspice, and the gm/ID that ngspice gives at the V_GS that the gm/ID key returns. C_gg in ngspice is taken from the gate current of an AC run, apart from the operating-point capacitances that the table stores. The fixed-gate test compares the same five quantities.
+     - ``tests/test_lookup_offgrid.py`` and ``tests/test_lookup_accuracy.py``. Planted copies with gds, C_gg or gmb doubled fail both.
+   * - R26
+     - The ring check passed five planted mutations: a p+ ring that ignores its implant, a gate with neither implant, an n+ ring off the n-well, an NMOS typed without the n-well condition, and a ring area taken as a tap polygon's bounding box.
+     - High
+     - No change to the check. A case was written for each mutation.
+     - ``test_nmos_inside_n_ring_fails``, ``test_gate_without_implant_fails``, ``test_nmos_implant_on_n_well_fails``, ``test_pmos_whose_well_reaches_one_side_of_the_ring_fails`` and ``test_nmos_inside_the_box_of_a_tap_but_not_its_hole_fails`` in ``tests/test_rings.py``. Each fails on its planted copy.
+   * - R27
+     - The centroid measurement passed three planted mutations: the offset taken in x only, the gate-area comparison dropped, and the limit moved from 5 to 6 nm.
+     - Medium
+     - No change to the measurement. Gates are moved in y as well as x, the case just past the limit sits at 5.625 nm, and a case has equal finger counts and unequal gate area.
+     - ``test_offset_at_the_limit_passes``, ``test_offset_just_past_the_limit_fails`` and ``test_unequal_gate_area_on_one_centroid_fails`` in ``tests/test_centroid.py``.
+   * - R28
+     - The lookup passed planted mutations: the temperature or the process comparison dropped from the record check, lengths above 3 um up to 4 um served from the 3 um row, the grid edge tolerance widened from 1e-9 to 4e-3, the monotonic branch started one step early, and the V_SB and V_DS weights swapped or the V_DS weight reversed.
+     - High
+     - No change beyond the rewritten lookup. A case was written for each mutation.
+     - ``test_each_record_field_is_compared_alone``, ``test_every_grid_point_reads_its_own_value``, ``test_edge_tolerance_is_rounding_only``, ``test_monotonic_branch_starts_after_the_last_step_down`` and ``test_body_and_drain_weights_follow_their_axes`` in ``tests/test_lookup.py``. Each fails on its planted copy.
+   * - R29
+     - Bad input was written or misread. Two cells of one name with different contents collapsed into one ``.subckt``. Names that SPICE misreads (a net ``d 1``, a device ``M 1``, ports ``a`` and ``A``, devices ``M1`` and ``m1``, a cell named as a kit device) were written. An unknown ``--device`` swept all 30 tables. W of nan raised a bare ValueError, the lookup divided by a zero width and returned a negative current for a negative one, a temperature stored as text failed with a format error, the table record's model, polarity and axes went unchecked, a temperature of 27.0 found no table, and a layout written to a folder left a ``.partial`` file.
+     - Medium
+     - Each is refused with an error that names the field, and nothing is written.
+     - ``tests/test_description.py``, ``tests/test_spice.py`` and, for the lookup and the tables, ``test_width_must_be_positive``, ``test_numbers_must_be_finite``, ``test_temperature_stored_as_text_is_refused``, ``test_axes_of_another_grid_are_refused`` and ``test_temperature_given_as_a_float_opens_the_table`` in ``tests/test_lookup.py``. Resistor ``l``, Capacitor ``w`` and ``l`` and the input pair's bus room have cases at and one grid step past their limits.
+   * - R30
+     - On a fresh clone ``make`` stopped with ``No module named 'gdstk'``, because the virtual environment had to be made by hand.
+     - Low
+     - ``make`` makes ``.venv`` from ``requirements.txt`` when it is missing.
+     - ``make`` followed by ``make check`` on a fresh clone with no virtual environment, and ``.ci/run``.
+   * - R31
+     - ngspice serves a length on a kit bin edge from the shorter bin and a length 1 nm longer from the next one. The two differ by up to 20 %: gds of a 5 um NMOS at ff, 125 C drops by 14 % from L = 1.0001 um to 1.001 um, and a PMOS current near threshold at ss, -40 C by 20 % from 0.6 to 0.6125 um. An interpolation that ran from an edge into the next bin read up to 42 % wrong in gds.
+     - High
+     - Each bin edge of 0.6, 0.8, 1, 2 and 4 um is swept on both sides, at the edge and 5 nm past it, and the lengths 0.55, 0.7, 0.9, 0.95, 1.25 and 5 um are added inside the bins. Interpolation in L runs through the three nearest lengths of one bin, in 1/L.
+     - ``test_length_pieces_split_at_every_bin_edge`` and ``test_length_between_an_edge_and_the_next_bin_uses_both_sides`` in ``tests/test_lookup.py``, and the off-grid test.
+   * - R32
+     - Interpolation along V_GS between the 25 mV steps, linear in the logarithm of the current, read 0.7 to 1 % low near threshold at -40 C, which took one off-grid case past the 2 % limit of gm.
+     - Medium
+     - Each curve is read along V_GS through the four nearest steps.
+     - The off-grid case ``n_ff_m40_04``, now within 0.4 % in I_D and gm.
+   * - R33
+     - For the g5v0d10v5 devices the kit's sf corner shifts V_th of the NMOS by -45 mV and of the PMOS by -80 mV (its ``delvto`` takes the PMOS threshold more negative), so sf is a fast NMOS with a slow PMOS and fs the reverse. At -40 C and V_GS = 1.0 V the NMOS at sf carries 17.2 uA against 7.3 uA at tt. A relation or a corner study that reads the corner names literally picks the wrong worst case.
+     - Medium
+     - The locked corners stay as they are. Sizing and the corner study take each corner from the tables, which hold the kit's own figures, and never from its name.
+     - ``test_kit_sf_corner_is_fast_nmos_and_slow_pmos`` in ``tests/test_lookup_accuracy.py``.
+
 Cell checks
 -----------
 
@@ -115,16 +245,22 @@ The input pair is held to two measurements of ALMAR's own. The ring check reads 
    * - The ring removed, a one-grid-step gap in the ring, an NMOS inside an n+ ring, a missing or garbled GDS
      - ring check fails
      - ``tests/test_rings.py``
-   * - One M1 gate moved by 40 nm (centroids 5 nm apart)
+   * - One M1 gate moved by 40 nm in x or in y (centroids 5 nm apart)
      - passes
      - ``tests/test_centroid.py``
-   * - One M1 or M2 gate moved by 50 nm (centroids 6.25 nm apart)
+   * - One M1 or M2 gate moved by 45 nm in x or in y (centroids 5.625 nm apart)
      - fails
      - ``tests/test_centroid.py``
-   * - Tap pieces meeting only at corners, a diffusion running out over the ring, a PMOS whose n+ ring sits on another well
+   * - Every finger of one device 10 nm longer about its centre (centroids coincide, gate areas differ)
+     - fails
+     - ``tests/test_centroid.py``
+   * - Tap pieces meeting only at corners, a diffusion running out over the ring, a PMOS whose n+ ring sits on another well or reaches the well on one side only
      - ring check fails
      - ``tests/test_rings.py``
-   * - Gates left floating, an input net in two labelled pieces, both input labels on one net
+   * - An NMOS in an n+ ring on or off the well, gates with no implant, an NMOS implant on n-well, an NMOS inside the bounding box of a tap but not in its hole
+     - ring check fails
+     - ``tests/test_rings.py``
+   * - Gates left floating, an input net in two labelled pieces, both input labels on one net, a garbled GDS
      - the centroid measurement fails
      - ``tests/test_centroid.py``
    * - The ring left out of the generator
