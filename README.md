@@ -102,7 +102,7 @@ For the g5v0d10v5 devices the kit's sf corner shifts V_th of the NMOS by -45 mV 
 
 Before the finger widths, lengths and V_DS points were added, all 30 tables took 140.8 s on 2 cores and the lookup served 1,857 to 3,350 requests a second. The new axes hold 8.4 times the points at 1.3 times the sweep time, because the sweeps are written and read as binary raw files, and the lookup is slower because it blends up to 27 whole curves. The build stays under 1 GB, and the tables within the 5 minutes allowed on 2 cores.
 
-CI_TEXT
+On 2026-12-25 `.ci/run` on a clean clone pinned to 2 cores with `taskset -c 0,1` took 5 min 52 s, of which the tables took 176 s, the unit tests 88 s and sign-off's two faults 73 s. `make` followed by `make check` on a fresh clone with no virtual environment, pinned to 6 cores, took 3 min 34 s.
 
 ## Tools
 
