@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from almar.devices import (KIT_NAMESPACE, Capacitor, DescriptionError, Mos, Resistor, describe_name, nets_of,
+from almar.devices import (KIT_NAMESPACE, Capacitor, DescriptionError, Mos, Resistor, describe_name,
                            spice_names, spice_safe)
 
 
@@ -114,12 +114,7 @@ class Cell:
                 yield f"instance {instance.name}", f"connections[{port}]", net
 
     def nets(self):
-        found = set()
-        for device in self.devices:
-            found.update(nets_of(device))
-        for instance in self.instances:
-            found.update(instance.connections.values())
-        return found
+        return {net for _, _, net in self._net_uses()}
 
     def device(self, name):
         for device in self.devices:

@@ -176,10 +176,6 @@ class Capacitor:
         _check_nets(self, self.terminals)
 
 
-def nets_of(device):
-    return [getattr(device, name) for name in device.terminals]
-
-
 def spice_names(device):
     """The names under which a device's kit instances are written, without the leading X."""
     return device.finger_names if isinstance(device, Mos) else [device.name]

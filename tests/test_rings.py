@@ -14,11 +14,7 @@ def test_built_cell_passes(pair_gds):
 
 
 def test_ring_removed_fails(pair_gds, tmp_path):
-    def remove_ring(cell):
-        for polygon in on_layer(cell, layers.TAP):
-            cell.remove(polygon)
-
-    report = check_file(edited_copy(pair_gds, tmp_path / "no_ring.gds", remove_ring))
+    report = check_file(edited_copy(pair_gds, tmp_path / "no_ring.gds", lambda cell: replace_layer(cell, layers.TAP, [])))
     assert not report.passed
     assert len(report.failures) == 20
     assert "outside a closed p+ tap ring" in report.text()
@@ -63,11 +59,8 @@ def test_nmos_inside_n_ring_fails(pair_gds, tmp_path, ring_on_well):
 
 
 def test_gate_without_implant_fails(pair_gds, tmp_path):
-    def strip_implant(cell):
-        for polygon in on_layer(cell, layers.NSDM):
-            cell.remove(polygon)
-
-    report = check_file(edited_copy(pair_gds, tmp_path / "no_implant.gds", strip_implant))
+    report = check_file(edited_copy(pair_gds, tmp_path / "no_implant.gds",
+                                    lambda cell: replace_layer(cell, layers.NSDM, [])))
     assert not report.passed
     assert len(report.failures) == 20
     assert "neither an NMOS nor a PMOS implant and well" in report.text()
