@@ -16,6 +16,11 @@ RESISTOR_MODELS = {
     "sky130_fd_pr__res_high_po_1p41": {"w": 1.41},
     "sky130_fd_pr__res_high_po_2p85": {"w": 2.85},
     "sky130_fd_pr__res_high_po_5p73": {"w": 5.73},
+    "sky130_fd_pr__res_xhigh_po_0p35": {"w": 0.35},
+    "sky130_fd_pr__res_xhigh_po_0p69": {"w": 0.69},
+    "sky130_fd_pr__res_xhigh_po_1p41": {"w": 1.41},
+    "sky130_fd_pr__res_xhigh_po_2p85": {"w": 2.85},
+    "sky130_fd_pr__res_xhigh_po_5p73": {"w": 5.73},
 }
 
 CAPACITOR_MODELS = {

@@ -1,0 +1,141 @@
+import os
+import re
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from almar.gmid.sweep import kit_library
+from almar.passives import NOMINAL, Passives, PassiveError
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "amplifier.limits.toml"
+CORNERS = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+RESISTORS = [("sky130_fd_pr__res_high_po_0p35", 1), ("sky130_fd_pr__res_high_po_0p35", 10),
+             ("sky130_fd_pr__res_xhigh_po_0p35", 1), ("sky130_fd_pr__res_xhigh_po_0p35", 10)]
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+CAPACITORS = [(10, 10), (30, 30), (5, 40)]
+FREQUENCY_HZ = 1e6
+TOLERANCE = 0.005
+
+# the parameter files name the typical corner nom and the rescap files name it typical
+PARAMETER_NAMES = {"nominal": "nom", "high": "high", "low": "low"}
+RESCAP_NAMES = {"nominal": "typical", "high": "high", "low": "low"}
+
+
+def header(entry):
+    combined = kit_library().parent
+    process, res, cap = entry["process"], entry.get("res", "nominal"), entry.get("cap", "nominal")
+    rescap = f"res_{RESCAP_NAMES[res]}__cap_{RESCAP_NAMES[cap]}"
+    files = [f"continuous/parameters_fet_{process}.spice",
+             f"continuous/parameters_res_{PARAMETER_NAMES[res]}.spice",
+             f"continuous/parameters_cap_{PARAMETER_NAMES[cap]}.spice"]
+    files += [f"continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    for name in files:
+        assert (combined / name).is_file(), f"the kit has no {combined / name}"
+    lines = [f"* passives at {entry['name']}"]
+    lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    lines += [f".include {combined / name}" for name in files]
+    return lines + [".option seed=1", f".temp {entry['temp']}"]
+
+
+def deck(entry):
+    lines = header(entry)
+    for index, (model, length) in enumerate(RESISTORS):
+        lines += [f"vforce{index} r{index} 0 1", f"xr{index} r{index} m{index} 0 {model} L={length}",
+                  f"vmeter{index} m{index} 0 0"]
+    for index, (width, length) in enumerate(CAPACITORS, start=len(RESISTORS)):
+        lines += [f"vforce{index} c{index} 0 0 ac 1", f"xc{index} c{index} m{index} {MIM} W={width} L={length}",
+                  f"vmeter{index} m{index} 0 0"]
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"let figure{index} = 1/i(vmeter{index})" for index in range(len(RESISTORS))]
+    lines += [f"print figure{index}" for index in range(len(RESISTORS))]
+    lines.append(f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}")
+    for index in range(len(RESISTORS), len(RESISTORS) + len(CAPACITORS)):
+        lines += [f"let figure{index} = imag(i(vmeter{index}))/(2*pi*{FREQUENCY_HZ:g})", f"print figure{index}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def simulate(folder, text, program="ngspice"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text((kit_library().parents[1] / "ngspice" / "spinit").read_text())
+    (folder / "passives.sp").write_text(text)
+    try:
+        result = subprocess.run([program, "-b", "passives.sp"], cwd=folder, capture_output=True, text=True,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except FileNotFoundError:
+        raise AssertionError(f"{program} cannot be run, so the passive figures cannot be simulated") from None
+    assert result.returncode == 0, f"{program} exited with {result.returncode}\n{result.stdout}{result.stderr}"
+    found = {int(index): float(value)
+             for index, value in re.findall(r"^figure(\d+) = (\S+)", result.stdout, re.MULTILINE)}
+    missing = set(range(len(RESISTORS) + len(CAPACITORS))) - set(found)
+    assert not missing, f"{folder / 'passives.sp'} printed no figure {sorted(missing)}\n{result.stdout}"
+    return found
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    root = tmp_path_factory.mktemp("passives")
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        runs = {name: pool.submit(simulate, root / name, deck(entry)) for name, entry in CORNERS.items()}
+        return {name: run.result() for name, run in runs.items()}
+
+
+@pytest.mark.parametrize("name", sorted(CORNERS))
+def test_figures_match_ngspice(simulated, name):
+    entry = CORNERS[name]
+    passives = Passives(entry.get("res", "nominal"), entry.get("cap", "nominal"), entry["temp"])
+    expected = [passives.resistance(model, length) for model, length in RESISTORS]
+    expected += [passives.capacitance(MIM, width, length) for width, length in CAPACITORS]
+    labels = [f"{model} L = {length} um" for model, length in RESISTORS]
+    labels += [f"{MIM} {width} x {length} um" for width, length in CAPACITORS]
+
+    misses = []
+    for index, (label, figure) in enumerate(zip(labels, expected)):
+        error = figure / simulated[name][index] - 1
+        print(f"{name} {label}: {figure:.5e} from the figures, {simulated[name][index]:.5e} from ngspice, "
+              f"{100 * error:+.3f} %")
+        if abs(error) > TOLERANCE:
+            misses.append(label)
+    assert not misses, f"figures disagree with ngspice at {name}: {', '.join(misses)}"
+
+
+def test_missing_ngspice_fails(tmp_path):
+    with pytest.raises(AssertionError, match="cannot be run"):
+        simulate(tmp_path, deck(CORNERS["tt"]), program=str(tmp_path / "absent" / "ngspice"))
+
+
+def test_silent_deck_fails(tmp_path):
+    program = tmp_path / "ngspice"
+    program.write_text("#!/bin/sh\necho figure0 = 1000\n")
+    program.chmod(0o755)
+    with pytest.raises(AssertionError, match=r"printed no figure \[1, 2, 3, 4, 5, 6\]"):
+        simulate(tmp_path / "run", deck(CORNERS["tt"]), program=str(program))
+
+
+def test_unknown_names_are_refused():
+    with pytest.raises(PassiveError, match="no resistor figures for sky130_fd_pr__res_high_po_0p69"):
+        NOMINAL.resistance("sky130_fd_pr__res_high_po_0p69", 10)
+    with pytest.raises(PassiveError, match="no capacitor figures for sky130_fd_pr__cap_mim_m4_2"):
+        NOMINAL.capacitance("sky130_fd_pr__cap_mim_m4_2", 10, 10)
+    with pytest.raises(PassiveError, match="at res typical"):
+        Passives("typical", "nominal", 27).resistance("sky130_fd_pr__res_high_po_0p35", 10)
+    with pytest.raises(PassiveError, match="at res high and 27 C"):
+        Passives("high", "nominal", 27).resistance("sky130_fd_pr__res_high_po_0p35", 10)
+    with pytest.raises(PassiveError, match="at cap typical"):
+        Passives("nominal", "typical", 27).capacitance(MIM, 10, 10)
+
+
+@pytest.mark.parametrize("name", sorted(CORNERS))
+def test_inverses(name):
+    entry = CORNERS[name]
+    passives = Passives(entry.get("res", "nominal"), entry.get("cap", "nominal"), entry["temp"])
+    for model, length in RESISTORS:
+        assert passives.resistor_length(model, passives.resistance(model, length)) == pytest.approx(length, rel=1e-12)
+    for side in (2, 10, 30):
+        assert passives.square_side(MIM, passives.capacitance(MIM, side, side)) == pytest.approx(side, rel=1e-12)

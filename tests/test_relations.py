@@ -1,0 +1,160 @@
+import math
+
+import pytest
+
+from almar import relations
+from almar.relations import Check, RelationError
+
+
+def test_balance_currents():
+    currents = relations.balance_currents(30e-6)
+    assert currents == pytest.approx({"M18": 30e-6 / 3, "M19": 2 * 30e-6 / 3, "M21": 30e-6, "M20": 30e-6,
+                                      "M9": 2 * 30e-6, "M10": 2 * 30e-6}, rel=1e-12)
+    assert currents["M19"] == pytest.approx(20e-6, rel=1e-12)
+
+
+def test_first_stage_resistance():
+    # sink side 100 uS * 500 k * 2 M = 1e8, source side 200 uS * 1 M * (3 M || 1.5 M) = 2e8
+    r_o1 = relations.first_stage_resistance(gm7=100e-6, ro7=500e3, ro9=2e6, gm5=200e-6, ro5=1e6, ro3=3e6, ro1=1.5e6)
+    assert r_o1 == pytest.approx(1e8 * 2e8 / (1e8 + 2e8), rel=1e-9)
+
+
+def test_dc_gain():
+    # 300 uS * 100 M * 1 mS * (100 k || 100 k || 50 k = 25 k)
+    gain = relations.dc_gain(gm1=300e-6, r_o1=100e6, gm11=1e-3, ro11=100e3, ro13=100e3, rs=50e3)
+    assert gain == pytest.approx(300e-6 * 100e6 * 1e-3 * 25e3, rel=1e-9)
+
+
+def test_unity_gain_frequency():
+    assert relations.unity_gain_frequency(gm1=300e-6, cc=2e-12) == pytest.approx(1.5e8, rel=1e-12)
+
+
+def test_nulling_zero_on_both_sides():
+    # 1/gm11 = 1 k, so R_z = 3 k leaves 2 k and R_z = 500 leaves -500
+    assert relations.nulling_zero(cc=2e-12, rz=3e3, gm11=1e-3) == pytest.approx(1 / (2e-12 * 2e3), rel=1e-9)
+    assert relations.nulling_zero(cc=2e-12, rz=500.0, gm11=1e-3) == pytest.approx(-1 / (2e-12 * 500), rel=1e-9)
+    assert relations.nulling_zero(cc=2e-12, rz=1e3, gm11=1e-3) == math.inf
+
+
+def test_output_pole():
+    pole = relations.output_pole(gm11=1.5e-3, cl=2e-12, cs=0.8e-12, cgd11=0.2e-12)
+    assert pole == pytest.approx(1.5e-3 / 3e-12, rel=1e-12)
+
+
+def test_nulling_resistor_cancels_the_output_pole():
+    rz = relations.nulling_resistor(gm11=1.5e-3, cc=2e-12, cl=2e-12, cs=0.8e-12, cgd11=0.2e-12)
+    assert rz == pytest.approx(1 / 1.5e-3 + 3e-12 / (1.5e-3 * 2e-12), rel=1e-12)
+    pole = relations.output_pole(gm11=1.5e-3, cl=2e-12, cs=0.8e-12, cgd11=0.2e-12)
+    assert relations.nulling_zero(cc=2e-12, rz=rz, gm11=1.5e-3) == pytest.approx(pole, rel=1e-9)
+
+
+def test_phase_margin():
+    assert relations.phase_margin(1e8) == pytest.approx(90.0)
+    assert relations.phase_margin(1e8, poles=[1e8]) == pytest.approx(45.0)
+    assert relations.phase_margin(1e8, poles=[1e8], zeros=[-1e8]) == pytest.approx(0.0, abs=1e-9)
+    assert relations.phase_margin(1e8, poles=[1e8], zeros=[1e8]) == pytest.approx(90.0)
+    assert relations.phase_margin(1e8, poles=[1e8], zeros=[math.inf]) == pytest.approx(45.0)
+
+
+@pytest.mark.parametrize("zero", [0.0, math.nan], ids=["zero", "nan"])
+def test_phase_margin_refuses_a_garbled_zero(zero):
+    with pytest.raises(ValueError, match="must be finite and not zero"):
+        relations.phase_margin(1e8, poles=[1e8], zeros=[zero])
+
+
+def test_cm_crossover():
+    assert relations.cm_crossover(gm15=50e-6, cc=2e-12) == pytest.approx(2 * 50e-6 / 2e-12, rel=1e-12)
+
+
+def test_copy_ratio_shift():
+    assert relations.copy_ratio_shift(3, 11.0) == pytest.approx((1 - 2 / 3) / 11, rel=1e-12)
+    assert 1e3 * relations.copy_ratio_shift(3, 11.0) == pytest.approx(30.3, abs=0.05)
+    assert relations.copy_ratio_shift(2, 11.0) == 0.0
+    assert relations.copy_ratio_shift(4, 10.0) == pytest.approx(0.05, rel=1e-12)
+
+
+LIMIT_CASES = [
+    ("headroom", lambda vds: relations.headroom("ss_hot_low", "M9", vds, 0.200), 0.350, "headroom M9", "V"),
+    ("saturation", lambda vds: relations.headroom("ss_hot_low", "M7", vds, 0.200,
+                                                  margin=relations.SATURATION_MARGIN_V), 0.250, "headroom M7", "V"),
+    ("replica_low", lambda vsd: relations.replica_tracking("ss_hot_low", 0.600, vsd), 0.650, "replica tracking", "V"),
+    ("replica_high", lambda vsd: relations.replica_tracking("ss_hot_low", vsd, 0.600), 0.650, "replica tracking",
+     "V"),
+]
+
+
+@pytest.mark.parametrize("build,edge,relation,unit", [case[1:] for case in LIMIT_CASES],
+                         ids=[case[0] for case in LIMIT_CASES])
+def test_voltage_limits(build, edge, relation, unit):
+    inside, outside = (edge + 0.001, edge - 0.001) if relation.startswith("headroom") else (edge - 0.001, edge + 0.001)
+    assert build(inside).margin == pytest.approx(0.001, rel=1e-6)
+    assert build(inside).require().met
+    check = build(outside)
+    assert check.margin == pytest.approx(-0.001, rel=1e-6)
+    with pytest.raises(RelationError, match=rf"^relation {relation}.* fails at ss_hot_low: margin -0\.001 {unit}"):
+        check.require()
+
+
+def test_cm_crossover_check():
+    assert relations.cm_crossover_check("fs_hot_high", 0.499e8, 1e8).require().margin == pytest.approx(0.001e8)
+    check = relations.cm_crossover_check("fs_hot_high", 0.501e8, 1e8)
+    assert check.margin == pytest.approx(-0.001e8)
+    with pytest.raises(RelationError, match=r"^relation common-mode crossover fails at fs_hot_high: margin -1e\+05 "
+                                            r"rad/s"):
+        check.require()
+
+
+def test_error_pair_check():
+    assert relations.error_pair_check("ff_cold_high", 10.99).require().margin == pytest.approx(0.01)
+    check = relations.error_pair_check("ff_cold_high", 11.01)
+    assert check.margin == pytest.approx(-0.01)
+    with pytest.raises(RelationError, match=r"^relation error pair gm/ID fails at ff_cold_high: margin -0\.01 1/V"):
+        check.require()
+
+
+def test_relation_error_carries_its_fields():
+    with pytest.raises(RelationError) as raised:
+        Check("error pair gm/ID", "tt", -0.5, "1/V").require()
+    assert (raised.value.relation, raised.value.corner, raised.value.margin) == ("error pair gm/ID", "tt", -0.5)
+
+
+def test_worst_in_both_orders():
+    slack = Check("headroom M9", "tt", 0.020, "V")
+    short = Check("headroom M3", "tt", -0.010, "V")
+    assert relations.worst([slack, short]) is short
+    assert relations.worst([short, slack]) is short
+
+
+def test_worst_takes_a_margin_that_could_not_be_worked_out():
+    slack = Check("headroom M9", "tt", 0.020, "V")
+    unknown = Check("headroom M3", "ss_hot_low", math.nan, "V")
+    assert relations.worst([slack, unknown]) is unknown
+    assert relations.worst([unknown, slack]) is unknown
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError, match="no checks"):
+        relations.worst([])
+
+
+NOMINAL_ARGUMENTS = {
+    "unity_gain_frequency": {"gm1": 300e-6, "cc": 2e-12},
+    "dc_gain": {"gm1": 300e-6, "r_o1": 100e6, "gm11": 1e-3, "ro11": 100e3, "ro13": 100e3, "rs": 50e3},
+    "first_stage_resistance": {"gm7": 100e-6, "ro7": 500e3, "ro9": 2e6, "gm5": 200e-6, "ro5": 1e6, "ro3": 3e6,
+                               "ro1": 1.5e6},
+    "nulling_zero": {"cc": 2e-12, "rz": 3e3, "gm11": 1e-3},
+    "output_pole": {"gm11": 1.5e-3, "cl": 2e-12, "cs": 0.8e-12, "cgd11": 0.2e-12},
+    "nulling_resistor": {"gm11": 1.5e-3, "cc": 2e-12, "cl": 2e-12, "cs": 0.8e-12, "cgd11": 0.2e-12},
+    "cm_crossover": {"gm15": 50e-6, "cc": 2e-12},
+}
+GARBLED = {"zero": 0.0, "negative": -1e-12, "nan": math.nan, "infinity": math.inf, "bool": True}
+CAPACITANCES_AND_TRANSCONDUCTANCES = [(function, name) for function, arguments in NOMINAL_ARGUMENTS.items()
+                                      for name in arguments if name.startswith(("gm", "c"))]
+
+
+@pytest.mark.parametrize("function,name", CAPACITANCES_AND_TRANSCONDUCTANCES,
+                         ids=[f"{function}-{name}" for function, name in CAPACITANCES_AND_TRANSCONDUCTANCES])
+@pytest.mark.parametrize("value", GARBLED.values(), ids=GARBLED.keys())
+def test_garbled_input_fails(function, name, value):
+    with pytest.raises(ValueError):
+        getattr(relations, function)(**dict(NOMINAL_ARGUMENTS[function], **{name: value}))
