@@ -5,19 +5,27 @@ PYTHON = $(VENV)/bin/python
 SETUP = $(PYTHON)
 endif
 ALMAR = $(PYTHON) -m almar
-CELLS = input_pair
+CELLS = input_pair amplifier
+LAID_OUT = input_pair
 SOURCES = $(wildcard almar/*.py almar/*/*.py)
 
 NETLISTS = $(CELLS:%=build/spice/%.spice)
-LAYOUTS = $(CELLS:%=build/gds/%.gds)
+LAYOUTS = $(LAID_OUT:%=build/gds/%.gds)
 
 JOBS ?= $(shell nproc)
 TABLES = build/tables/tables.done
 TABLE_SOURCES = almar/gmid/grid.py almar/gmid/sweep.py almar/gmid/build.py almar/gmid/lookup.py
 
-.PHONY: all netlists layout tables ring-check accuracy bench-tables bench-lookup test signoff check extracted-currents clean
+.PHONY: all sizing netlists layout tables ring-check accuracy bench-tables bench-lookup test predictions signoff \
+	predictions-after check extracted-currents clean
 
-all: netlists layout tables
+all: sizing netlists layout tables predictions
+
+# the fresh sizing result goes under build/; sign-off holds it equal to the committed design/amplifier.json
+sizing: build/design/amplifier.json
+
+build/design/amplifier.json: $(TABLES) $(SOURCES) signoff/amplifier.limits.toml
+	$(ALMAR) sizing amplifier --output $@
 
 $(VENV)/bin/python:
 	rm -rf $(VENV)
@@ -28,7 +36,7 @@ netlists: $(NETLISTS)
 
 layout: $(LAYOUTS)
 
-build/spice/%.spice: $(SOURCES) | $(SETUP)
+build/spice/%.spice: $(SOURCES) design/amplifier.json | $(SETUP)
 	$(ALMAR) netlist $* $@
 
 build/gds/%.gds: $(SOURCES) | $(SETUP)
@@ -56,7 +64,7 @@ ring-check: $(LAYOUTS)
 test: $(TABLES)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: sizing netlists layout
 	signoff run signoff/amplifier.toml
 
 # schematic against Magic's extraction of the input pair: drain currents at the five corners
@@ -64,7 +72,15 @@ extracted-currents: netlists layout
 	signoff extract signoff/amplifier.toml input_pair
 	$(PYTHON) tests/compare_extracted.py build/spice/input_pair.spice build/extracted/input_pair.spice
 
-check: test ring-check signoff
+# the tables' I_D and gm of every sized device beside ngspice's operating point at the five corners
+predictions: sizing netlists
+	$(ALMAR) predictions
+
+# reads sign-off's report and values only, so it rebuilds nothing
+predictions-after:
+	$(ALMAR) predictions-after
+
+check: test ring-check predictions signoff predictions-after
 
 clean:
 	rm -rf build

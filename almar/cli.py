@@ -2,10 +2,11 @@ import argparse
 import sys
 
 from almar import spice
+from almar.blocks.amplifier_schematic import amplifier
 from almar.blocks.input_pair import input_pair
 from almar.devices import DescriptionError
 
-CELLS = {"input_pair": input_pair}
+CELLS = {"input_pair": input_pair, "amplifier": amplifier}
 
 
 def build_cell(name):
@@ -62,6 +63,43 @@ def run_bench_lookup(arguments):
     bench(arguments.folder, arguments.root, arguments.jobs)
 
 
+def run_sizing(arguments):
+    from almar.blocks import amplifier as sizing
+
+    if arguments.block != "amplifier":
+        raise DescriptionError(f"no sizing for {arguments.block} (known: amplifier)")
+    result = sizing.size(arguments.root, arguments.limits)
+    print(sizing.report(result))
+    result.require()
+    sizing.write(result.record(), arguments.output)
+
+
+def run_nodesets(arguments):
+    from almar.blocks import amplifier as sizing
+    from almar.blocks.amplifier_schematic import load_design
+
+    design = load_design(arguments.design)
+    if "estimate" not in design:
+        raise DescriptionError(f"{arguments.design}: the sizing result has no estimate section")
+    print("\n".join(sizing.nodeset_lines(design["estimate"], sizing.signoff_corners(arguments.limits))))
+
+
+def run_predictions(arguments):
+    from almar.predictions import predict_devices
+
+    _, _, lines = predict_devices(arguments.design, arguments.root, arguments.limits, arguments.netlist,
+                                  arguments.bench, arguments.folder, arguments.jobs)
+    print("\n".join(lines))
+
+
+def run_predictions_after(arguments):
+    from almar.predictions import predict_loop
+
+    _, lines = predict_loop(arguments.report, arguments.values, arguments.design, arguments.root, arguments.limits,
+                            arguments.folder)
+    print("\n".join(lines))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="almar")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -96,6 +134,39 @@ def main(argv=None):
     accuracy.add_argument("--folder", default="build/bench-lookup")
     accuracy.add_argument("--jobs", type=int, default=None)
     accuracy.set_defaults(run=run_bench_lookup)
+
+    sizing = steps.add_parser("sizing", help="size a block by gm/ID from the tables and write its sizing result")
+    sizing.add_argument("block")
+    sizing.add_argument("--root", default="build/tables")
+    sizing.add_argument("--limits", default="signoff/amplifier.limits.toml")
+    sizing.add_argument("--output", default="build/design/amplifier.json")
+    sizing.set_defaults(run=run_sizing)
+
+    nodesets = steps.add_parser("nodesets", help="print the benches' node sets from the sizing estimate")
+    nodesets.add_argument("--design", default="design/amplifier.json")
+    nodesets.add_argument("--limits", default="signoff/amplifier.limits.toml")
+    nodesets.set_defaults(run=run_nodesets)
+
+    predictions = steps.add_parser("predictions", help="set the tables' I_D and gm of every sized device beside "
+                                                       "ngspice's operating point")
+    predictions.add_argument("--design", default="design/amplifier.json")
+    predictions.add_argument("--root", default="build/tables")
+    predictions.add_argument("--limits", default="signoff/amplifier.limits.toml")
+    predictions.add_argument("--netlist", default="build/spice/amplifier.spice")
+    predictions.add_argument("--bench", default="benches/amplifier/op.sp")
+    predictions.add_argument("--folder", default="build/predictions")
+    predictions.add_argument("--jobs", type=int, default=5, help="corners simulated at once")
+    predictions.set_defaults(run=run_predictions)
+
+    after = steps.add_parser("predictions-after",
+                             help="set the relations' omega_u and phase margin beside sign-off's figures")
+    after.add_argument("--report", default="build/signoff/amplifier/report.json")
+    after.add_argument("--values", default="build/signoff/amplifier/spec/values.csv")
+    after.add_argument("--design", default="design/amplifier.json")
+    after.add_argument("--root", default="build/tables")
+    after.add_argument("--limits", default="signoff/amplifier.limits.toml")
+    after.add_argument("--folder", default="build/predictions")
+    after.set_defaults(run=run_predictions_after)
 
     arguments = parser.parse_args(argv)
     try:
