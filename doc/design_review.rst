@@ -21,17 +21,17 @@ Findings on the plan
      - Shorting one nulling resistor moves the differential margin from about 84 to 63 deg at tt, because the differential loop gain is the mean of both halves. A design with more than about 74 deg passes the 55 deg row and the fault escapes.
      - High
      - ``rz_short`` shorts RZ1 and RZ2, and ``cc1_quarter`` quarters C_c in both halves. The one-sided variants are simulated once and their margins are recorded here.
-     - ``[[fault]]`` entries ``rz_short`` and ``cc1_quarter``. Not built yet.
+     - ``[[fault]]`` entries ``rz_short`` and ``cc1_quarter``, each failing ``spec:phase_margin``. In the sign-off run of 2026-12-25 on the schematic, ``rz_short`` left 39.2 to 46.0 deg and ``cc1_quarter`` 40.3 to 45.5 deg over the five corners, against 77.1 to 94.3 deg of the clean design. The one-sided variants were run once with ``signoff sim`` on the same day. RZ1 alone shorted left 62.6 deg at fs_hot_high and 65.7 to 73.5 deg at the other corners, so it escapes the row. CC1 alone at a quarter left 48.8 deg at fs_hot_high, 54.2 deg at ss_hot_low and 55.4 to 62.0 deg elsewhere.
    * - R2
      - With M9 and M10 at three copies of M20 the output common mode moves by about 18 mV at -40 C, inside the 20 mV row, so the copy-ratio fault escapes.
      - High
      - M15 and M16 are held at gm/ID of at most 11 at the coldest corner, so the fault moves the output common mode by at least 30 mV. Sizing prints the predicted effect of every fault.
-     - ``[[fault]] sink_ratio_three``, a unit test of the relation and the sizing printout. Not built yet.
+     - ``[[fault]] sink_ratio_three`` fails ``spec:output_cm_error``. In the sign-off run of 2026-12-25 it moved the output common mode by 38.3 to 62.0 mV over the five corners, where sizing had predicted 39.1 to 62.2 mV. ``test_copy_ratio_shift`` in ``tests/test_relations.py`` holds the relation to a hand value, and ``test_fault_predictions`` in ``tests/test_sizing.py`` holds the printed prediction above 20 mV at every corner.
    * - R3
      - Predictions read the sign-off report before sign-off has run, so on a clean clone the step fails or reads an old design.
      - High
      - Device predictions come from ALMAR's own operating-point runs before sign-off. The comparison of ω_u and margin runs after sign-off and fails on a missing report or figure.
-     - ``make check`` on a clean clone and a test of the missing report. Not built yet.
+     - ``make check`` runs ``make predictions`` before sign-off and ``make predictions-after`` after it. ``test_after_fails_without_report``, ``test_after_fails_on_garbled_report``, ``test_after_fails_without_spec_section``, ``test_after_fails_without_phase_margin_figure`` and ``test_after_fails_without_corner_row`` in ``tests/test_predictions.py`` cover the missing report, section and figure.
    * - R4
      - A lookup keyed on gm/ID sees the same overdrive at every corner, so the headroom check misses the 60 mV that the gcn diode loses at sf_cold_low, and a wrong-corner lookup cannot be caught.
      - High
@@ -56,7 +56,7 @@ Findings on the plan
      - On the symmetric schematic the differential response to supply ripple or input common mode is zero, so PSRR and CMRR are meaningless and the M15 and M16 offset is never judged.
      - High
      - ``output_cm_error_mismatch`` is a binding row over 40 samples, PSRR and CMRR are judged on the worst of 40 samples, and the decks print finite figures for a zero response.
-     - The locked rows with 40 samples. The op bench is not built yet.
+     - The locked rows with 40 samples. The op bench prints ``vocm_error_mv`` and ``offset_mv`` for every sample. In the sign-off run of 2026-12-25 the 40 samples at tt gave an output common-mode error from -14.9 to 8.8 mV and an offset sigma of 2.27 mV on the schematic.
    * - R9
      - Linear interpolation in L is about 12 % off between grid points, so W of a device at L = 1.5 um comes out 11 % small.
      - Medium
@@ -66,7 +66,7 @@ Findings on the plan
      - Switches and dummies sit off the table grid, so a lookup that never clips raises at every corner.
      - Medium
      - Only devices with a gm/ID target are predicted, and the rest are listed as not predicted. The V_GS axis ends at 3.65 V.
-     - ``test_axis_edges`` and ``test_derived_key_edges`` in ``tests/test_lookup.py`` pass at each end of every axis and fail just past it, naming the axis. The listing of devices that are not predicted belongs to the predictions step, which stands in ``signoff/pending`` as ``almar:predictions``.
+     - ``test_axis_edges`` and ``test_derived_key_edges`` in ``tests/test_lookup.py`` pass at each end of every axis and fail just past it, naming the axis. ``test_switches_and_dummies_are_not_predicted`` in ``tests/test_predictions.py`` holds the switch MS and the dummy MD1 to the list of devices that are not predicted, with no row of their own.
    * - R11
      - Mixed resistor and capacitor corners were read as impossible to write.
      - Low
@@ -101,7 +101,7 @@ These cases concern the comparator, which is not built yet. Each rule below is t
 Findings on the changed plan
 ----------------------------
 
-These findings come from the review of the plan after the first landing. The reviewer worked the cases by hand and ran about 20 single-thread operating points of small structures of 5 um fingers. R15 and R18 are covered by the tables and the lookup. R14, R16 and R17 belong to the sizing and the Monte Carlo run, which are not built yet.
+These findings come from the review of the plan after the first landing. The reviewer worked the cases by hand and ran about 20 single-thread operating points of small structures of 5 um fingers. R15 and R18 are covered by the tables and the lookup, and R14 and R16 by the sizing. R17 belongs to the Monte Carlo run, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -116,17 +116,17 @@ These findings come from the review of the plan after the first landing. The rev
      - The relations never see the resistor and capacitor corners. With RB alone at about 40 kOhm, res_high_po at 1.21 times nominal at ss_hot_low drops V_SD of the replica MB2 to 0.28 V, under its V_dsat of 0.365 V, and the output common mode moves by at least 27 mV against the 20 mV row.
      - High
      - Sizing evaluates every relation at the five sign-off corners with their supply and the kit's resistor and MIM values. The replica reference gets two relations of its own: V_SD of MB2 at least V_dsat + 150 mV, and within 50 mV of V_SD of M3.
-     - The sizing test at ss_hot_low and fs_hot_high and ``spec:output_cm_error`` at five corners. Not built yet.
+     - ``test_replica_reference_holds_mb2_beside_m3`` in ``tests/test_sizing.py`` at ss_hot_low and fs_hot_high, and ``spec:output_cm_error`` at five corners, whose worst figure on the schematic was -5.7 mV at ss_hot_low in the sign-off run of 2026-12-25. MB2's drain is held by MB5, a replica of the cascode M5, and not by a resistor. The least margin of the tracking relation was 39 mV, at ff 125 C.
    * - R15
      - With 5 um fingers and L of at most 4 um the weakest gcn diode is 5/4, which leaves the sink M9 short of its V_dsat + 150 mV rule at every corner.
      - High
      - The tables hold lengths of 6 and 8 um and a finger width of 2 um beside 5 um.
-     - ``test_a_longer_or_narrower_diode_clears_the_sink_headroom`` in ``tests/test_headroom.py`` works the stack of the gcn diode at Ib and M7 and M9 at 4 x 5/1 um and 2 Ib from the tables at the five sign-off corners. The 5/4 diode leaves M9 53 to 63 mV short, a 5/8 diode clears it by 48 mV or more and a 2/4 diode by 100 mV or more. ``test_stack_from_the_tables_matches_ngspice`` holds gcn and the drain of M9 to ngspice within 5 mV at tt, where they agree within 0.3 mV. The relation that sizes the diode belongs to the sizing.
+     - ``test_a_longer_or_narrower_diode_clears_the_sink_headroom`` in ``tests/test_headroom.py`` works the stack of the gcn diode at Ib and M7 and M9 at 4 x 5/1 um and 2 Ib from the tables at the five sign-off corners. The 5/4 diode leaves M9 53 to 63 mV short, a 5/8 diode clears it by 48 mV or more and a 2/4 diode by 100 mV or more. ``test_stack_from_the_tables_matches_ngspice`` holds gcn and the drain of M9 to ngspice within 5 mV at tt, where they agree within 0.3 mV. Sizing chose a diode of one 2 um finger at L = 3.75 um, which leaves M9 27 mV beyond its rule at the worst of the 20 points. ``test_gcn_diode_beats_its_neighbours`` and ``test_cascode_headroom_at_signoff`` in ``tests/test_sizing.py`` cover the choice.
    * - R16
      - A ``[[rebuilt]]`` check of a file that the build overwrites proves nothing, because sizing would write the committed ``design/amplifier.json`` before sign-off compares it.
      - Medium
      - Sizing and views write under ``build/``, and ``[[rebuilt]]`` compares those files with the committed copies.
-     - The ``[[rebuilt]]`` entry in ``signoff run``. Not built yet.
+     - The ``[[rebuilt]]`` entry in ``signoff run`` compares ``design/amplifier.json`` with ``build/design/amplifier.json``. ``test_record_is_reproducible`` in ``tests/test_sizing.py`` writes the record twice and compares the files.
    * - R17
      - The mismatch rows run at the typical corner only, so the 40 samples never see ss_hot_low, where the error of R14 and the lowest gm/ID of M15 sit.
      - Medium
@@ -227,6 +227,36 @@ The landed tables, lookup, netlist writer and checks were probed in three ways. 
      - Medium
      - The locked corners stay as they are. Sizing and the corner study take each corner from the tables, which hold the kit's own figures, and never from its name.
      - ``test_kit_sf_corner_is_fast_nmos_and_slow_pmos`` in ``tests/test_lookup_accuracy.py``.
+
+Findings while sizing the amplifier
+-----------------------------------
+
+These were found while the amplifier was sized and its first three benches were run on the schematic at the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R34
+     - ngspice falls back to a transient operating point when Newton, gmin stepping and source stepping fail. The 1 TH inductors of the open-loop bench do not settle in that transient, and a run at ff_cold_high printed a gain of 6.7 dB and a crossover of 320 Hz as if they were figures. An ``ac`` analysis works out its own operating point again, so a check after ``op`` alone does not cover it.
+     - High
+     - Every deck switches the transient fallback off with ``optran 1 1 1 0 0 0``, so a missed operating point is an ngspice error that voids the run. Newton starts from node sets printed from the sizing's estimate. With node sets typed from an older design, 0.1 to 0.3 V off at the cold corners, the operating point at ff_cold_high and sf_cold_low was reached only by the transient fallback. With the estimate's node sets all three benches converge by plain Newton at every corner and in every mismatch sample.
+     - ``test_no_bench_falls_back_to_a_transient_operating_point`` in ``tests/test_benches.py`` and ``test_block_matches_the_estimate`` in ``tests/test_nodesets.py``.
+   * - R35
+     - With the bias mirrors at L = 1 and 2 um and the error amplifier's mirror on 2 um fingers at L = 2 um, the output common-mode error over the 40 samples at tt had a sigma of 13.6 mV and reached -33 mV. The ratio errors of M3 and M4 to MB2, of MT to MB1, of M9 and M10 to M20 and of the 3:1 and 2:3 chain all reach the output common mode through the error pair, whose gm/ID the crossover relation holds near 7.
+     - High
+     - The NMOS bias mirror and the PMOS mirror moved to L = 4 um at low gm/ID, the sinks to L = 2 um and the error amplifier's mirror to L = 4 um. The sigma fell to 5.3 mV and the worst sample to -14.9 mV.
+     - ``spec:output_cm_error_mismatch`` over 40 samples at tt in ``signoff run``.
+   * - R36
+     - The error amplifier's mirror on 5 um fingers at L = 4 um puts about 140 fF on ``eb`` against a g_m of about 33 uS, a pole near 38 MHz, and the common-mode margin fell to 48 deg at ff_cold_high.
+     - Medium
+     - The mirror uses one 2 um finger per unit at L = 4 um. The margin is 54.1 deg at ff_cold_high and 57.9 to 61.8 deg elsewhere on the schematic.
+     - ``spec:cm_phase_margin`` at five corners in ``signoff run``.
 
 Cell checks
 -----------

@@ -1,8 +1,8 @@
 # ALMAR
 
-ALMAR designs analog blocks for the SKY130 3.3 V thick-oxide devices, `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`. A block is described once as typed Python dataclasses (`Mos`, `Resistor`, `Capacitor` and `Cell`), and every view is written from that description. The SPICE netlist uses the kit's device lines, one instance per finger, and the GDS is drawn by ALMAR's own thick-oxide primitives through gdstk. Sizing will be done by gm/ID from tables that ALMAR sweeps in ngspice. The tables and their lookup are built.
+ALMAR designs analog blocks for the SKY130 3.3 V thick-oxide devices, `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`. A block is described once as typed Python dataclasses (`Mos`, `Resistor`, `Capacitor` and `Cell`), and every view is written from that description. The SPICE netlist uses the kit's device lines, one instance per finger, and the GDS is drawn by ALMAR's own thick-oxide primitives through gdstk. Sizing is done by gm/ID from tables that ALMAR sweeps in ngspice.
 
-The first block is the two-stage fully differential amplifier of the reference design, ported to 3.3 V. Its first cell, `input_pair`, is built and signed off. The comparator follows in a later release step.
+The first block is the two-stage fully differential amplifier of the reference design, ported to 3.3 V. It is sized, and its schematic meets the binding rows that its first three benches judge at all five corners. Its input pair `input_pair` is laid out and passes DRC and LVS. The whole layout and the comparator follow in later release steps.
 
 ## Set-up and use
 
@@ -10,14 +10,18 @@ The first block is the two-stage fully differential amplifier of the reference d
 
 | Command | Does |
 |---|---|
-| `make` | builds every view that exists so far: `build/spice/<cell>.spice`, `build/gds/<cell>.gds` and the gm/ID tables |
-| `make check` | builds the tables, runs the unit tests, the ring check and `signoff run signoff/amplifier.toml` |
+| `make` | builds the gm/ID tables, the sizing result `build/design/amplifier.json`, every netlist `build/spice/<cell>.spice`, every layout `build/gds/<cell>.gds`, and the device predictions |
+| `make check` | builds the tables, runs the unit tests, the ring check, the device predictions, `signoff run signoff/amplifier.toml` and the block predictions, in that order |
+| `make sizing` | sizes the amplifier from the tables and writes `build/design/amplifier.json` |
+| `make predictions` | puts the tables' I_D and gm of every sized device beside ngspice's operating point at the five corners |
+| `make predictions-after` | puts the relations' unity-gain frequency and phase margin beside sign-off's figures at the five corners |
 | `make tables` | sweeps the 30 gm/ID tables in ngspice, at most `JOBS` (default `nproc`) at once |
 | `make accuracy` | compares table lookups with single devices simulated in ngspice at a fixed gate voltage |
 | `make bench-lookup` | compares the lookup with ngspice at the 54 off-grid cases and prints the median, 90th percentile and worst error of each quantity |
 | `make bench-tables` | times one table, all 30 tables and the lookup, and gives the size of the tables |
 | `make ring-check` | checks that every MOS gate in the built GDS lies inside a closed tap ring of its type |
 | `make extracted-currents` | simulates the input pair's schematic and Magic's extraction of it side by side at the five corners |
+| `python -m almar nodesets` | prints the benches' node sets from the estimate in `design/amplifier.json` |
 
 `.ci/run` installs the system packages and its own fresh virtual environment, runs `make check` with an empty `HOME` and prints `signoff/pending`.
 
@@ -104,6 +108,140 @@ Before the finger widths, lengths and V_DS points were added, all 30 tables took
 
 On 2026-12-25 `.ci/run` on a clean clone pinned to 2 cores with `taskset -c 0,1` took 5 min 52 s, of which the tables took 176 s, the unit tests 88 s and sign-off's two faults 73 s. `make` followed by `make check` on a fresh clone with no virtual environment, pinned to 6 cores, took 3 min 34 s.
 
+## Amplifier
+
+The amplifier is the two-stage fully differential amplifier of the reference design (Folded-cascode two-stage op amp) at 3.3 V. An NMOS input pair M1 and M2 (the `input_pair` cell) folds into PMOS sources M3 and M4 and the cascodes M5 to M8, over the sinks M9 and M10. The common-source second stages M11 and M12 drive the outputs against the PMOS loads M13 and M14, and CC1 and CC2 in `cap_mim_m3_1` with RZ1 and RZ2 in `res_high_po` compensate them. RS1, RS2, CS1 and CS2 put the output common mode on `avg`. The error amplifier MTC, M15 to M22 compares `avg` with `vocm`, and its 3:1 and 2:3 chain sets M20 and so the sinks, which copy it twice. The schematic is written from `design/amplifier.json` by `almar/blocks/amplifier_schematic.py`.
+
+Three parts differ from the reference design.
+
+- The PMOS reference MB2 has its drain held by MB5, a replica of the cascode M5 on `gcp`, in place of the resistor RB. MB2 therefore sees the V_SD of M3 at every corner. A resistor alone moves with the kit's resistor corner, which takes MB2 out of saturation at ss_hot_low.
+- The NMOS cascode gate `gcn` comes from one diode MB8 fed with Ib by MB7, because the stacked diodes of the reference design would put `gcn` near 2 V under the thick-oxide body effect. Sizing chooses the diode's finger width and L.
+- M20 sits under a cascode M20C with its gate on `gcn`, so M20 works at the V_DS of M9 and M10, and they copy it 2.000 times.
+
+The PMOS cascode gate `gcp` is set by the diode MB3, the resistor RP in `res_xhigh_po` and the sink MB6. The detector resistors are also `res_xhigh_po`.
+
+### Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| inp, inn | input | differential input |
+| outp, outn | output | differential output, 2 pF on each |
+| vdd, vss | supply | 2.97 to 3.63 V |
+| vocm | bias | output common mode asked for |
+| ib | bias | 10 uA fed into the pin from a PMOS mirror on `vdd` |
+| cmo, cmg | bias | the error amplifier's output at M20 and the sinks' gates, joined outside except in the common-mode loop bench |
+| pd | input | power-down, active high |
+
+With `pd` high the inverter MINVP and MINVN makes `pd_b` low. That opens the series switch MS between `ib` and `gbn`, so the feeding mirror falls out of saturation, and it pulls `gbn`, `gcn`, `cmo`, `cmg`, `o1` and `o2` to `vss` and `gbp`, `gcp`, `g3`, `ea` and `eb` to `vdd`. None of the power-down devices has a gm/ID target.
+
+### Sizing
+
+`make sizing` sizes the amplifier at tt 27 C from the tables and writes `build/design/amplifier.json`. Each device group takes a gm/ID and an L, and its W follows from I_D/W as a whole number of fingers of a width that the tables hold. Every member of a group has the same fingers per unit of current, so each mirror ratio is exact. The reason for each choice is given beside the group in `almar/blocks/amplifier.py`. The committed `design/amplifier.json` is the copy that the netlist reads. Sign-off's `[[rebuilt]]` entry holds it equal to the fresh build, so a change of sizing is committed by copying the file.
+
+Each sized device is then evaluated at the 15 table points (at 3.3 V and nominal resistors and capacitors) and at the five sign-off corners (with their supply and the kit's resistor and MIM values from `almar/passives.py`) with the I_D/W key. The relations of `almar/relations.py` are checked at all 20 points, and a relation that fails stops sizing with its name, corner and margin.
+
+`make sizing` on 2026-12-25 gave this operating point. gm/ID is the table's figure at tt 27 C for the design current.
+
+| Group | Devices | Unit current | L (um) | Finger (um) | Fingers | gm/ID at tt |
+|---|---|---|---|---|---|---|
+| input pair | M1, M2, MR | 2 Ib | 1 | 5 | 8 | 16.2 |
+| NMOS bias mirror | MB, MB6 (1 unit), MB1, MTC (2), MT (4) | Ib | 4 | 5 | 2 per unit | 6.7 |
+| PMOS mirror | MB7 (1), MB2 (2), M3, M4 (4), M13, M14 (8) | Ib | 4 | 5 | 2 per unit | 3.9 |
+| PMOS cascode | MB3 (1), M5, M6, MB5 (2) | Ib | 1 | 5 | 2 per unit | 9.3 |
+| NMOS cascode | M20C (1), M7, M8 (2) | Ib | 1 | 5 | 2 per unit | 13.0 |
+| sink | M20 (1), M9, M10 (2) | Ib | 2 | 5 | 2 per unit | 9.1 |
+| second stage | M11, M12 | 8 Ib | 0.5 | 5 | 3 | 10.3 |
+| error pair | M15, M16 | Ib | 4 | 5 | 2 | 6.9 |
+| error mirror | M18 (1), M19 (2), M17, M21 (3) | Ib/3 | 4 | 2 | 1 per unit | 2.9 |
+| level shift | M22 | Ib | 0.5 | 5 | 1 | 15.0 |
+| gcn diode | MB8 | Ib | 3.75 | 2 | 1 | 2.9 |
+
+| Part | Model | Size | Value at tt |
+|---|---|---|---|
+| CC1, CC2 | cap_mim_m3_1 | 31.475 x 31.475 um | 2.0 pF |
+| CS1, CS2 | cap_mim_m3_1 | 11.03 x 11.03 um | 250 fF |
+| RZ1, RZ2 | res_high_po_0p35 | L 1.625 um | 2.58 kOhm |
+| RS1, RS2 | res_xhigh_po_0p35 | L 27.135 um | 200 kOhm |
+| RP | res_xhigh_po_0p35 | L 13.97 um | 103 kOhm |
+
+RZ puts the nulling zero on the output pole at tt. The gcn diode is the one, of fingers of 2 and 5 um and L from 1 to 8 um, that leaves M9 the most headroom while M7 stays 50 mV clear of saturation at all 20 points. RP is the shortest resistor that leaves M3 50 mV beyond its headroom rule at all 20 points. The least margins of the relations were these.
+
+| Relation | Least margin | Where |
+|---|---|---|
+| V_SD of M3 at least V_dsat + 150 mV | 50 mV | fs_hot_high |
+| V_DS of M9 at least V_dsat + 150 mV | 27 mV | fs at -40 C |
+| V_SD of MB2 at least V_dsat + 150 mV | 39 mV | fs_hot_high |
+| V_SD of MB2 within 50 mV of V_SD of M3 | 39 mV | ff at 125 C |
+| omega_cm = 2 gm15 / C_c under omega_u / 2 | 1.2 MHz | ss_hot_low |
+| gm/ID of M15 at most 11 | 2.5 | ff_cold_high |
+
+Sizing also prints the effect that the relations predict for each planted fault. A copy ratio of three moves the output common mode by 39 to 62 mV, C_c at a quarter leaves 41 to 61 deg of phase margin and shorted nulling resistors 42 to 47 deg.
+
+### Benches
+
+The benches are plain ngspice decks in `benches/amplifier/`. Each feeds `ib` from a pfet_g5v0d10v5 mirror whose output device sits on the block's `vdd`, loads each output with 2 pF and sets `vocm` and the input common mode to 1.65 V.
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| `op.sp` | unity-gain differential buffer at rest, each output driving the opposite input | `idd_ua`, `vocm_error_mv`, `offset_mv` |
+| `openloop.sp` | outputs tied back to the inputs through 1 TH inductors, AC drive through 1 F capacitors | `gain_db`, `ugf_mhz`, `pm_deg` |
+| `cmloop.sp` | loop broken between `cmo` and `cmg`, Middlebrook voltage and current injection combined | `gain_db`, `ugf_mhz`, `pm_deg` |
+
+The common-mode loop bench holds the input common mode at `vocm` while the differential loop stays closed. In the plain buffer the input common mode follows the output, and the tail's output conductance then closes a second, positive common-mode loop through the first stage that the return ratio at the break would include.
+
+Every deck switches off ngspice's transient fallback for the operating point (`optran 1 1 1 0 0 0`), so a DC solution that Newton, gmin and source stepping do not reach is an ngspice error and voids the run. Without it a failed operating point of the open-loop bench settled as a transient through the 1 TH inductors, and one run at ff_cold_high printed a gain of 6.7 dB. The open-loop deck also checks that no voltage stands across its inductors. Each deck starts Newton from node sets that `python -m almar nodesets` prints from the sizing's estimate of the node voltages, fitted linearly in `vdd` over the five corners. With them every bench converges at every corner, and every mismatch sample, by plain Newton. A test holds the decks' node sets equal to the printed ones.
+
+A voltage-only break of the common-mode loop at tt, driving `cmg` through 1 F with a 1 TH inductor from `cmo`, gave a crossover of 9.05 MHz and 65.4 deg against the Middlebrook figures of 8.96 MHz and 58.1 deg. The voltage break ignores the loading of the diode node by the sinks' gates, which costs the margin about 7 deg here.
+
+### Results on the schematic
+
+`make check` on 2026-12-25 ran the three benches at the five corners and the op bench over 40 mismatch samples at tt on the schematic. Each binding row was met. The table gives each row's worst figure, its corner and its margin.
+
+| Row | Limit | Worst figure | Corner | Margin |
+|---|---|---|---|---|
+| supply_current | at most 500 uA | 333.2 uA | fs_hot_high | 166.8 uA |
+| output_cm_error | -20 to 20 mV | -5.71 mV | ss_hot_low | 14.3 mV |
+| output_cm_error_mismatch | -20 to 20 mV, every sample | -14.85 mV | tt, sample 34 | 5.1 mV |
+| dc_gain | at least 60 dB | 107.9 dB | ss_hot_low | 47.9 dB |
+| unity_gain_frequency | at least 10 MHz | 16.37 MHz | fs_hot_high | 6.37 MHz |
+| phase_margin | at least 55 deg | 77.1 deg | fs_hot_high | 22.1 deg |
+| cm_phase_margin | at least 45 deg | 54.1 deg | ff_cold_high | 9.1 deg |
+
+The stretch row offset_sigma was met at 2.27 mV against 3 mV. wake_settling has no bench yet, and every row stays open in `signoff/pending` until the layout is extracted.
+
+| Corner | Supply (uA) | Output common mode (mV) | Gain (dB) | Unity gain (MHz) | Phase margin (deg) | Common-mode margin (deg) |
+|---|---|---|---|---|---|---|
+| tt | 327.1 | -2.53 | 115.0 | 25.10 | 85.7 | 58.1 |
+| ss_hot_low | 328.0 | -5.71 | 107.9 | 16.85 | 83.7 | 61.8 |
+| ff_cold_high | 332.0 | -1.11 | 118.2 | 36.75 | 86.3 | 54.1 |
+| sf_cold_low | 322.0 | -2.50 | 117.4 | 40.92 | 94.3 | 58.6 |
+| fs_hot_high | 333.2 | -3.12 | 108.9 | 16.37 | 77.1 | 57.9 |
+
+### Faults
+
+Sign-off plants each fault in a copy of the project and requires its row to fail. In the same run the three faults of the amplifier gave these figures over the five corners.
+
+| Fault | Planted in | Row | Figures | Sizing's prediction |
+|---|---|---|---|---|
+| sink_ratio_three | M9 and M10 at three times the fingers of M20 in `design/amplifier.json` | output_cm_error | 38.3 to 62.0 mV | 39.1 to 62.2 mV |
+| cc1_quarter | CC1 and CC2 at a quarter of C_c in `design/amplifier.json` | phase_margin | 40.3 to 45.5 deg | 41.3 to 60.9 deg |
+| rz_short | RZ1 and RZ2 left out of the schematic, CC1 and CC2 on `o1` and `o2` | phase_margin | 39.2 to 46.0 deg | 41.5 to 46.8 deg |
+
+The compensation faults are planted in both halves, because the differential loop gain is the mean of the two. The one-sided variants, run once with `signoff sim` on the same day, are recorded in the design review. RZ1 alone leaves 62.6 deg at its worst corner and escapes the row.
+
+### Predictions
+
+`make predictions` puts the tables' I_D and gm of the 34 sized transistors beside ngspice's operating point of the buffer at the five corners, in `build/predictions/devices.csv`. The switches, the pull-downs and pull-ups, the `pd_b` inverter and the input pair's dummies have no gm/ID target and are listed as not predicted. `make predictions-after` puts the relations' unity-gain frequency and phase margin beside sign-off's figures of each corner, in `build/predictions/amplifier.csv`, and fails when the report, its spec section or a figure is missing. A difference of more than 15 % is printed as a miss. In the run of 2026-12-25 none of the 350 figures missed.
+
+| Prediction | Largest difference | Where |
+|---|---|---|
+| I_D, tables against ngspice | -5.3 % (MB8 and MB7 at 10.0 against 10.57 uA) | fs_hot_high |
+| gm, tables against ngspice | -3.0 % (M11 at 637 against 657 uS) | fs_hot_high |
+| unity-gain frequency, g_m1 / C_c against sign-off | -10.1 % (36.79 against 40.92 MHz) | sf_cold_low |
+| phase margin, relations against sign-off | +6.3 % (100.2 against 94.3 deg) | sf_cold_low |
+
+The device currents run up to 5 % above the design current where a copy works at a larger V_DS than its reference, such as M13 at V_SD = 1.98 V against MB2 at 0.68 V at fs_hot_high.
+
 ## Tools
 
 | Tool | Used for |
@@ -124,9 +262,13 @@ Every package named in the customer request is served by the registries here. Th
 |---|---|
 | `almar/devices.py`, `almar/circuit.py` | the device and cell dataclasses with their checks |
 | `almar/spice.py`, `almar/files.py` | the SPICE writer and the file writer that leaves nothing behind on a failure |
-| `almar/blocks/` | cell descriptions (`input_pair`) |
+| `almar/blocks/` | cell descriptions (`input_pair`, the amplifier's schematic) and the amplifier's sizing |
+| `almar/relations.py`, `almar/passives.py` | the amplifier's design relations, and the kit's resistor and MIM figures at the sign-off corners |
+| `almar/predictions.py` | the device and block predictions beside ngspice and sign-off |
+| `benches/amplifier/` | the amplifier's ngspice benches |
+| `design/` | the committed sizing result, written by `make sizing` |
 | `almar/layout/` | primitives, the input pair generator, the GDS writer, the ring check and the centroid measurement |
 | `almar/gmid/` | the table sweep, the table build, the lookup, the headroom evaluation, the single-device reference runs and the off-grid accuracy cases |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests, `tests/compare_extracted.py` for `make extracted-currents`, and planted faults in `tests/faults/` |
+| `tests/` | unit tests, their inputs in `tests/cases/`, `tests/compare_extracted.py` for `make extracted-currents`, and planted faults in `tests/faults/` |
 | `doc/` | the design review table |
