@@ -56,7 +56,7 @@ Findings on the plan
      - On the symmetric schematic the differential response to supply ripple or input common mode is zero, so PSRR and CMRR are meaningless and the M15 and M16 offset is never judged.
      - High
      - ``output_cm_error_mismatch`` is a binding row over 40 samples, PSRR and CMRR are judged on the worst of 40 samples, and the decks print finite figures for a zero response.
-     - The locked rows with 40 samples. The op bench prints ``vocm_error_mv`` and ``offset_mv`` for every sample. In the sign-off run of 2026-12-25 the 40 samples at tt gave an output common-mode error from -14.9 to 8.8 mV and an offset sigma of 2.27 mV on the schematic.
+     - The locked rows with 40 samples. The op bench prints ``vocm_error_mv`` and ``offset_mv`` for every sample. In the sign-off run of 2026-12-25 the 40 samples at tt gave an output common-mode error from -15.2 to 10.5 mV and an offset sigma of 2.27 mV on the schematic.
    * - R9
      - Linear interpolation in L is about 12 % off between grid points, so W of a device at L = 1.5 um comes out 11 % small.
      - Medium
@@ -116,7 +116,7 @@ These findings come from the review of the plan after the first landing. The rev
      - The relations never see the resistor and capacitor corners. With RB alone at about 40 kOhm, res_high_po at 1.21 times nominal at ss_hot_low drops V_SD of the replica MB2 to 0.28 V, under its V_dsat of 0.365 V, and the output common mode moves by at least 27 mV against the 20 mV row.
      - High
      - Sizing evaluates every relation at the five sign-off corners with their supply and the kit's resistor and MIM values. The replica reference gets two relations of its own: V_SD of MB2 at least V_dsat + 150 mV, and within 50 mV of V_SD of M3.
-     - ``test_replica_reference_holds_mb2_beside_m3`` in ``tests/test_sizing.py`` at ss_hot_low and fs_hot_high, and ``spec:output_cm_error`` at five corners, whose worst figure on the schematic was -5.7 mV at ss_hot_low in the sign-off run of 2026-12-25. MB2's drain is held by MB5, a replica of the cascode M5, and not by a resistor. The least margin of the tracking relation was 39 mV, at ff 125 C.
+     - ``test_replica_reference_holds_mb2_beside_m3`` in ``tests/test_sizing.py`` at ss_hot_low and fs_hot_high, and ``spec:output_cm_error`` at five corners, whose worst figure on the schematic was -5.8 mV at ss_hot_low in the sign-off run of 2026-12-25. MB2's drain is held by MB5, a replica of the cascode M5, and not by a resistor. The least margin of the tracking relation was 39 mV, at ff 125 C.
    * - R15
      - With 5 um fingers and L of at most 4 um the weakest gcn diode is 5/4, which leaves the sink M9 short of its V_dsat + 150 mV rule at every corner.
      - High
@@ -250,12 +250,12 @@ These were found while the amplifier was sized and its first three benches were 
    * - R35
      - With the bias mirrors at L = 1 and 2 um and the error amplifier's mirror on 2 um fingers at L = 2 um, the output common-mode error over the 40 samples at tt had a sigma of 13.6 mV and reached -33 mV. The ratio errors of M3 and M4 to MB2, of MT to MB1, of M9 and M10 to M20 and of the 3:1 and 2:3 chain all reach the output common mode through the error pair, whose gm/ID the crossover relation holds near 7.
      - High
-     - The NMOS bias mirror and the PMOS mirror moved to L = 4 um at low gm/ID, the sinks to L = 2 um and the error amplifier's mirror to L = 4 um. The sigma fell to 5.3 mV and the worst sample to -14.9 mV.
+     - The NMOS bias mirror and the PMOS mirror moved to L = 4 um at low gm/ID, the sinks to L = 2 um and the error amplifier's mirror to L = 4 um. The sigma fell to 5.3 mV and the worst sample to -14.9 mV. With the mirror at L = 3 um, as R36 settles it, the sigma is 5.6 mV and the worst sample -15.2 mV.
      - ``spec:output_cm_error_mismatch`` over 40 samples at tt in ``signoff run``.
    * - R36
      - The error amplifier's mirror on 5 um fingers at L = 4 um puts about 140 fF on ``eb`` against a g_m of about 33 uS, a pole near 38 MHz, and the common-mode margin fell to 48 deg at ff_cold_high.
      - Medium
-     - The mirror uses one 2 um finger per unit at L = 4 um. The margin is 54.1 deg at ff_cold_high and 57.9 to 61.8 deg elsewhere on the schematic.
+     - The mirror uses one 2 um finger per unit. At L = 4 um the margin was 54.1 deg at ff_cold_high, and at L = 3 um it is 60.4 deg there and 62.8 to 66.7 deg elsewhere on the schematic, for 0.3 mV more common-mode error in the worst of the 40 samples.
      - ``spec:cm_phase_margin`` at five corners in ``signoff run``.
 
 Cell checks

@@ -8,14 +8,15 @@ from pathlib import Path
 import pytest
 
 from almar.blocks.amplifier import evaluate, signoff_corners
-from almar.blocks.amplifier_schematic import NMOS, NOT_PREDICTED, load_design
+from almar import spice
+from almar.blocks.amplifier_schematic import NMOS, NOT_PREDICTED, amplifier, load_design
 from almar.gmid.lookup import lookup, open_table
 from almar.predictions import (PREDICTED, PredictionError, Probe, bench_circuit, corner_header, current_netlist,
                                device_misses, difference, kit_folder, loop_misses, predict_loop, schematic_probes,
                                simulate)
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases" / "predictions"
+FIXTURES = Path(__file__).parent / "fixtures" / "signoff"
 DESIGN = ROOT / "design" / "amplifier.json"
 LIMITS = ROOT / "signoff" / "amplifier.limits.toml"
 TABLES = ROOT / "build" / "tables"
@@ -27,12 +28,12 @@ def found():
     return evaluate(load_design(DESIGN), TABLES, LIMITS)
 
 
-def after(folder, report=CASES / "report.json", values=CASES / "values.csv"):
+def after(folder, report=FIXTURES / "report.json", values=FIXTURES / "values.csv"):
     return predict_loop(report, values, DESIGN, TABLES, LIMITS, folder)
 
 
 def edited_report(folder, edit):
-    report = json.loads((CASES / "report.json").read_text())
+    report = json.loads((FIXTURES / "report.json").read_text())
     edit(report)
     path = folder / "report.json"
     path.write_text(json.dumps(report))
@@ -40,7 +41,7 @@ def edited_report(folder, edit):
 
 
 def edited_values(folder, keep):
-    lines = (CASES / "values.csv").read_text().splitlines(keepends=True)
+    lines = (FIXTURES / "values.csv").read_text().splitlines(keepends=True)
     path = folder / "values.csv"
     path.write_text("".join(line for line in lines if keep(line)))
     return path
@@ -113,7 +114,7 @@ def test_after_fails_on_garbled_values(tmp_path, line, says):
 
 @pytest.mark.parametrize("layout_first", [True, False])
 def test_after_prefers_layout_row(tmp_path, layout_first):
-    lines = (CASES / "values.csv").read_text().splitlines(keepends=True)
+    lines = (FIXTURES / "values.csv").read_text().splitlines(keepends=True)
     layout = "phase_margin,tt,60.0,deg,layout\n"
     at = lines.index(next(line for line in lines if line.startswith("phase_margin,tt,")))
     lines.insert(at if layout_first else at + 1, layout)
@@ -237,8 +238,9 @@ def test_run_reads_figures(tmp_path):
 # one run of the step against ngspice at the five corners
 
 def test_predictions_against_ngspice(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "almar", "predictions", "--folder", str(tmp_path)], cwd=ROOT,
-                            capture_output=True, text=True)
+    netlist = spice.write(amplifier(load_design()), tmp_path / "amplifier.spice")
+    result = subprocess.run([sys.executable, "-m", "almar", "predictions", "--folder", str(tmp_path),
+                             "--netlist", str(netlist)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     with open(tmp_path / "devices.csv", newline="") as handle:
         rows = list(csv.DictReader(handle))

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from almar import relations
-from almar.blocks.amplifier_schematic import NMOS, PMOS, TRANSISTORS
+from almar.blocks.amplifier_schematic import TRANSISTORS
 from almar.devices import snap
 from almar.files import write_atomically
 from almar.gmid import grid
@@ -67,9 +67,10 @@ GROUPS = (
     Group("error pair", "n", 7.0, 4.0, 5.0, IB, {"M15": 1, "M16": 1},
           "gm/ID of 7 keeps omega_cm = 2 gm15 / C_c under omega_u / 2 and under 11 at -40 C, so a copy "
           "ratio of three moves the output common mode by at least 30 mV"),
-    Group("error mirror", "p", 3.5, 4.0, 2.0, IB / 3, {"M17": 3, "M18": 1, "M19": 2, "M21": 3},
-          "strong inversion on narrow long fingers matches the 3:1 and 2:3 chain at little gate capacitance "
-          "on the common-mode loop's internal nodes"),
+    Group("error mirror", "p", 3.5, 3.0, 2.0, IB / 3, {"M17": 3, "M18": 1, "M19": 2, "M21": 3},
+          "strong inversion on narrow fingers matches the 3:1 and 2:3 chain at little gate capacitance on the "
+          "common-mode loop's internal nodes; L of 3 um, as 4 um cost 6 deg of common-mode margin for 0.3 mV "
+          "less common-mode error over the 40 samples"),
     Group("level shift", "n", 12.0, 0.5, 5.0, IB, {"M22": 1},
           "short and wide for the least V_GS under its body effect, which brings the V_SD of M21 nearest "
           "the V_SG of M19"),
@@ -137,13 +138,6 @@ class Tables:
             device = "nfet_g5v0d10v5" if polarity == "n" else "pfet_g5v0d10v5"
             self.cache[key] = open_table(device, process, int(temperature), self.root)
         return self.cache[key]
-
-
-def group_of(name):
-    for group in GROUPS:
-        if name in group.members:
-            return group
-    raise SizingError(f"no group sizes {name}")
 
 
 def size_groups(tables):
@@ -333,6 +327,7 @@ def loop_figures(corner, points, resistors, capacitors, rz_short=False, cc_scale
     omega_u = relations.unity_gain_frequency(m1.gm, cc)
     p2 = relations.output_pole(m11.gm, LOAD_F, cs, m11.cgd)
     zero = relations.nulling_zero(cc, rz, m11.gm)
+    # R_z against the gate of M11 adds a pole of its own beside the output pole
     poles = [p2, 1 / (rz * m11.cgg)]
     margin = relations.phase_margin(omega_u, poles=poles, zeros=[zero])
     return {"omega_u": omega_u, "ugf_mhz": omega_u / (2 * math.pi) / 1e6, "gain_db": 20 * math.log10(gain),
@@ -458,9 +453,8 @@ class Sizing:
         return [check for _, _, _, found in self.results.values() for check in found]
 
     def require(self):
-        for name in [name for name in self.results]:
-            for check in self.results[name][3]:
-                check.require()
+        for check in self.checks():
+            check.require()
 
     def loop(self, name, **fault):
         corner, _, points, _ = self.results[name]
@@ -479,14 +473,9 @@ class Sizing:
 
     def record(self):
         devices = {}
-        for name in list(TRANSISTORS):
+        for name in list(TRANSISTORS) + ["M1", "M2"]:
             size = self.sizes[name]
             tt = self.results["tt"][2][name]
-            devices[name] = {"group": size["group"], "w": size["w"], "l": size["l"], "fingers": size["fingers"],
-                             "current_ua": fixed(size["current_a"] * 1e6, 3), "gm_id_tt": fixed(tt.gm_id, 2)}
-        for name in ("M1", "M2"):
-            size = self.sizes[name]
-            tt = self.results["tt"][2]["M1"]
             devices[name] = {"group": size["group"], "w": size["w"], "l": size["l"], "fingers": size["fingers"],
                              "current_ua": fixed(size["current_a"] * 1e6, 3), "gm_id_tt": fixed(tt.gm_id, 2)}
         estimate = {name: {node: fixed(value, 3) for node, value in sorted(nodes.items())}

@@ -30,7 +30,7 @@ cloadn outn 0 2p
 + v(xdut.n2)={0.411-0.021*(vdd-3.3)} v(xdut.nc)={0.411-0.021*(vdd-3.3)} v(xdut.gcn)={1.449+0.034*(vdd-3.3)}
 + v(cmo)={0.974+0.048*(vdd-3.3)} v(xdut.gbp)={1.829+1.199*(vdd-3.3)} v(xdut.gcp)={1.099+1.675*(vdd-3.3)}
 + v(xdut.g3)={2.127+1.208*(vdd-3.3)} v(xdut.rd)={2.498+1.371*(vdd-3.3)} v(xdut.f1)={2.491+1.367*(vdd-3.3)}
-+ v(xdut.f2)={2.491+1.367*(vdd-3.3)} v(xdut.ea)={1.697+1.211*(vdd-3.3)} v(xdut.eb)={1.697+1.211*(vdd-3.3)}
++ v(xdut.f2)={2.491+1.367*(vdd-3.3)} v(xdut.ea)={1.800+1.209*(vdd-3.3)} v(xdut.eb)={1.800+1.209*(vdd-3.3)}
 + v(xdut.ls)={2.030+0.133*(vdd-3.3)}
 
 xdut inp inn outp outn vdd vss vocm ib cmo cmo pd amplifier

@@ -152,7 +152,7 @@ Each sized device is then evaluated at the 15 table points (at 3.3 V and nominal
 | sink | M20 (1), M9, M10 (2) | Ib | 2 | 5 | 2 per unit | 9.1 |
 | second stage | M11, M12 | 8 Ib | 0.5 | 5 | 3 | 10.3 |
 | error pair | M15, M16 | Ib | 4 | 5 | 2 | 6.9 |
-| error mirror | M18 (1), M19 (2), M17, M21 (3) | Ib/3 | 4 | 2 | 1 per unit | 2.9 |
+| error mirror | M18 (1), M19 (2), M17, M21 (3) | Ib/3 | 3 | 2 | 1 per unit | 3.4 |
 | level shift | M22 | Ib | 0.5 | 5 | 1 | 15.0 |
 | gcn diode | MB8 | Ib | 3.75 | 2 | 1 | 2.9 |
 
@@ -191,7 +191,7 @@ The common-mode loop bench holds the input common mode at `vocm` while the diffe
 
 Every deck switches off ngspice's transient fallback for the operating point (`optran 1 1 1 0 0 0`), so a DC solution that Newton, gmin and source stepping do not reach is an ngspice error and voids the run. Without it a failed operating point of the open-loop bench settled as a transient through the 1 TH inductors, and one run at ff_cold_high printed a gain of 6.7 dB. The open-loop deck also checks that no voltage stands across its inductors. Each deck starts Newton from node sets that `python -m almar nodesets` prints from the sizing's estimate of the node voltages, fitted linearly in `vdd` over the five corners. With them every bench converges at every corner, and every mismatch sample, by plain Newton. A test holds the decks' node sets equal to the printed ones.
 
-A voltage-only break of the common-mode loop at tt, driving `cmg` through 1 F with a 1 TH inductor from `cmo`, gave a crossover of 9.05 MHz and 65.4 deg against the Middlebrook figures of 8.96 MHz and 58.1 deg. The voltage break ignores the loading of the diode node by the sinks' gates, which costs the margin about 7 deg here.
+A voltage-only break of the common-mode loop at tt, driving `cmg` through 1 F with a 1 TH inductor from `cmo`, gave a crossover of 9.05 MHz and 65.4 deg against the Middlebrook figures of 8.96 MHz and 58.1 deg, with the error amplifier's mirror then at L = 4 um. The voltage break ignores the loading of the diode node by the sinks' gates, which costs the margin about 7 deg here.
 
 ### Results on the schematic
 
@@ -200,22 +200,22 @@ A voltage-only break of the common-mode loop at tt, driving `cmg` through 1 F wi
 | Row | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|
 | supply_current | at most 500 uA | 333.2 uA | fs_hot_high | 166.8 uA |
-| output_cm_error | -20 to 20 mV | -5.71 mV | ss_hot_low | 14.3 mV |
-| output_cm_error_mismatch | -20 to 20 mV, every sample | -14.85 mV | tt, sample 34 | 5.1 mV |
+| output_cm_error | -20 to 20 mV | -5.79 mV | ss_hot_low | 14.2 mV |
+| output_cm_error_mismatch | -20 to 20 mV, every sample | -15.15 mV | tt, sample 34 | 4.8 mV |
 | dc_gain | at least 60 dB | 107.9 dB | ss_hot_low | 47.9 dB |
 | unity_gain_frequency | at least 10 MHz | 16.37 MHz | fs_hot_high | 6.37 MHz |
 | phase_margin | at least 55 deg | 77.1 deg | fs_hot_high | 22.1 deg |
-| cm_phase_margin | at least 45 deg | 54.1 deg | ff_cold_high | 9.1 deg |
+| cm_phase_margin | at least 45 deg | 60.4 deg | ff_cold_high | 15.4 deg |
 
 The stretch row offset_sigma was met at 2.27 mV against 3 mV. wake_settling has no bench yet, and every row stays open in `signoff/pending` until the layout is extracted.
 
 | Corner | Supply (uA) | Output common mode (mV) | Gain (dB) | Unity gain (MHz) | Phase margin (deg) | Common-mode margin (deg) |
 |---|---|---|---|---|---|---|
-| tt | 327.1 | -2.53 | 115.0 | 25.10 | 85.7 | 58.1 |
-| ss_hot_low | 328.0 | -5.71 | 107.9 | 16.85 | 83.7 | 61.8 |
-| ff_cold_high | 332.0 | -1.11 | 118.2 | 36.75 | 86.3 | 54.1 |
-| sf_cold_low | 322.0 | -2.50 | 117.4 | 40.92 | 94.3 | 58.6 |
-| fs_hot_high | 333.2 | -3.12 | 108.9 | 16.37 | 77.1 | 57.9 |
+| tt | 327.1 | -2.56 | 115.0 | 25.10 | 85.7 | 63.9 |
+| ss_hot_low | 328.0 | -5.79 | 107.9 | 16.85 | 83.7 | 66.7 |
+| ff_cold_high | 332.0 | -0.94 | 118.2 | 36.75 | 86.3 | 60.4 |
+| sf_cold_low | 322.0 | -2.94 | 117.4 | 40.92 | 94.3 | 65.1 |
+| fs_hot_high | 333.2 | -2.43 | 108.9 | 16.37 | 77.1 | 62.8 |
 
 ### Faults
 
@@ -270,5 +270,5 @@ Every package named in the customer request is served by the registries here. Th
 | `almar/layout/` | primitives, the input pair generator, the GDS writer, the ring check and the centroid measurement |
 | `almar/gmid/` | the table sweep, the table build, the lookup, the headroom evaluation, the single-device reference runs and the off-grid accuracy cases |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests, their inputs in `tests/cases/`, `tests/compare_extracted.py` for `make extracted-currents`, and planted faults in `tests/faults/` |
+| `tests/` | unit tests, the sign-off report and values that the prediction tests read in `tests/fixtures/`, `tests/compare_extracted.py` for `make extracted-currents`, and planted faults in `tests/faults/` |
 | `doc/` | the design review table |
