@@ -17,7 +17,7 @@ TABLES = build/tables/tables.done
 TABLE_SOURCES = almar/gmid/grid.py almar/gmid/sweep.py almar/gmid/build.py almar/gmid/lookup.py
 
 .PHONY: all sizing netlists layout tables ring-check accuracy bench-tables bench-lookup test predictions signoff \
-	predictions-after check extracted-currents clean
+	predictions-after check extracted-currents crossings clean
 
 all: sizing netlists layout tables predictions
 
@@ -79,6 +79,10 @@ predictions: sizing netlists
 # reads sign-off's report and values only, so it rebuilds nothing
 predictions-after:
 	$(ALMAR) predictions-after
+
+# the three benches once at the crossings of the corner ranges, outside CI; a failed run stops make and a miss does not
+crossings: netlists
+	$(ALMAR) crossings --jobs $(JOBS)
 
 check: test ring-check predictions signoff predictions-after
 

@@ -100,6 +100,15 @@ def run_predictions_after(arguments):
     print("\n".join(lines))
 
 
+def run_crossings(arguments):
+    from almar.crossings import cross
+
+    runs, _, lines = cross(arguments.design, arguments.limits, arguments.netlist, arguments.benches,
+                           arguments.folder, arguments.jobs)
+    print("\n".join(lines))
+    return 1 if any(run.failed for run in runs) else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="almar")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -167,6 +176,16 @@ def main(argv=None):
     after.add_argument("--limits", default="signoff/amplifier.limits.toml")
     after.add_argument("--folder", default="build/predictions")
     after.set_defaults(run=run_predictions_after)
+
+    crossings = steps.add_parser("crossings", help="run the amplifier's benches once at the crossings of the corner "
+                                                   "ranges and judge their figures against the rows")
+    crossings.add_argument("--design", default="design/amplifier.json")
+    crossings.add_argument("--limits", default="signoff/amplifier.limits.toml")
+    crossings.add_argument("--netlist", default="build/spice/amplifier.spice")
+    crossings.add_argument("--benches", default="benches/amplifier")
+    crossings.add_argument("--folder", default="build/crossings")
+    crossings.add_argument("--jobs", type=int, default=None, help="runs at once (default: the core count)")
+    crossings.set_defaults(run=run_crossings)
 
     arguments = parser.parse_args(argv)
     try:

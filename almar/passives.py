@@ -2,7 +2,8 @@ from dataclasses import dataclass
 
 # Resistance of a straight body is per_um * L + ends, and a MIM capacitor is area * W * L + edge * 2 (W + L).
 # The figures were read from ngspice operating points of the kit's models at each resistor and capacitor
-# corner and temperature of sign-off; tests/test_passives.py simulates them again.
+# corner and temperature of sign-off, and of the crossing cases at 27 C; tests/test_passives.py simulates
+# them again.
 RESISTOR_FIGURES = {
     "sky130_fd_pr__res_high_po_0p35": {
         ("nominal", 27): (994.93, 963.4),
@@ -10,6 +11,8 @@ RESISTOR_FIGURES = {
         ("low", -40): (852.57, 853.1),
         ("high", -40): (1100.40, 1079.1),
         ("low", 125): (900.13, 850.2),
+        ("low", 27): (848.00, 837.3),
+        ("high", 27): (1132.70, 1087.0),
     },
     "sky130_fd_pr__res_xhigh_po_0p35": {
         ("nominal", 27): (7380.10, -276.4),
@@ -17,6 +20,8 @@ RESISTOR_FIGURES = {
         ("low", -40): (6273.10, -234.5),
         ("high", -40): (8487.14, -330.2),
         ("low", 125): (6273.17, -263.7),
+        ("low", 27): (6273.09, -229.3),
+        ("high", 27): (8487.16, -323.6),
     },
 }
 CAPACITOR_FIGURES = {

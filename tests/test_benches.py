@@ -41,6 +41,7 @@ def test_no_bench_falls_back_to_a_transient_operating_point(name):
     text = deck(name)
     control = text[text.index(".control"):]
     assert control.index("optran 1 1 1 0 0 0") < control.index("\nop\n")
+    assert control.index("set num_threads=1") < control.index("\nop\n")
     assert ".nodeset" in text
     assert "reset" not in control
 

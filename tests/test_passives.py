@@ -12,6 +12,9 @@ from almar.passives import NOMINAL, Passives, PassiveError
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "amplifier.limits.toml"
 CORNERS = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+# the crossing study also takes low and high resistors and capacitors at 27 C
+CORNERS["tt_low"] = {"name": "tt_low", "process": "tt", "vdd": 3.3, "temp": 27, "res": "low", "cap": "low"}
+CORNERS["tt_high"] = {"name": "tt_high", "process": "tt", "vdd": 3.3, "temp": 27, "res": "high", "cap": "high"}
 RESISTORS = [("sky130_fd_pr__res_high_po_0p35", 1), ("sky130_fd_pr__res_high_po_0p35", 10),
              ("sky130_fd_pr__res_xhigh_po_0p35", 1), ("sky130_fd_pr__res_xhigh_po_0p35", 10)]
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -125,8 +128,8 @@ def test_unknown_names_are_refused():
         NOMINAL.capacitance("sky130_fd_pr__cap_mim_m4_2", 10, 10)
     with pytest.raises(PassiveError, match="at res typical"):
         Passives("typical", "nominal", 27).resistance("sky130_fd_pr__res_high_po_0p35", 10)
-    with pytest.raises(PassiveError, match="at res high and 27 C"):
-        Passives("high", "nominal", 27).resistance("sky130_fd_pr__res_high_po_0p35", 10)
+    with pytest.raises(PassiveError, match="at res high and 85 C"):
+        Passives("high", "nominal", 85).resistance("sky130_fd_pr__res_high_po_0p35", 10)
     with pytest.raises(PassiveError, match="at cap typical"):
         Passives("nominal", "typical", 27).capacitance(MIM, 10, 10)
 

@@ -566,11 +566,19 @@ def nodeset_lines(estimate, corners):
     items = []
     for net in NODESET_NETS:
         a, b = fits[net]
-        probe = BENCH_NETS.get(net, f"xdut.{net}")
         terms = f"{a:.3f}"
         if round(b, 3):
             terms += f"{b:+.3f}*(vdd-3.3)"
-        items.append(f"v({probe})={{{terms}}}")
+        items.append(f"v({BENCH_NETS.get(net, f'xdut.{net}')})={{{terms}}}")
+    return wrapped(items)
+
+
+def nodeset_lines_at(nodes):
+    """Node sets of one corner's own estimate, for a run at conditions that the fitted sets do not reach."""
+    return wrapped([f"v({BENCH_NETS.get(net, f'xdut.{net}')})={nodes[net]:.3f}" for net in NODESET_NETS])
+
+
+def wrapped(items):
     lines, line = [], ".nodeset"
     for item in items:
         if len(line) + len(item) + 1 > 110:

@@ -38,6 +38,7 @@ iinject 0 cmg dc 0 ac 0
 xdut inp inn outp outn vdd vss vocm ib cmo cmg pd amplifier
 
 .control
+set num_threads=1
 * no transient fallback: an operating point that Newton, gmin and source stepping miss is an error
 optran 1 1 1 0 0 0
 op

@@ -36,6 +36,7 @@ cloadn outn 0 2p
 xdut inp inn outp outn vdd vss vocm ib cmo cmo pd amplifier
 
 .control
+set num_threads=1
 * no transient fallback: an operating point that Newton, gmin and source stepping miss is an error
 optran 1 1 1 0 0 0
 op

@@ -21,6 +21,7 @@ The first block is the two-stage fully differential amplifier of the reference d
 | `make bench-tables` | times one table, all 30 tables and the lookup, and gives the size of the tables |
 | `make ring-check` | checks that every MOS gate in the built GDS lies inside a closed tap ring of its type |
 | `make extracted-currents` | simulates the input pair's schematic and Magic's extraction of it side by side at the five corners |
+| `make crossings` | runs the amplifier's benches once at twelve crossings of the corner ranges, outside CI, and judges their figures against the rows |
 | `python -m almar nodesets` | prints the benches' node sets from the estimate in `design/amplifier.json` |
 
 `.ci/run` installs the system packages and its own fresh virtual environment, runs `make check` with an empty `HOME` and prints `signoff/pending`.
@@ -217,6 +218,10 @@ The stretch row offset_sigma was met at 2.27 mV against 3 mV. wake_settling has 
 | sf_cold_low | 322.0 | -2.94 | 117.4 | 40.92 | 94.3 | 65.1 |
 | fs_hot_high | 333.2 | -2.43 | 108.9 | 16.37 | 77.1 | 62.8 |
 
+### Corner crossings
+
+`make crossings` runs the three benches once, outside CI, at twelve crossings of the corner ranges that sign-off's five corners leave out: slow devices when cold, fast devices when hot at the low supply, and resistors and capacitors against the transistors. Each crossing starts Newton from the sizing's estimate at its own conditions, because the fitted node sets of the benches missed the buffer's operating point at the five cold crossings of slow or skewed devices. On 2026-12-25 all 36 runs converged and no figure missed its row. The least margins were 70.6 deg of differential and 55.4 deg of common-mode phase margin, both at ss_hot_low with low resistors and capacitors, and a unity-gain frequency of 16.32 MHz at sf at 125 C on 2.97 V. The document Corner crossings gives every case and its figures.
+
 ### Faults
 
 Sign-off plants each fault in a copy of the project and requires its row to fail. In the same run the three faults of the amplifier gave these figures over the five corners.
@@ -264,11 +269,11 @@ Every package named in the customer request is served by the registries here. Th
 | `almar/spice.py`, `almar/files.py` | the SPICE writer and the file writer that leaves nothing behind on a failure |
 | `almar/blocks/` | cell descriptions (`input_pair`, the amplifier's schematic) and the amplifier's sizing |
 | `almar/relations.py`, `almar/passives.py` | the amplifier's design relations, and the kit's resistor and MIM figures at the sign-off corners |
-| `almar/predictions.py` | the device and block predictions beside ngspice and sign-off |
+| `almar/predictions.py`, `almar/crossings.py` | the device and block predictions beside ngspice and sign-off, and the corner-crossing runs |
 | `benches/amplifier/` | the amplifier's ngspice benches |
 | `design/` | the committed sizing result, written by `make sizing` |
 | `almar/layout/` | primitives, the input pair generator, the GDS writer, the ring check and the centroid measurement |
 | `almar/gmid/` | the table sweep, the table build, the lookup, the headroom evaluation, the single-device reference runs and the off-grid accuracy cases |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, the sign-off report and values that the prediction tests read in `tests/fixtures/`, `tests/compare_extracted.py` for `make extracted-currents`, and planted faults in `tests/faults/` |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the corner crossings |
