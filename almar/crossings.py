@@ -1,8 +1,6 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -10,8 +8,9 @@ from pathlib import Path
 
 from almar.blocks.amplifier import LIMITS, Corner, Tables, nodeset_lines_at, operating_point, sizes_from_design
 from almar.blocks.amplifier_schematic import DESIGN, load_design
+from almar.ngspice import RunError, corner_header, run_deck
 from almar.passives import Passives
-from almar.predictions import NETLIST, corner_header, current_netlist, kit_folder, write_csv
+from almar.predictions import NETLIST, current_netlist, write_csv
 
 FOLDER = Path("build/crossings")
 BENCHES = Path("benches/amplifier")
@@ -209,23 +208,11 @@ def deck(corner, bench, body, netlist, kit=None):
 
 
 def simulate(case, bench, folder, text, wanted, program="ngspice", kit=None):
-    folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    spinit = (kit or kit_folder()) / "ngspice" / "spinit"
     try:
-        shutil.copyfile(spinit, folder / ".spiceinit")
-    except OSError as error:
-        return Run(case, bench, {}, f"cannot copy the kit's ngspice start file ({error})")
-    (folder / "run.sp").write_text(text)
-    log = folder / "run.log"
-    try:
-        with open(log, "w") as handle:
-            result = subprocess.run([program, "-b", "run.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                    env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except OSError as error:
-        return Run(case, bench, {}, f"{program} cannot be run ({error})", log)
-    figures, reason = read_log(log.read_text(errors="replace"), result.returncode, wanted)
+        returncode, output, log = run_deck(folder, "run", text, program, kit)
+    except RunError as error:
+        return Run(case, bench, {}, str(error))
+    figures, reason = read_log(output, returncode, wanted)
     return Run(case, bench, figures, reason, log)
 
 

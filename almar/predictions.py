@@ -1,10 +1,7 @@
 import csv
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +10,7 @@ from almar import spice
 from almar.blocks.amplifier import LIMITS, evaluate
 from almar.blocks.amplifier_schematic import DESIGN, TRANSISTORS, amplifier, load_design
 from almar.devices import Mos
+from almar.ngspice import RunError, corner_header, run_deck
 
 NETLIST = Path("build/spice/amplifier.spice")
 BENCH = Path("benches/amplifier/op.sp")
@@ -26,10 +24,6 @@ MISS_PERCENT = 15.0
 PAIR = ("M1", "M2")
 PREDICTED = tuple(TRANSISTORS) + PAIR
 TRANSIENT_OP = "Transient op started"
-
-# the parameter files name the typical resistor and capacitor corner nom and the rescap files typical
-PARAMETER_NAMES = {"nominal": "nom", "high": "high", "low": "low"}
-RESCAP_NAMES = {"nominal": "typical", "high": "high", "low": "low"}
 
 DEVICE_UNITS = {"id": "uA", "gm": "uS"}
 DEVICE_COLUMNS = ("device", "corner", "quantity", "unit", "table", "ngspice", "difference_pct")
@@ -125,33 +119,6 @@ def schematic_probes(design):
     return probes, skipped
 
 
-def kit_folder():
-    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "sky130A" / "libs.tech"
-
-
-def corner_header(corner, kit=None):
-    combined = (kit or kit_folder()) / "combined"
-    process, res, cap = corner.process, corner.passives.res, corner.passives.cap
-    if res not in RESCAP_NAMES or cap not in RESCAP_NAMES:
-        raise PredictionError(f"corner {corner.name}: res {res} or cap {cap} is not one of "
-                              f"{', '.join(RESCAP_NAMES)}")
-    rescap = f"res_{RESCAP_NAMES[res]}__cap_{RESCAP_NAMES[cap]}"
-    files = [f"continuous/parameters_fet_{process}.spice",
-             f"continuous/parameters_res_{PARAMETER_NAMES[res]}.spice",
-             f"continuous/parameters_cap_{PARAMETER_NAMES[cap]}.spice"]
-    files += [f"continuous/models_{kind}.spice"
-              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-    for name in files:
-        if not (combined / name).is_file():
-            raise PredictionError(f"corner {corner.name}: the kit has no {combined / name}")
-    lines = [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
-    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
-    lines += [f".include {combined / name}" for name in files]
-    return lines + [".option seed=1", f".temp {corner.temperature:g}", f".param vdd={corner.vdd:g}"]
-
-
 def bench_circuit(path=BENCH):
     path = Path(path)
     try:
@@ -197,25 +164,12 @@ def read_figures(text, probes, corner, log):
 
 
 def simulate(corner, folder, text, probes, program="ngspice", kit=None):
-    folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    spinit = (kit or kit_folder()) / "ngspice" / "spinit"
     try:
-        shutil.copyfile(spinit, folder / ".spiceinit")
-    except OSError as error:
-        raise PredictionError(f"{corner}: cannot copy the kit's ngspice start file ({error})") from None
-    (folder / "op.sp").write_text(text)
-    log = folder / "ngspice.log"
-    try:
-        with open(log, "w") as handle:
-            result = subprocess.run([program, "-b", "op.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                    env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise PredictionError(f"{corner}: {program} cannot be run") from None
-    output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise PredictionError(f"{corner}: ngspice exited with {result.returncode} (see {log})")
+        returncode, output, log = run_deck(folder, "op", text, program, kit)
+    except RunError as error:
+        raise PredictionError(f"{corner}: {error}") from None
+    if returncode != 0:
+        raise PredictionError(f"{corner}: ngspice exited with {returncode} (see {log})")
     if TRANSIENT_OP in output:
         raise PredictionError(f"{corner}: the operating point fell back to ngspice's transient operating point "
                               f"(see {log})")

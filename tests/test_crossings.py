@@ -8,7 +8,7 @@ from almar.blocks.amplifier import NODESET_NETS, nodeset_lines_at, signoff_corne
 from almar.blocks.amplifier_schematic import amplifier, load_design
 from almar.crossings import (CROSSINGS, CrossingError, Row, Run, bench_text, cross, deck, judge, read_log,
                              read_rows, verdicts_of, with_node_sets, worst)
-from almar.predictions import PredictionError, corner_header
+from almar.ngspice import RunError, corner_header
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "amplifier.json"
@@ -154,7 +154,7 @@ def test_bench_without_node_sets_fails():
 
 
 def test_deck_fails_on_missing_kit(tmp_path):
-    with pytest.raises(PredictionError, match="the kit has no"):
+    with pytest.raises(RunError, match="the kit has no"):
         deck(CROSSINGS[0], "op", bench_text("op", BENCHES), tmp_path / "amplifier.spice", kit=tmp_path / "nokit")
 
 

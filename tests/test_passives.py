@@ -1,14 +1,14 @@
-import os
 import re
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from almar.gmid.sweep import kit_library
+from almar.blocks.amplifier import Corner
+from almar.ngspice import RunError, run_deck
 from almar.passives import NOMINAL, Passives, PassiveError
+from almar.ngspice import corner_header
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "amplifier.limits.toml"
 CORNERS = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
@@ -22,29 +22,10 @@ CAPACITORS = [(10, 10), (30, 30), (5, 40)]
 FREQUENCY_HZ = 1e6
 TOLERANCE = 0.005
 
-# the parameter files name the typical corner nom and the rescap files name it typical
-PARAMETER_NAMES = {"nominal": "nom", "high": "high", "low": "low"}
-RESCAP_NAMES = {"nominal": "typical", "high": "high", "low": "low"}
-
-
 def header(entry):
-    combined = kit_library().parent
-    process, res, cap = entry["process"], entry.get("res", "nominal"), entry.get("cap", "nominal")
-    rescap = f"res_{RESCAP_NAMES[res]}__cap_{RESCAP_NAMES[cap]}"
-    files = [f"continuous/parameters_fet_{process}.spice",
-             f"continuous/parameters_res_{PARAMETER_NAMES[res]}.spice",
-             f"continuous/parameters_cap_{PARAMETER_NAMES[cap]}.spice"]
-    files += [f"continuous/models_{kind}.spice"
-              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-    for name in files:
-        assert (combined / name).is_file(), f"the kit has no {combined / name}"
-    lines = [f"* passives at {entry['name']}"]
-    lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
-    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
-    lines += [f".include {combined / name}" for name in files]
-    return lines + [".option seed=1", f".temp {entry['temp']}"]
+    corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                    Passives(entry.get("res", "nominal"), entry.get("cap", "nominal"), entry["temp"]))
+    return [f"* passives at {entry['name']}"] + corner_header(corner)
 
 
 def deck(entry):
@@ -65,19 +46,14 @@ def deck(entry):
 
 
 def simulate(folder, text, program="ngspice"):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((kit_library().parents[1] / "ngspice" / "spinit").read_text())
-    (folder / "passives.sp").write_text(text)
     try:
-        result = subprocess.run([program, "-b", "passives.sp"], cwd=folder, capture_output=True, text=True,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise AssertionError(f"{program} cannot be run, so the passive figures cannot be simulated") from None
-    assert result.returncode == 0, f"{program} exited with {result.returncode}\n{result.stdout}{result.stderr}"
-    found = {int(index): float(value)
-             for index, value in re.findall(r"^figure(\d+) = (\S+)", result.stdout, re.MULTILINE)}
+        returncode, output, log = run_deck(folder, "passives", text, program)
+    except RunError as error:
+        raise AssertionError(f"the passive figures cannot be simulated: {error}") from None
+    assert returncode == 0, f"{program} exited with {returncode}\n{output}"
+    found = {int(index): float(value) for index, value in re.findall(r"^figure(\d+) = (\S+)", output, re.MULTILINE)}
     missing = set(range(len(RESISTORS) + len(CAPACITORS))) - set(found)
-    assert not missing, f"{folder / 'passives.sp'} printed no figure {sorted(missing)}\n{result.stdout}"
+    assert not missing, f"{log} printed no figure {sorted(missing)}\n{output}"
     return found
 
 

@@ -7,12 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from almar.blocks.amplifier import evaluate, signoff_corners
 from almar import spice
+from almar.blocks.amplifier import evaluate, signoff_corners
 from almar.blocks.amplifier_schematic import NMOS, NOT_PREDICTED, amplifier, load_design
 from almar.gmid.lookup import lookup, open_table
-from almar.predictions import (PREDICTED, PredictionError, Probe, bench_circuit, corner_header, current_netlist,
-                               device_misses, difference, kit_folder, loop_misses, predict_loop, schematic_probes,
+from almar.ngspice import RunError, corner_header, kit_folder
+from almar.predictions import (PREDICTED, PredictionError, Probe, bench_circuit, current_netlist,
+                               device_misses, difference, loop_misses, predict_loop, schematic_probes,
                                simulate)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -203,7 +204,7 @@ def test_bench_without_control_fails(tmp_path):
 
 def test_missing_kit_fails(tmp_path):
     corner = signoff_corners(LIMITS)[0]
-    with pytest.raises(PredictionError, match="the kit has no"):
+    with pytest.raises(RunError, match="the kit has no"):
         corner_header(corner, tmp_path / "nokit")
 
 

@@ -201,15 +201,7 @@ def operating_point(tables, corner, sizes, resistors):
     points["M11"] = mos(tables, corner, sizes, "M11", VOCM, 0.0)
     nodes["o1"] = points["M11"].vgs
 
-    def fold(f1):
-        if vdd - f1 < grid.VSB[0] + MINIMUM_DROP_V:
-            raise relations.RelationError("headroom M3", corner.name,
-                                          vdd - f1 - relations.HEADROOM_MARGIN_V, "V",
-                                          f"gcp at {nodes['gcp']:.3f} V lifts f1 to {f1:.3f} V, "
-                                          f"within {MINIMUM_DROP_V * 1e3:.0f} mV of vdd")
-        point = mos(tables, corner, sizes, "M5", f1 - nodes["o1"], vdd - f1)
-        return nodes["gcp"] + point.vgs
-    nodes["f1"] = settle(fold, vdd - 0.5)
+    nodes["f1"] = fold_node(tables, corner, sizes, nodes["gcp"], nodes["o1"])
     points["M5"] = mos(tables, corner, sizes, "M5", nodes["f1"] - nodes["o1"], vdd - nodes["f1"])
 
     points["MB2"] = mos(tables, corner, sizes, "MB2", vdd - nodes["f1"], 0.0)
@@ -241,13 +233,7 @@ def operating_point(tables, corner, sizes, resistors):
     nodes["gcn"] = points["MB8"].vgs
     points["MB7"] = mos(tables, corner, sizes, "MB7", vdd - nodes["gcn"], 0.0)
 
-    def sink(n1):
-        if n1 < MINIMUM_DROP_V:
-            raise relations.RelationError("headroom M9", corner.name, n1 - relations.HEADROOM_MARGIN_V, "V",
-                                          f"gcn at {nodes['gcn']:.3f} V leaves the sinks' drains at {n1:.3f} V")
-        point = mos(tables, corner, sizes, "M7", nodes["o1"] - n1, n1)
-        return nodes["gcn"] - point.vgs
-    nodes["n1"] = settle(sink, 0.4)
+    nodes["n1"] = sink_node(tables, corner, sizes, nodes["gcn"], nodes["o1"])
     points["M7"] = mos(tables, corner, sizes, "M7", nodes["o1"] - nodes["n1"], nodes["n1"])
     points["M9"] = mos(tables, corner, sizes, "M9", nodes["n1"], 0.0)
 
@@ -334,16 +320,21 @@ def loop_figures(corner, points, resistors, capacitors, rz_short=False, cc_scale
             "pm_deg": margin, "p2": p2, "zero": zero}
 
 
+def sink_node(tables, corner, sizes, gcn, o1):
+    """n1, the sinks' drains, one V_GS of the cascode M7 under gcn."""
+    def sink(n1):
+        if n1 < MINIMUM_DROP_V:
+            raise relations.RelationError("headroom M9", corner.name, n1 - relations.HEADROOM_MARGIN_V, "V",
+                                          f"gcn at {gcn:.3f} V leaves the sinks' drains at {n1:.3f} V")
+        return gcn - mos(tables, corner, sizes, "M7", o1 - n1, n1).vgs
+    return settle(sink, 0.4)
+
+
 def sink_stack(tables, corner, sizes):
     """o1, gcn and n1 alone, for the search of the gcn diode."""
     o1 = mos(tables, corner, sizes, "M11", VOCM, 0.0).vgs
     gcn = diode(tables, corner, sizes, "MB8").vgs
-
-    def sink(n1):
-        if n1 < MINIMUM_DROP_V:
-            raise relations.RelationError("headroom M9", corner.name, n1 - relations.HEADROOM_MARGIN_V, "V")
-        return gcn - mos(tables, corner, sizes, "M7", o1 - n1, n1).vgs
-    n1 = settle(sink, 0.4)
+    n1 = sink_node(tables, corner, sizes, gcn, o1)
     m7 = mos(tables, corner, sizes, "M7", o1 - n1, n1)
     m9 = mos(tables, corner, sizes, "M9", n1, 0.0)
     return (relations.headroom(corner.name, "M9", n1, m9.vdsat),
@@ -371,17 +362,25 @@ def choose_gcn_diode(tables, corners, sizes):
     return best[1]
 
 
+def fold_node(tables, corner, sizes, gcp, o1):
+    """f1, one V_SG of the cascode M5 above gcp."""
+    vdd = corner.vdd
+
+    def fold(f1):
+        if vdd - f1 < grid.VSB[0] + MINIMUM_DROP_V:
+            raise relations.RelationError("headroom M3", corner.name, vdd - f1 - relations.HEADROOM_MARGIN_V, "V",
+                                          f"gcp at {gcp:.3f} V lifts f1 to {f1:.3f} V, "
+                                          f"within {MINIMUM_DROP_V * 1e3:.0f} mV of vdd")
+        return gcp + mos(tables, corner, sizes, "M5", f1 - o1, vdd - f1).vgs
+    return settle(fold, vdd - 0.5)
+
+
 def fold_headroom(tables, corner, sizes, resistors):
     vdd = corner.vdd
     o1 = mos(tables, corner, sizes, "M11", VOCM, 0.0).vgs
     g3 = vdd - diode(tables, corner, sizes, "MB3").vgs
     gcp = g3 - IB * corner.passives.resistance(resistors["RP"]["model"], resistors["RP"]["l"])
-
-    def fold(f1):
-        if vdd - f1 < grid.VSB[0] + MINIMUM_DROP_V:
-            raise relations.RelationError("headroom M3", corner.name, vdd - f1 - relations.HEADROOM_MARGIN_V, "V")
-        return gcp + mos(tables, corner, sizes, "M5", f1 - o1, vdd - f1).vgs
-    f1 = settle(fold, vdd - 0.5)
+    f1 = fold_node(tables, corner, sizes, gcp, o1)
     m3 = mos(tables, corner, sizes, "M3", vdd - f1, 0.0)
     return relations.headroom(corner.name, "M3", vdd - f1, m3.vdsat).margin
 

@@ -192,7 +192,7 @@ The common-mode loop bench holds the input common mode at `vocm` while the diffe
 
 Every deck switches off ngspice's transient fallback for the operating point (`optran 1 1 1 0 0 0`), so a DC solution that Newton, gmin and source stepping do not reach is an ngspice error and voids the run. Without it a failed operating point of the open-loop bench settled as a transient through the 1 TH inductors, and one run at ff_cold_high printed a gain of 6.7 dB. The open-loop deck also checks that no voltage stands across its inductors. Each deck starts Newton from node sets that `python -m almar nodesets` prints from the sizing's estimate of the node voltages, fitted linearly in `vdd` over the five corners. With them every bench converges at every corner, and every mismatch sample, by plain Newton. A test holds the decks' node sets equal to the printed ones.
 
-A voltage-only break of the common-mode loop at tt, driving `cmg` through 1 F with a 1 TH inductor from `cmo`, gave a crossover of 9.05 MHz and 65.4 deg against the Middlebrook figures of 8.96 MHz and 58.1 deg, with the error amplifier's mirror then at L = 4 um. The voltage break ignores the loading of the diode node by the sinks' gates, which costs the margin about 7 deg here.
+A voltage-only break of the common-mode loop at tt, driving `cmg` through 1 F with a 1 TH inductor from `cmo`, gave a crossover of 9.19 MHz and 71.2 deg against the Middlebrook figures of 9.10 MHz and 63.9 deg on 2026-12-25. The crossovers agree within 1 %. The voltage break leaves out the loading of the diode node `cmo` by the sinks' gates, which the combined injection includes.
 
 ### Results on the schematic
 
@@ -269,7 +269,7 @@ Every package named in the customer request is served by the registries here. Th
 | `almar/spice.py`, `almar/files.py` | the SPICE writer and the file writer that leaves nothing behind on a failure |
 | `almar/blocks/` | cell descriptions (`input_pair`, the amplifier's schematic) and the amplifier's sizing |
 | `almar/relations.py`, `almar/passives.py` | the amplifier's design relations, and the kit's resistor and MIM figures at the sign-off corners |
-| `almar/predictions.py`, `almar/crossings.py` | the device and block predictions beside ngspice and sign-off, and the corner-crossing runs |
+| `almar/predictions.py`, `almar/crossings.py`, `almar/ngspice.py` | the device and block predictions beside ngspice and sign-off, the corner-crossing runs, and the kit header and batch run that they share |
 | `benches/amplifier/` | the amplifier's ngspice benches |
 | `design/` | the committed sizing result, written by `make sizing` |
 | `almar/layout/` | primitives, the input pair generator, the GDS writer, the ring check and the centroid measurement |
