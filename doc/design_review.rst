@@ -26,7 +26,7 @@ Findings on the plan
      - With M9 and M10 at three copies of M20 the output common mode moves by about 18 mV at -40 C, inside the 20 mV row, so the copy-ratio fault escapes.
      - High
      - M15 and M16 are held at gm/ID of at most 11 at the coldest corner, so the fault moves the output common mode by at least 30 mV. Sizing prints the predicted effect of every fault.
-     - ``[[fault]] sink_ratio_three`` fails ``spec:output_cm_error``. In the sign-off run of 2026-12-25 it moved the output common mode by 38.3 to 62.0 mV over the five corners, where sizing had predicted 39.1 to 62.2 mV. ``test_copy_ratio_shift`` in ``tests/test_relations.py`` holds the relation to a hand value, and ``test_fault_predictions`` in ``tests/test_sizing.py`` holds the printed prediction above 20 mV at every corner.
+     - ``[[fault]] sink_ratio_three`` fails ``spec:output_cm_error``. In the sign-off run of 2026-12-25 it moved the output common mode by 38.0 to 62.6 mV over the five corners, where sizing had predicted 39.1 to 62.2 mV. ``test_copy_ratio_shift`` in ``tests/test_relations.py`` holds the relation to a hand value, and ``test_fault_predictions`` in ``tests/test_sizing.py`` holds the printed prediction above 20 mV at every corner.
    * - R3
      - Predictions read the sign-off report before sign-off has run, so on a clean clone the step fails or reads an old design.
      - High

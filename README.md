@@ -107,7 +107,7 @@ For the g5v0d10v5 devices the kit's sf corner shifts V_th of the NMOS by -45 mV 
 
 Before the finger widths, lengths and V_DS points were added, all 30 tables took 140.8 s on 2 cores and the lookup served 1,857 to 3,350 requests a second. The new axes hold 8.4 times the points at 1.3 times the sweep time, because the sweeps are written and read as binary raw files, and the lookup is slower because it blends up to 27 whole curves. The build stays under 1 GB, and the tables within the 5 minutes allowed on 2 cores.
 
-On 2026-12-25 `.ci/run` on a clean clone pinned to 2 cores with `taskset -c 0,1` took 5 min 52 s, of which the tables took 176 s, the unit tests 88 s and sign-off's two faults 73 s. `make` followed by `make check` on a fresh clone with no virtual environment, pinned to 6 cores, took 3 min 34 s.
+On 2026-12-25 `.ci/run` on a clean clone pinned to 2 cores with `taskset -c 0,1` took 9 min 29 s with the amplifier's sizing, benches, predictions and five faults. The unit tests took 161 s, the spec check of sign-off 19 s and its five faults 95 s. Before the amplifier it took 5 min 52 s. `make` followed by `make check` on a fresh clone with no virtual environment, pinned to 6 cores, took 3 min 34 s.
 
 ## Amplifier
 
@@ -196,7 +196,7 @@ A voltage-only break of the common-mode loop at tt, driving `cmg` through 1 F wi
 
 ### Results on the schematic
 
-`make check` on 2026-12-25 ran the three benches at the five corners and the op bench over 40 mismatch samples at tt on the schematic. Each binding row was met. The table gives each row's worst figure, its corner and its margin.
+The sign-off run of `.ci/run` on a clean clone on 2026-12-25 ran the three benches at the five corners and the op bench over 40 mismatch samples at tt on the schematic. Each binding row was met. The table gives each row's worst figure, its corner and its margin.
 
 | Row | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|
@@ -228,7 +228,7 @@ Sign-off plants each fault in a copy of the project and requires its row to fail
 
 | Fault | Planted in | Row | Figures | Sizing's prediction |
 |---|---|---|---|---|
-| sink_ratio_three | M9 and M10 at three times the fingers of M20 in `design/amplifier.json` | output_cm_error | 38.3 to 62.0 mV | 39.1 to 62.2 mV |
+| sink_ratio_three | M9 and M10 at three times the fingers of M20 in `design/amplifier.json` | output_cm_error | 38.0 to 62.6 mV | 39.1 to 62.2 mV |
 | cc1_quarter | CC1 and CC2 at a quarter of C_c in `design/amplifier.json` | phase_margin | 40.3 to 45.5 deg | 41.3 to 60.9 deg |
 | rz_short | RZ1 and RZ2 left out of the schematic, CC1 and CC2 on `o1` and `o2` | phase_margin | 39.2 to 46.0 deg | 41.5 to 46.8 deg |
 
