@@ -186,6 +186,20 @@ def settle(function, start, steps=30, tolerance=1e-5):
     raise SizingError(f"the operating-point estimate did not settle in {steps} steps")
 
 
+def source_of(tables, corner, sizes, name, gate, drain, start, guard=None):
+    """The source of a device that carries its design current, one V_GS from its gate: below the gate for an
+    NMOS with its bulk on vss, above it for a PMOS with its bulk on vdd."""
+    polarity = TRANSISTORS[name][0] if name in TRANSISTORS else "n"
+
+    def step(source):
+        if guard:
+            guard(source)
+        if polarity == "n":
+            return gate - mos(tables, corner, sizes, name, drain - source, source).vgs
+        return gate + mos(tables, corner, sizes, name, source - drain, corner.vdd - source).vgs
+    return settle(step, start)
+
+
 def operating_point(tables, corner, sizes, resistors):
     """Node voltages and device points from the tables, with every branch at its design current."""
     vdd = corner.vdd
@@ -207,25 +221,16 @@ def operating_point(tables, corner, sizes, resistors):
     points["MB2"] = mos(tables, corner, sizes, "MB2", vdd - nodes["f1"], 0.0)
     nodes["gbp"] = vdd - points["MB2"].vgs
 
-    def replica(rd):
-        point = mos(tables, corner, sizes, "MB5", rd - nodes["gbp"], vdd - rd)
-        return nodes["gcp"] + point.vgs
-    nodes["rd"] = settle(replica, nodes["f1"])
+    nodes["rd"] = source_of(tables, corner, sizes, "MB5", nodes["gcp"], nodes["gbp"], nodes["f1"])
     points["MB5"] = mos(tables, corner, sizes, "MB5", nodes["rd"] - nodes["gbp"], vdd - nodes["rd"])
     points["MB2"] = mos(tables, corner, sizes, "MB2", vdd - nodes["rd"], 0.0)
     points["M3"] = mos(tables, corner, sizes, "M3", vdd - nodes["f1"], 0.0)
 
-    def tail(value):
-        point = mos(tables, corner, sizes, "M1", nodes["f1"] - value, value)
-        return VOCM - point.vgs
-    nodes["tail"] = settle(tail, 0.5)
+    nodes["tail"] = source_of(tables, corner, sizes, "M1", VOCM, nodes["f1"], 0.5)
     points["M1"] = mos(tables, corner, sizes, "M1", nodes["f1"] - nodes["tail"], nodes["tail"])
     points["MT"] = mos(tables, corner, sizes, "MT", nodes["tail"], 0.0)
 
-    def replica_tail(value):
-        point = mos(tables, corner, sizes, "MR", nodes["gbp"] - value, value)
-        return VOCM - point.vgs
-    nodes["tr"] = settle(replica_tail, nodes["tail"])
+    nodes["tr"] = source_of(tables, corner, sizes, "MR", VOCM, nodes["gbp"], nodes["tail"])
     points["MR"] = mos(tables, corner, sizes, "MR", nodes["gbp"] - nodes["tr"], nodes["tr"])
     points["MB1"] = mos(tables, corner, sizes, "MB1", nodes["tr"], 0.0)
 
@@ -240,10 +245,7 @@ def operating_point(tables, corner, sizes, resistors):
     points["M20"] = mos(tables, corner, sizes, "M20", nodes["n1"], 0.0)
     nodes["cmo"] = points["M20"].vgs
 
-    def sink_copy(nc):
-        point = mos(tables, corner, sizes, "M20C", nodes["cmo"] - nc, nc)
-        return nodes["gcn"] - point.vgs
-    nodes["nc"] = settle(sink_copy, nodes["n1"])
+    nodes["nc"] = source_of(tables, corner, sizes, "M20C", nodes["gcn"], nodes["cmo"], nodes["n1"])
     points["M20C"] = mos(tables, corner, sizes, "M20C", nodes["cmo"] - nodes["nc"], nodes["nc"])
 
     points["M22"] = diode(tables, corner, sizes, "M22", vsb=nodes["cmo"])
@@ -256,10 +258,7 @@ def operating_point(tables, corner, sizes, resistors):
     points["M18"] = mos(tables, corner, sizes, "M18", vdd - nodes["eb"], 0.0)
     points["M21"] = mos(tables, corner, sizes, "M21", vdd - nodes["ls"], 0.0)
 
-    def error_tail(ct):
-        point = mos(tables, corner, sizes, "M15", nodes["ea"] - ct, ct)
-        return VOCM - point.vgs
-    nodes["ct"] = settle(error_tail, 0.4)
+    nodes["ct"] = source_of(tables, corner, sizes, "M15", VOCM, nodes["ea"], 0.4)
     points["M15"] = mos(tables, corner, sizes, "M15", nodes["ea"] - nodes["ct"], nodes["ct"])
     points["MTC"] = mos(tables, corner, sizes, "MTC", nodes["ct"], 0.0)
     points["MB6"] = mos(tables, corner, sizes, "MB6", nodes["gcp"], 0.0)
@@ -322,12 +321,11 @@ def loop_figures(corner, points, resistors, capacitors, rz_short=False, cc_scale
 
 def sink_node(tables, corner, sizes, gcn, o1):
     """n1, the sinks' drains, one V_GS of the cascode M7 under gcn."""
-    def sink(n1):
+    def guard(n1):
         if n1 < MINIMUM_DROP_V:
             raise relations.RelationError("headroom M9", corner.name, n1 - relations.HEADROOM_MARGIN_V, "V",
                                           f"gcn at {gcn:.3f} V leaves the sinks' drains at {n1:.3f} V")
-        return gcn - mos(tables, corner, sizes, "M7", o1 - n1, n1).vgs
-    return settle(sink, 0.4)
+    return source_of(tables, corner, sizes, "M7", gcn, o1, 0.4, guard)
 
 
 def sink_stack(tables, corner, sizes):
@@ -364,15 +362,13 @@ def choose_gcn_diode(tables, corners, sizes):
 
 def fold_node(tables, corner, sizes, gcp, o1):
     """f1, one V_SG of the cascode M5 above gcp."""
-    vdd = corner.vdd
-
-    def fold(f1):
-        if vdd - f1 < grid.VSB[0] + MINIMUM_DROP_V:
-            raise relations.RelationError("headroom M3", corner.name, vdd - f1 - relations.HEADROOM_MARGIN_V, "V",
+    def guard(f1):
+        if corner.vdd - f1 < grid.VSB[0] + MINIMUM_DROP_V:
+            raise relations.RelationError("headroom M3", corner.name,
+                                          corner.vdd - f1 - relations.HEADROOM_MARGIN_V, "V",
                                           f"gcp at {gcp:.3f} V lifts f1 to {f1:.3f} V, "
                                           f"within {MINIMUM_DROP_V * 1e3:.0f} mV of vdd")
-        return gcp + mos(tables, corner, sizes, "M5", f1 - o1, vdd - f1).vgs
-    return settle(fold, vdd - 0.5)
+    return source_of(tables, corner, sizes, "M5", gcp, o1, corner.vdd - 0.5, guard)
 
 
 def fold_headroom(tables, corner, sizes, resistors):
