@@ -201,9 +201,6 @@ def deck(corner, bench, body, netlist, kit=None):
              f"{corner.temperature:g} C, res {passives.res}, cap {passives.cap}"]
     lines += corner_header(corner, kit)
     lines.append(f".include {Path(netlist).resolve()}")
-
-    # one thread per run
-    lines += [".control", "set num_threads=1", ".endc"]
     return "\n".join(lines + body) + "\n"
 
 

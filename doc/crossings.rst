@@ -96,7 +96,7 @@ Cases
 Running the crossings
 ---------------------
 
-``make crossings`` builds the netlists and runs ``python -m almar crossings``. For each case and each of the op, openloop and cmloop benches it writes one deck in a folder of its own under ``build/crossings``. The deck holds a title line, the kit lines of the case as sign-off writes them, the schematic netlist, and the bench's circuit and control block. A short control block ahead of the bench's sets ngspice to one thread. Each folder also holds the kit's ngspice start file and the run's log, and at most ``JOBS`` runs go at once.
+``make crossings`` builds the netlists and runs ``python -m almar crossings``. For each case and each of the op, openloop and cmloop benches it writes one deck in a folder of its own under ``build/crossings``. The deck holds a title line, the kit lines of the case as sign-off writes them, the schematic netlist, and the bench's circuit and control block. The bench's control block sets ngspice to one thread. Each folder also holds the kit's ngspice start file and the run's log, and at most ``JOBS`` runs go at once.
 
 The bench's node sets are the one change to its text. In the benches they are fitted in the supply over the five sign-off corners, because ngspice reads them before it knows the temperature. Each crossing instead starts from the sizing's estimate of the node voltages at its own process, supply, temperature and resistor corner.
 
