@@ -1,4 +1,5 @@
 import argparse
+import shlex
 import sys
 
 from almar import spice
@@ -109,6 +110,24 @@ def run_crossings(arguments):
     return 1 if any(run.failed for run in runs) else 0
 
 
+def run_montecarlo(arguments):
+    from almar.montecarlo import montecarlo
+
+    command = shlex.join(["python", "-m", "almar", *arguments.argv])
+    _, lines = montecarlo(command, arguments.jobs, arguments.seed, arguments.config, arguments.limits,
+                          arguments.design, arguments.netlist, arguments.folder, arguments.doc)
+    print("\n".join(lines))
+
+
+def run_wake_study(arguments):
+    from almar.wake import wake_study
+
+    studies, lines = wake_study(arguments.design, arguments.limits, arguments.netlist, arguments.benches,
+                                arguments.folder, arguments.jobs)
+    print("\n".join(lines))
+    return 1 if any(study.reason is not None for study in studies) else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="almar")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -187,7 +206,29 @@ def main(argv=None):
     crossings.add_argument("--jobs", type=int, default=None, help="runs at once (default: the core count)")
     crossings.set_defaults(run=run_crossings)
 
+    samples = steps.add_parser("montecarlo", help="run the op bench over mismatch samples at tt, ss_hot_low and "
+                                                  "fs_hot_high and write their spread to doc/")
+    samples.add_argument("--config", default="signoff/amplifier.toml")
+    samples.add_argument("--limits", default="signoff/amplifier.limits.toml")
+    samples.add_argument("--design", default="design/amplifier.json")
+    samples.add_argument("--netlist", default="build/spice/amplifier.spice")
+    samples.add_argument("--folder", default="build/montecarlo")
+    samples.add_argument("--doc", default="doc")
+    samples.add_argument("--seed", type=int, default=0, help="signoff sim's draw of samples")
+    samples.add_argument("--jobs", type=int, default=None, help="cores for signoff sim (default: the core count)")
+    samples.set_defaults(run=run_montecarlo)
+
+    wake = steps.add_parser("wake-study", help="follow the bias nodes through the wake bench at the five corners")
+    wake.add_argument("--design", default="design/amplifier.json")
+    wake.add_argument("--limits", default="signoff/amplifier.limits.toml")
+    wake.add_argument("--netlist", default="build/spice/amplifier.spice")
+    wake.add_argument("--benches", default="benches/amplifier")
+    wake.add_argument("--folder", default="build/wake")
+    wake.add_argument("--jobs", type=int, default=None, help="runs at once (default: the core count)")
+    wake.set_defaults(run=run_wake_study)
+
     arguments = parser.parse_args(argv)
+    arguments.argv = sys.argv[1:] if argv is None else list(argv)
     try:
         return arguments.run(arguments) or 0
     except (DescriptionError, ValueError, OSError, RuntimeError) as error:

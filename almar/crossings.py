@@ -14,7 +14,9 @@ from almar.predictions import NETLIST, current_netlist, write_csv
 
 FOLDER = Path("build/crossings")
 BENCHES = Path("benches/amplifier")
-BENCH_NAMES = ("op", "openloop", "cmloop")
+BENCH_NAMES = ("op", "openloop", "cmloop", "wake")
+# the wake bench starts asleep, so the awake node sets do not apply to it
+ASLEEP = ("wake",)
 
 # name, process, vdd, temperature, res, cap
 CASES = (
@@ -286,7 +288,9 @@ def cross(design=DESIGN, limits=LIMITS, netlist=NETLIST, benches=BENCHES, folder
     for corner in crossings:
         for bench in bench_names:
             wanted = [row.figure for row in rows if row.bench == bench]
-            body = with_node_sets(bench_text(bench, benches), starts[corner.name])
+            body = bench_text(bench, benches)
+            if bench not in ASLEEP:
+                body = with_node_sets(body, starts[corner.name])
             text = deck(corner, bench, body, netlist, kit)
             work.append((corner.name, bench, folder / corner.name / bench, text, wanted))
 

@@ -85,7 +85,7 @@ class Probe:
         return f"@m.{self.instance}.m{self.model}[{quantity}]"
 
     def expression(self, quantity):
-        # the first finger stands for all of them; PMOS drain currents come out negative
+        # the first finger stands for all of them, and abs() keeps the PMOS current's sign convention out of it
         text = f"{self.vector(quantity)}*{self.fingers}"
         return f"abs({text})" if quantity == "id" and self.polarity == "p" else text
 

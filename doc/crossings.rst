@@ -96,18 +96,18 @@ Cases
 Running the crossings
 ---------------------
 
-``make crossings`` builds the netlists and runs ``python -m almar crossings``. For each case and each of the op, openloop and cmloop benches it writes one deck in a folder of its own under ``build/crossings``. The deck holds a title line, the kit lines of the case as sign-off writes them, the schematic netlist, and the bench's circuit and control block. The bench's control block sets ngspice to one thread. Each folder also holds the kit's ngspice start file and the run's log, and at most ``JOBS`` runs go at once.
+``make crossings`` builds the netlists and runs ``python -m almar crossings``. For each case and each of the op, openloop, cmloop and wake benches it writes one deck in a folder of its own under ``build/crossings``. The deck holds a title line, the kit lines of the case as sign-off writes them, the schematic netlist, and the bench's circuit and control block. The bench's control block sets ngspice to one thread. Each folder also holds the kit's ngspice start file and the run's log, and at most ``JOBS`` runs go at once.
 
-The bench's node sets are the one change to its text. In the benches they are fitted in the supply over the five sign-off corners, because ngspice reads them before it knows the temperature. Each crossing instead starts from the sizing's estimate of the node voltages at its own process, supply, temperature and resistor corner.
+The bench's node sets are the one change to its text, and the wake bench, which starts from the sleeping operating point and carries none, is run as it stands. In the benches they are fitted in the supply over the five sign-off corners, because ngspice reads them before it knows the temperature. Each crossing instead starts from the sizing's estimate of the node voltages at its own process, supply, temperature and resistor corner.
 
-Each figure that a run prints is judged against every binding row of the specification that names it. Rows over mismatch samples and stretch rows are not judged, and neither is the wake settling row, whose bench is not built yet. The margin is the distance to the nearer limit and is positive inside it.
+Each figure that a run prints is judged against every binding row of the specification that names it. Rows over mismatch samples and stretch rows are not judged. The margin is the distance to the nearer limit and is positive inside it.
 
 A run has failed when ngspice exits non-zero, prints an ``Error`` line, prints a figure that is not a finite number or leaves out a figure that a row needs. Its rows are then reported with the first error line in place of a figure. The command prints one line for each case and row, the worst figure of each row and every failed run, and writes the row of each case to ``build/crossings/crossings.csv``. It exits non-zero when a run has failed. A miss alone is a finding and exits zero.
 
 Results
 -------
 
-The figures below come from ``make crossings`` on 2026-12-25, on the schematic, with the error amplifier's mirror at L = 3 um. All 36 runs gave their figures, and no figure missed its row.
+The figures below come from ``make crossings`` on 2026-12-25, on the schematic, with the error amplifier's mirror at L = 3 um. All 48 runs gave their figures, and no figure missed its row.
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +148,11 @@ The figures below come from ``make crossings`` on 2026-12-25, on the schematic, 
      - 55.4 deg
      - ss_hot_low_res_low
      - 10.4 deg
+   * - wake_settling
+     - at most 3 us
+     - 0.368 us
+     - ss_cold_low
+     - 2.63 us
 
 Both loop margins are least at ss_hot_low_res_low, which differs from the sign-off corner ss_hot_low only in its low resistors and capacitors. Its differential phase margin is 6.5 deg under the least of the sign-off corners, 77.1 deg at fs_hot_high, and its common-mode margin 5.0 deg under their least, 60.4 deg at ff_cold_high.
 

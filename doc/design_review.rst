@@ -41,7 +41,7 @@ Findings on the plan
      - Shunting ``ib`` to ``vss`` in power-down keeps 10 uA flowing from the battery while a bench that feeds ``ib`` from its own supply reports tens of nA.
      - Medium
      - ``ib`` is opened by a series switch in power-down, and every bench feeds ``ib`` from a pfet_g5v0d10v5 mirror on ``vdd``.
-     - The ``powerdown`` and ``wake`` benches. Not built yet.
+     - The ``powerdown`` and ``wake`` benches, whose mirror's output device sits on ``vdd``, and the noise bench's ``switch_1k_nv`` and ``switch_total_uv``. In the sign-off run of 2026-12-25 the power-down current was 0.17 to 1.32 nA over the five corners, with the feeding mirror's output in triode a few mV under ``vdd`` and carrying the leakage of the open switch MS. The switch's integrated noise came out negative at ff_cold_high, -8.1e-14 uVrms, and positive and as small at the other corners. ``test_negative_noise_power_voids_the_run`` in ``tests/test_benches.py`` plants a negative total in a copy of the noise deck and requires the ngspice error.
    * - R6
      - The datasheet is written from sign-off's own output, so a ``[[rebuilt]]`` entry is judged before the file exists.
      - Medium
@@ -56,7 +56,7 @@ Findings on the plan
      - On the symmetric schematic the differential response to supply ripple or input common mode is zero, so PSRR and CMRR are meaningless and the M15 and M16 offset is never judged.
      - High
      - ``output_cm_error_mismatch`` is a binding row over 40 samples, PSRR and CMRR are judged on the worst of 40 samples, and the decks print finite figures for a zero response.
-     - The locked rows with 40 samples. The op bench prints ``vocm_error_mv`` and ``offset_mv`` for every sample. In the sign-off run of 2026-12-25 the 40 samples at tt gave an output common-mode error from -15.2 to 10.5 mV and an offset sigma of 2.27 mV on the schematic.
+     - The locked rows with 40 samples, judged on the ``op``, ``psrr`` and ``cmrr`` benches. In the sign-off run of 2026-12-25 on the schematic, the 40 samples at tt gave an output common-mode error from -15.2 to 10.5 mV, an offset sigma of 2.27 mV, a differential supply rejection of 95.2 to 136.3 dB and a common-mode rejection of 72.0 to 112.3 dB. At the five corners the symmetric schematic printed 199.8 to 200 dB for both. ``test_zero_differential_ripple_prints_a_finite_rejection`` in ``tests/test_benches.py`` runs the supply bench at tt and requires a finite figure.
    * - R9
      - Linear interpolation in L is about 12 % off between grid points, so W of a device at L = 1.5 um comes out 11 % small.
      - Medium
@@ -101,7 +101,7 @@ These cases concern the comparator, which is not built yet. Each rule below is t
 Findings on the changed plan
 ----------------------------
 
-These findings come from the review of the plan after the first landing. The reviewer worked the cases by hand and ran about 20 single-thread operating points of small structures of 5 um fingers. R15 and R18 are covered by the tables and the lookup, and R14 and R16 by the sizing. R17 belongs to the Monte Carlo run, which is not built yet.
+These findings come from the review of the plan after the first landing. The reviewer worked the cases by hand and ran about 20 single-thread operating points of small structures of 5 um fingers. R15 and R18 are covered by the tables and the lookup, and R14 and R16 by the sizing. R17 is covered by the Monte Carlo run.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +131,7 @@ These findings come from the review of the plan after the first landing. The rev
      - The mismatch rows run at the typical corner only, so the 40 samples never see ss_hot_low, where the error of R14 and the lowest gm/ID of M15 sit.
      - Medium
      - The locked rows stay. ``make montecarlo`` adds 40 samples of the op bench at ss_hot_low and fs_hot_high outside CI, and a miss there is a listed row.
-     - ``make montecarlo``. Not built yet.
+     - ``make montecarlo``, which runs the ``op`` bench and judges both mismatch rows at each corner. Its run of 2026-12-25 over 500 samples at tt and 40 at each extreme corner missed no row. The worst output common-mode error was -19.24 mV at ss_hot_low, 0.76 mV inside the row, and -18.60 mV at tt. The offset sigma was 2.18 to 2.33 mV. The document Mismatch samples gives the figures and histograms.
    * - R18
      - A nested ``.dc`` at 25 mV steps of V_DS multiplies the data by 14.6, to about 4.3 GB of raw sweep text and 1.65 GB of tables, past the 3 GB beyond which sign-off treats each fault's copy of the build differently.
      - High
@@ -257,6 +257,16 @@ These were found while the amplifier was sized and its first three benches were 
      - Medium
      - The mirror uses one 2 um finger per unit. At L = 4 um the margin was 54.1 deg at ff_cold_high, and at L = 3 um it is 60.4 deg there and 62.8 to 66.7 deg elsewhere on the schematic, for 0.3 mV more common-mode error in the worst of the 40 samples.
      - ``spec:cm_phase_margin`` at five corners in ``signoff run``.
+   * - R37
+     - The benches feed ``ib`` from a mirror whose input branch takes its 10 uA from a supply of its own, so that the current is not counted. With AC ripple on ``vdd`` alone, the gate of the mirror's output device stays still while its source moves, and the mirror turns the ripple into about 80 uA/V of ``ib``. The common-mode supply rejection then read 28.5 to 39.2 dB over the five corners, against the 35 dB row, for a reference that no chip has.
+     - Medium
+     - The supply bench puts the same ripple on the mirror's input branch, as on a rail that the block and its reference share. The rejection reads 43.2 to 51.6 dB. Both figures are given in the README.
+     - The ``psrr`` bench, ``test_stimuli_are_the_specified_ones`` in ``tests/test_benches.py``.
+   * - R38
+     - The noise bench names the series switch as ``xdut.xms`` to print its contribution. Sign-off renumbers the devices of an extracted netlist, so on the layout that name does not exist and the deck would stop with an ngspice error.
+     - Medium
+     - None yet. The name holds on the schematic, where the rows are judged in this release. The layout step has to find the switch by a name that extraction keeps.
+     - Open until the whole layout is extracted.
 
 Cell checks
 -----------

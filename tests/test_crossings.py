@@ -97,8 +97,8 @@ def test_log_of_nonzero_exit_fails():
 def test_rows_leave_out_samples_and_stretch():
     rows, elsewhere = read_rows(LIMITS)
     assert [row.name for row in rows] == ["supply_current", "output_cm_error", "dc_gain", "unity_gain_frequency",
-                                          "phase_margin", "cm_phase_margin"]
-    assert elsewhere == ["wake_settling"]
+                                          "phase_margin", "cm_phase_margin", "wake_settling"]
+    assert elsewhere == []
 
 
 @pytest.mark.parametrize("entry, says", [

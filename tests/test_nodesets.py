@@ -7,7 +7,7 @@ import pytest
 from almar.blocks.amplifier import NODESET_NETS, nodeset_fit, nodeset_lines, nodeset_value, signoff_corners
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ["op.sp", "openloop.sp", "cmloop.sp"]
+BENCHES = ["op.sp", "openloop.sp", "cmloop.sp", "step.sp", "cmstep.sp", "psrr.sp", "cmrr.sp", "noise.sp"]
 CORNERS = signoff_corners(ROOT / "signoff" / "amplifier.limits.toml")
 ESTIMATE = json.loads((ROOT / "design" / "amplifier.json").read_text())["estimate"]
 REACH_V = 0.150

@@ -2,7 +2,7 @@
 
 ALMAR designs analog blocks for the SKY130 3.3 V thick-oxide devices, `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`. A block is described once as typed Python dataclasses (`Mos`, `Resistor`, `Capacitor` and `Cell`), and every view is written from that description. The SPICE netlist uses the kit's device lines, one instance per finger, and the GDS is drawn by ALMAR's own thick-oxide primitives through gdstk. Sizing is done by gm/ID from tables that ALMAR sweeps in ngspice.
 
-The first block is the two-stage fully differential amplifier of the reference design, ported to 3.3 V. It is sized, and its schematic meets the binding rows that its first three benches judge at all five corners. Its input pair `input_pair` is laid out and passes DRC and LVS. The whole layout and the comparator follow in later release steps.
+The first block is the two-stage fully differential amplifier of the reference design, ported to 3.3 V. It is sized, and its schematic meets every binding and stretch row that its ten benches judge at all five corners and over 40 mismatch samples. Its input pair `input_pair` is laid out and passes DRC and LVS. The whole layout and the comparator follow in later release steps.
 
 ## Set-up and use
 
@@ -21,7 +21,9 @@ The first block is the two-stage fully differential amplifier of the reference d
 | `make bench-tables` | times one table, all 30 tables and the lookup, and gives the size of the tables |
 | `make ring-check` | checks that every MOS gate in the built GDS lies inside a closed tap ring of its type |
 | `make extracted-currents` | simulates the input pair's schematic and Magic's extraction of it side by side at the five corners |
-| `make crossings` | runs the amplifier's benches once at twelve crossings of the corner ranges, outside CI, and judges their figures against the rows |
+| `make crossings` | runs the amplifier's benches of binding rows once at twelve crossings of the corner ranges, outside CI, and judges their figures against the rows |
+| `make montecarlo` | runs the op bench over 500 mismatch samples at tt and 40 at ss_hot_low and fs_hot_high, outside CI, and writes the document Mismatch samples |
+| `make wake-study` | runs the wake bench at the five corners, outside CI, and prints when each bias node arrives and which current moves it |
 | `python -m almar nodesets` | prints the benches' node sets from the estimate in `design/amplifier.json` |
 
 `.ci/run` installs the system packages and its own fresh virtual environment, runs `make check` with an empty `HOME` and prints `signoff/pending`.
@@ -180,35 +182,61 @@ Sizing also prints the effect that the relations predict for each planted fault.
 
 ### Benches
 
-The benches are plain ngspice decks in `benches/amplifier/`. Each feeds `ib` from a pfet_g5v0d10v5 mirror whose output device sits on the block's `vdd`, loads each output with 2 pF and sets `vocm` and the input common mode to 1.65 V.
+The benches are plain ngspice decks in `benches/amplifier/`. Each feeds `ib` from a pfet_g5v0d10v5 mirror whose output device sits on the block's `vdd`, loads each output with 2 pF and sets `vocm` and the input common mode to 1.65 V. The buffer ties each output to the opposite input through a voltage-controlled source. Where a bench applies a differential test signal, `sig`, half of it is added to each input with opposite signs, so the buffer's differential gain from `sig` is one.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| `op.sp` | unity-gain differential buffer at rest, each output driving the opposite input | `idd_ua`, `vocm_error_mv`, `offset_mv` |
+| `op.sp` | buffer at rest | `idd_ua`, `vocm_error_mv`, `offset_mv` |
 | `openloop.sp` | outputs tied back to the inputs through 1 TH inductors, AC drive through 1 F capacitors | `gain_db`, `ugf_mhz`, `pm_deg` |
 | `cmloop.sp` | loop broken between `cmo` and `cmg`, Middlebrook voltage and current injection combined | `gain_db`, `ugf_mhz`, `pm_deg` |
+| `step.sp` | buffer, `sig` stepped from -200 to +200 mV in 1 ns | `slew_v_per_us`, `settle_ns`, `cm_kick_mv` |
+| `cmstep.sp` | buffer, `vocm` stepped from 1.625 to 1.675 V in 1 ns | `settle_ns` |
+| `psrr.sp` | buffer, 1 V of AC on `vdd` | `diff_db`, `cm_db` at 1 kHz |
+| `cmrr.sp` | buffer, 1 V of AC added to both inputs | `cmrr_db`, `cm_db` at 1 kHz |
+| `noise.sp` | buffer, `.noise` of the differential output referred to `sig` | `density_1k_nv`, `total_uv` from 1 Hz to 1 MHz, `switch_1k_nv`, `switch_total_uv` |
+| `wake.sp` | buffer with `sig` at 400 mV, `pd` at `vdd` until 5 us and then released in 10 ns | `settle_us` |
+| `powerdown.sp` | buffer with `pd` at `vdd` and `ib` fed | `idd_na`, `mirror_na` |
+
+A settling time runs from the start of the step or release to the last time that the output leaves a band of 1 % of the step around its value at the end of the run. For the differential step and the wake-up the band is 4 mV, and for the common-mode step 0.5 mV. The slew rate is the mean slope of the differential output between 10 % and 90 % of its step, and `cm_kick_mv` is the largest excursion of the output common mode after the step.
+
+The rejections are printed as positive decibels, the ratio of the AC input to the output's response. The buffer's differential gain is one, so the response is already referred to the input. 1e-10 is added to the response, so a zero response prints as 200 dB. On the symmetric schematic the differential response to ripple and to the input common mode is of that order at every corner, and the rows are judged on the 40 mismatch samples. In the supply bench the mirror's input branch carries the same ripple as `vdd`, as it would on the block's own rail. With that branch held quiet, the mirror's output alone turns the ripple into about 80 uA/V of `ib`, and the common-mode figure fell to 28.5 to 39.2 dB over the five corners.
+
+The noise bench runs with `sqrnoise` set, so that powers keep their sign. It reports the contribution of the series switch MS, which the kit's model of a fully-on nfet_g5v0d10v5 can make negative, beside the totals. A total that is negative, zero or not a number voids the run with an ngspice error. A test plants a negative total in a copy of the deck and requires the error.
+
+The wake-up and power-down benches start from the sleeping operating point and carry no node sets. `mirror_na` is the current of the feeding mirror's output device, which is part of `idd_na`.
 
 The common-mode loop bench holds the input common mode at `vocm` while the differential loop stays closed. In the plain buffer the input common mode follows the output, and the tail's output conductance then closes a second, positive common-mode loop through the first stage that the return ratio at the break would include.
 
-Every deck switches off ngspice's transient fallback for the operating point (`optran 1 1 1 0 0 0`), so a DC solution that Newton, gmin and source stepping do not reach is an ngspice error and voids the run. Without it a failed operating point of the open-loop bench settled as a transient through the 1 TH inductors, and one run at ff_cold_high printed a gain of 6.7 dB. The open-loop deck also checks that no voltage stands across its inductors. Each deck starts Newton from node sets that `python -m almar nodesets` prints from the sizing's estimate of the node voltages, fitted linearly in `vdd` over the five corners. With them every bench converges at every corner, and every mismatch sample, by plain Newton. A test holds the decks' node sets equal to the printed ones.
+Every deck switches off ngspice's transient fallback for the operating point (`optran 1 1 1 0 0 0`), so a DC solution that Newton, gmin and source stepping do not reach is an ngspice error and voids the run. Without it a failed operating point of the open-loop bench settled as a transient through the 1 TH inductors, and one run at ff_cold_high printed a gain of 6.7 dB. The open-loop deck also checks that no voltage stands across its inductors. Each deck of the awake amplifier starts Newton from node sets that `python -m almar nodesets` prints from the sizing's estimate of the node voltages, fitted linearly in `vdd` over the five corners. With them every bench converges at every corner, and every mismatch sample, by plain Newton. A test holds the decks' node sets equal to the printed ones. No deck calls `reset`, and each bench is one ngspice run with all of its analyses.
 
 A voltage-only break of the common-mode loop at tt, driving `cmg` through 1 F with a 1 TH inductor from `cmo`, gave a crossover of 9.19 MHz and 71.2 deg against the Middlebrook figures of 9.10 MHz and 63.9 deg on 2026-12-25. The crossovers agree within 1 %. The voltage break leaves out the loading of the diode node `cmo` by the sinks' gates, which the combined injection includes.
 
 ### Results on the schematic
 
-The sign-off run of `.ci/run` on a clean clone on 2026-12-25 ran the three benches at the five corners and the op bench over 40 mismatch samples at tt on the schematic. Each binding row was met. The table gives each row's worst figure, its corner and its margin.
+The sign-off run of `.ci/run` on a clean clone on 2026-12-25 ran the ten benches at the five corners, and the op, psrr and cmrr benches over 40 mismatch samples at tt, on the schematic. Each binding row and each stretch row was met. The table gives each row's worst figure, its corner and its margin.
 
-| Row | Limit | Worst figure | Corner | Margin |
-|---|---|---|---|---|
-| supply_current | at most 500 uA | 333.2 uA | fs_hot_high | 166.8 uA |
-| output_cm_error | -20 to 20 mV | -5.79 mV | ss_hot_low | 14.2 mV |
-| output_cm_error_mismatch | -20 to 20 mV, every sample | -15.15 mV | tt, sample 34 | 4.8 mV |
-| dc_gain | at least 60 dB | 107.9 dB | ss_hot_low | 47.9 dB |
-| unity_gain_frequency | at least 10 MHz | 16.37 MHz | fs_hot_high | 6.37 MHz |
-| phase_margin | at least 55 deg | 77.1 deg | fs_hot_high | 22.1 deg |
-| cm_phase_margin | at least 45 deg | 60.4 deg | ff_cold_high | 15.4 deg |
+| Row | Kind | Limit | Worst figure | Corner | Margin |
+|---|---|---|---|---|---|
+| supply_current | binding | at most 500 uA | 333.2 uA | fs_hot_high | 166.8 uA |
+| output_cm_error | binding | -20 to 20 mV | -5.79 mV | ss_hot_low | 14.2 mV |
+| output_cm_error_mismatch | binding | -20 to 20 mV, every sample | -15.15 mV | tt, sample 34 | 4.8 mV |
+| dc_gain | binding | at least 60 dB | 107.9 dB | ss_hot_low | 47.9 dB |
+| unity_gain_frequency | binding | at least 10 MHz | 16.37 MHz | fs_hot_high | 6.37 MHz |
+| phase_margin | binding | at least 55 deg | 77.1 deg | fs_hot_high | 22.1 deg |
+| cm_phase_margin | binding | at least 45 deg | 60.4 deg | ff_cold_high | 15.4 deg |
+| wake_settling | binding | at most 3 us | 0.341 us | ss_hot_low | 2.66 us |
+| powerdown_current | stretch | at most 50 nA | 1.32 nA | fs_hot_high | 48.7 nA |
+| step_settling | stretch | at most 200 ns | 46.3 ns | ss_hot_low | 153.7 ns |
+| psrr_differential | stretch | at least 50 dB, every sample | 95.2 dB | tt, sample 22 | 45.2 dB |
+| cmrr | stretch | at least 50 dB, every sample | 72.0 dB | tt, sample 29 | 22.0 dB |
+| offset_sigma | stretch | sigma at most 3 mV | 2.27 mV | tt, 40 samples | 0.73 mV |
+| cm_step_settling | stretch | at most 200 ns | 174.5 ns | ss_hot_low | 25.5 ns |
+| slew_rate | stretch | at least 10 V/us | 12.86 V/us | ss_hot_low | 2.86 V/us |
+| psrr_common_mode | stretch | at least 35 dB | 43.2 dB | ss_hot_low | 8.2 dB |
+| noise_1khz | stretch | printed | 232.8 to 297.8 nV/rtHz | | |
+| noise_total | stretch | printed | 30.9 to 41.7 uVrms | | |
 
-The stretch row offset_sigma was met at 2.27 mV against 3 mV. wake_settling has no bench yet, and every row stays open in `signoff/pending` until the layout is extracted.
+Every binding row stays open in `signoff/pending` until the layout is extracted. The narrowest stretch margins are the common-mode step at ss_hot_low and the slew rate, which the first stage's current into C_c sets. The noise at 1 kHz is flicker noise of the thick-oxide devices. The series switch's own contribution printed at most 4.3e-13 nV/rtHz at 1 kHz, and at ff_cold_high its integrated contribution came out negative, -8.1e-14 uVrms, as the kit's model gives it. The switch sits in series with the mirror's high output resistance, so its noise current circulates through its own channel and hardly reaches `gbn`.
 
 | Corner | Supply (uA) | Output common mode (mV) | Gain (dB) | Unity gain (MHz) | Phase margin (deg) | Common-mode margin (deg) |
 |---|---|---|---|---|---|---|
@@ -218,9 +246,47 @@ The stretch row offset_sigma was met at 2.27 mV against 3 mV. wake_settling has 
 | sf_cold_low | 322.0 | -2.94 | 117.4 | 40.92 | 94.3 | 65.1 |
 | fs_hot_high | 333.2 | -2.43 | 108.9 | 16.37 | 77.1 | 62.8 |
 
+| Corner | Wake-up (us) | Power-down (nA) | Step settling (ns) | Slew (V/us) | Common-mode kick (mV) | Common-mode step (ns) | Supply rejection, common mode (dB) | Noise at 1 kHz (nV/rtHz) | Noise, 1 Hz to 1 MHz (uVrms) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.261 | 0.21 | 36.1 | 16.11 | 6.00 | 132.5 | 48.6 | 261.5 | 35.5 |
+| ss_hot_low | 0.341 | 1.23 | 46.3 | 12.86 | 6.92 | 174.5 | 43.2 | 292.9 | 41.2 |
+| ff_cold_high | 0.312 | 0.21 | 28.0 | 19.92 | 5.14 | 100.2 | 51.6 | 236.7 | 31.3 |
+| sf_cold_low | 0.328 | 0.17 | 31.7 | 19.58 | 6.27 | 133.7 | 48.4 | 232.8 | 30.9 |
+| fs_hot_high | 0.327 | 1.32 | 40.8 | 13.32 | 6.06 | 123.3 | 47.9 | 297.8 | 41.7 |
+
+The 40 mismatch samples at tt gave a differential supply rejection of 95.2 to 136.3 dB and a common-mode rejection of 72.0 to 112.3 dB. The symmetric schematic prints 199.8 to 200 dB for both at every corner.
+
+### Wake-up
+
+With `pd` high the bias gates sit at the rails and the outputs float. When `pd` falls, the bias chain wakes one node after the other, and the differential output cannot settle before the cascode gate `gcn` has arrived. `make wake-study` runs the wake bench at the five corners, follows the bias nodes and the drain current of the device that moves each one, and takes the node's capacitance as that current times its 10 % to 90 % time over 80 % of its swing. The run of 2026-12-25 gave these figures.
+
+| Corner | gbn at 90 % (ns) | gbp at 90 % (ns) | gcn at 90 % (ns) | Differential output within 1 % (us) | Common-mode loop at 90 % (ns) |
+|---|---|---|---|---|---|
+| tt | 77 | 193 | 208 | 0.261 | 391 |
+| ss_hot_low | 88 | 203 | 223 | 0.341 | 278 |
+| ff_cold_high | 73 | 183 | 203 | 0.312 | 451 |
+| sf_cold_low | 76 | 197 | 217 | 0.328 | 411 |
+| fs_hot_high | 88 | 197 | 217 | 0.327 | 262 |
+
+The wake time is set by the PMOS bias gate `gbp`. First `ib`, 10.1 to 11.1 uA through MS, charges `gbn` in 73 to 88 ns, into an effective 0.77 to 1.04 pF on the gates of MB, MT, MTC, MB1 and MB6. Only then does MB1 pull `gbp` from `vdd` through MR, at 18.8 to 19.3 uA into 1.4 to 1.9 pF on the gates of M3, M4, M13, M14, MB2 and MB7, which takes a further 109 to 121 ns. `gbp` carries the largest charge of the chain. MB7 then lifts `gcn` at about 5.5 uA in 15 to 20 ns, and the differential output is within 1 % 53 to 118 ns later. A test compares the capacitance of `gbn` and `gbp` at tt with two thirds of the kit's oxide capacitance over their gate area, 0.79 and 2.15 pF, within a factor of 1.6. The error amplifier's nodes are the last bias nodes to arrive, at 262 to 451 ns, because the floating outputs start away from `vocm` and the common-mode loop has to pull them back. The output common mode does not enter the wake row. A shorter wake-up would need more current into `gbp`, and the row leaves a margin of 2.66 us.
+
+### Mismatch and Monte Carlo
+
+Sign-off runs the rows with samples at tt only. `make montecarlo` runs the op bench on the schematic over 500 samples at tt and 40 at each of ss_hot_low and fs_hot_high with `signoff sim`, outside CI, judges the two mismatch rows at each corner and writes the document Mismatch samples, its table `doc/montecarlo.csv` and two histograms. A row that misses at an extreme corner is printed, and would be listed in `signoff/pending`. The run of 2026-12-25 missed no row.
+
+| Corner | Samples | Offset sigma (mV) | Output common mode, mean (mV) | Sigma (mV) | Worst sample (mV) |
+|---|---|---|---|---|---|
+| tt | 500 | 2.18 | -3.21 | 5.18 | -18.60 |
+| ss_hot_low | 40 | 2.33 | -5.68 | 5.95 | -19.24 |
+| fs_hot_high | 40 | 2.31 | -2.29 | 5.92 | -15.57 |
+
+The output common-mode error is the weak figure. Its worst sample at ss_hot_low is 0.76 mV inside the row, and at tt the limit lies 3.2 sigma from the mean. The mirror ratios that reach the output common mode through the error pair are listed in the design review (R35).
+
+`almar/mismatch.py` works the input offset sigma out by hand from the kit's threshold mismatch, A_VT of 8.2 mV um for the nfet_g5v0d10v5 and 12.0 mV um for the pfet_g5v0d10v5, over each device's gate area. The input pair gives 1.83 mV, the sinks M9 and M10 referred to the input 1.03 mV and the fold sources M3 and M4 0.64 mV, 2.20 mV in all. The kit models no current-factor mismatch for these devices. A test holds the measured sigma of `doc/montecarlo.csv` at tt within 0.75 to 1.33 times the hand figure.
+
 ### Corner crossings
 
-`make crossings` runs the three benches once, outside CI, at twelve crossings of the corner ranges that sign-off's five corners leave out: slow devices when cold, fast devices when hot at the low supply, and resistors and capacitors against the transistors. Each crossing starts Newton from the sizing's estimate at its own conditions, because the fitted node sets of the benches missed the buffer's operating point at the five cold crossings of slow or skewed devices. On 2026-12-25 all 36 runs converged and no figure missed its row. The least margins were 70.6 deg of differential and 55.4 deg of common-mode phase margin, both at ss_hot_low with low resistors and capacitors, and a unity-gain frequency of 16.32 MHz at sf at 125 C on 2.97 V. The document Corner crossings gives every case and its figures.
+`make crossings` runs the four benches of binding rows once, outside CI, at twelve crossings of the corner ranges that sign-off's five corners leave out: slow devices when cold, fast devices when hot at the low supply, and resistors and capacitors against the transistors. Each crossing starts Newton from the sizing's estimate at its own conditions, because the fitted node sets of the benches missed the buffer's operating point at the five cold crossings of slow or skewed devices. The wake bench starts asleep and runs as it stands. On 2026-12-25 all 48 runs converged and no figure missed its row. The least margins were 70.6 deg of differential and 55.4 deg of common-mode phase margin, both at ss_hot_low with low resistors and capacitors, a unity-gain frequency of 16.32 MHz at sf at 125 C on 2.97 V, and a wake-up of 0.368 us at ss at -40 C on 2.97 V. The document Corner crossings gives every case and its figures.
 
 ### Faults
 
