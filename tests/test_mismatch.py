@@ -15,18 +15,15 @@ from almar.ngspice import kit_folder
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "amplifier.json"
 MEASURED = ROOT / "doc" / "montecarlo.csv"
-FIXTURE = Path(__file__).parent / "fixtures" / "mismatch" / "offset_sigma.csv"
 NMOS_CONSTANT = f"sw_mm_vth0_{NMOS}"
 
 # measured over hand; a factor of 2 either way falls outside
 BAND = (0.75, 1.33)
 
 
-def measured_sigma():
-    # the 500-sample run replaces the 40 samples of the last sign-off once it is written
-    path = MEASURED if MEASURED.exists() else FIXTURE
+def measured_sigma(path=MEASURED):
     if not path.is_file():
-        pytest.fail(f"no measured offset sigma: neither {MEASURED} nor {FIXTURE} exists")
+        pytest.fail(f"no measured offset sigma: {path} does not exist; run make montecarlo")
     lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     rows = [row for row in csv.DictReader(lines) if row.get("corner") == "tt" and row.get("figure") == "offset_mv"]
     if not rows:
@@ -131,3 +128,15 @@ def test_design_without_m1_fails():
     del design["devices"]["M1"]
     with pytest.raises(DescriptionError, match=r"no entry for M1\b"):
         mismatch.offset_sigma(design)
+
+
+def test_missing_measurement_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="run make montecarlo"):
+        measured_sigma(tmp_path / "montecarlo.csv")
+
+
+def test_garbled_measurement_fails(tmp_path):
+    path = tmp_path / "montecarlo.csv"
+    path.write_text("corner,figure,samples,mean,sigma\ntt,offset_mv,500,0.02,two\n")
+    with pytest.raises(pytest.fail.Exception, match="not a number"):
+        measured_sigma(path)
