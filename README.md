@@ -258,7 +258,7 @@ The 40 mismatch samples at tt gave a differential supply rejection of 95.2 to 13
 
 ### Wake-up
 
-With `pd` high the bias gates sit at the rails and the outputs float. When `pd` falls, the bias chain wakes one node after the other, and the differential output cannot settle before the cascode gate `gcn` has arrived. `make wake-study` runs the wake bench at the five corners, follows the bias nodes and the drain current of the device that moves each one, and takes the node's capacitance as that current times its 10 % to 90 % time over 80 % of its swing. The run of 2026-12-25 gave these figures.
+With `pd` high the bias gates sit at the rails and the outputs float. When `pd` falls, the bias chain wakes one node after the other, and the differential output cannot settle before the cascode gate `gcn` has arrived. `make wake-study` runs the wake bench at the five corners, follows the bias nodes and the drain current of the device that moves each one, and takes the node's capacitance as that current times its 10 % to 90 % time over 80 % of its swing. Its run of 2026-12-25 at commit 42efb0c gave these figures.
 
 | Corner | gbn at 90 % (ns) | gbp at 90 % (ns) | gcn at 90 % (ns) | Differential output within 1 % (us) | Common-mode loop at 90 % (ns) |
 |---|---|---|---|---|---|
@@ -272,7 +272,7 @@ The wake time is set by the PMOS bias gate `gbp`. First `ib`, 10.1 to 11.1 uA th
 
 ### Mismatch and Monte Carlo
 
-Sign-off runs the rows with samples at tt only. `make montecarlo` runs the op bench on the schematic over 500 samples at tt and 40 at each of ss_hot_low and fs_hot_high with `signoff sim`, outside CI, judges the two mismatch rows at each corner and writes the document Mismatch samples, its table `doc/montecarlo.csv` and two histograms. A row that misses at an extreme corner is printed, and would be listed in `signoff/pending`. The run of 2026-12-25 missed no row.
+Sign-off runs the rows with samples at tt only. `make montecarlo` runs the op bench on the schematic over 500 samples at tt and 40 at each of ss_hot_low and fs_hot_high with `signoff sim`, outside CI, judges the two mismatch rows at each corner and writes the document Mismatch samples, its table `doc/montecarlo.csv` and two histograms. A row that misses at an extreme corner is printed, and would be listed in `signoff/pending`. Its run of 2026-12-25 at commit b9f669d, which the document names, took 69 s on 8 cores and missed no row.
 
 | Corner | Samples | Offset sigma (mV) | Output common mode, mean (mV) | Sigma (mV) | Worst sample (mV) |
 |---|---|---|---|---|---|
