@@ -109,7 +109,17 @@ For the g5v0d10v5 devices the kit's sf corner shifts V_th of the NMOS by -45 mV 
 
 Before the finger widths, lengths and V_DS points were added, all 30 tables took 140.8 s on 2 cores and the lookup served 1,857 to 3,350 requests a second. The new axes hold 8.4 times the points at 1.3 times the sweep time, because the sweeps are written and read as binary raw files, and the lookup is slower because it blends up to 27 whole curves. The build stays under 1 GB, and the tables within the 5 minutes allowed on 2 cores.
 
-On 2026-12-25 `.ci/run` on a clean clone pinned to 2 cores with `taskset -c 0,1` took 9 min 29 s with the amplifier's sizing, benches, predictions and five faults. The unit tests took 161 s, the spec check of sign-off 19 s and its five faults 95 s. Before the amplifier it took 5 min 52 s. `make` followed by `make check` on a fresh clone with no virtual environment, pinned to 6 cores, took 3 min 34 s.
+Each bench of the amplifier is one ngspice run. The table gives the wall time of `signoff sim` for one bench at tt on the schematic, pinned to 2 cores, as the median of three runs on 2026-12-25. About 1 s of each is the kit's model load.
+
+| Bench | Time (s) | Bench | Time (s) |
+|---|---|---|---|
+| op | 1.1 | psrr | 1.6 |
+| openloop | 1.6 | cmrr | 1.6 |
+| cmloop | 1.5 | noise | 1.8 |
+| step | 4.3 | wake | 4.0 |
+| cmstep | 5.1 | powerdown | 1.5 |
+
+On 2026-12-25 `.ci/run` on a clean clone of f684af3 pinned to 2 cores with `taskset -c 0,1` took 11 min 5 s with the amplifier's sizing, ten benches, 40 samples of three benches, predictions and five faults. The unit tests took 182 s, the spec check of sign-off 82 s and its five faults 121 s. Before the seven benches of power-down, wake-up, steps, rejection and noise it took 9 min 29 s, and before the amplifier 5 min 52 s. `make` followed by `make check` on a fresh clone with no virtual environment, pinned to 6 cores, took 3 min 34 s.
 
 ## Amplifier
 
@@ -213,7 +223,7 @@ A voltage-only break of the common-mode loop at tt, driving `cmg` through 1 F wi
 
 ### Results on the schematic
 
-The sign-off run of `.ci/run` on a clean clone on 2026-12-25 ran the ten benches at the five corners, and the op, psrr and cmrr benches over 40 mismatch samples at tt, on the schematic. Each binding row and each stretch row was met. The table gives each row's worst figure, its corner and its margin.
+The sign-off run of `.ci/run` on a clean clone of f684af3 on 2026-12-25 ran the ten benches at the five corners, and the op, psrr and cmrr benches over 40 mismatch samples at tt, on the schematic. Each binding row and each stretch row was met. The table gives each row's worst figure, its corner and its margin.
 
 | Row | Kind | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|---|
@@ -236,7 +246,7 @@ The sign-off run of `.ci/run` on a clean clone on 2026-12-25 ran the ten benches
 | noise_1khz | stretch | printed | 232.8 to 297.8 nV/rtHz | | |
 | noise_total | stretch | printed | 30.9 to 41.7 uVrms | | |
 
-Every binding row stays open in `signoff/pending` until the layout is extracted. The narrowest stretch margins are the common-mode step at ss_hot_low and the slew rate, which the first stage's current into C_c sets. The noise at 1 kHz is flicker noise of the thick-oxide devices. The series switch's own contribution printed at most 4.3e-13 nV/rtHz at 1 kHz, and at ff_cold_high its integrated contribution came out negative, -8.1e-14 uVrms, as the kit's model gives it. The switch sits in series with the mirror's high output resistance, so its noise current circulates through its own channel and hardly reaches `gbn`.
+Every binding row stays open in `signoff/pending` until the layout is extracted. The narrowest stretch margins are the common-mode step at ss_hot_low and the slew rate at the two hot corners. The noise at 1 kHz lies far above the input pair's thermal noise, about 12 nV/rtHz by hand at tt, and is flicker noise of the thick-oxide devices. The series switch's own contribution printed at most 4.3e-13 nV/rtHz at 1 kHz, and at ff_cold_high its integrated contribution came out negative, -8.1e-14 uVrms, as the kit's model gives it. The switch sits in series with the mirror's high output resistance, so its noise current circulates through its own channel and hardly reaches `gbn`.
 
 | Corner | Supply (uA) | Output common mode (mV) | Gain (dB) | Unity gain (MHz) | Phase margin (deg) | Common-mode margin (deg) |
 |---|---|---|---|---|---|---|
