@@ -246,7 +246,7 @@ The sign-off run of `.ci/run` on a clean clone of f684af3 on 2026-12-25 ran the 
 | noise_1khz | stretch | printed | 232.8 to 297.8 nV/rtHz | | |
 | noise_total | stretch | printed | 30.9 to 41.7 uVrms | | |
 
-Every binding row stays open in `signoff/pending` until the layout is extracted. In power-down the feeding mirror's output sits a few mV under `vdd` in triode and carries 3 pA to 0.23 nA of `idd_na`, the leakage of the open switch MS. The rest is the leakage of the block's devices, which grows to 1.23 nA at ss_hot_low and 1.32 nA at fs_hot_high. The narrowest stretch margins are the common-mode step at ss_hot_low and the slew rate at the two hot corners. The noise at 1 kHz lies far above the input pair's thermal noise, about 12 nV/rtHz by hand at tt, and is flicker noise of the thick-oxide devices. The series switch's own contribution printed at most 4.3e-13 nV/rtHz at 1 kHz, and at ff_cold_high its integrated contribution came out negative, -8.1e-14 uVrms, as the kit's model gives it. The switch sits in series with the mirror's high output resistance, so its noise current circulates through its own channel and hardly reaches `gbn`.
+Every binding row stays open in `signoff/pending` until the layout is extracted. In power-down the feeding mirror's output sits a few mV under `vdd` in triode and carries 3 pA to 0.23 nA of `idd_na`, the leakage of the open switch MS. The rest is the leakage of the block's own devices, and the total grows to 1.23 nA at ss_hot_low and 1.32 nA at fs_hot_high. The narrowest stretch margins are the common-mode step at ss_hot_low and the slew rate at the two hot corners. The noise at 1 kHz lies far above the input pair's thermal noise, about 12 nV/rtHz by hand at tt, and is flicker noise of the thick-oxide devices. The series switch's own contribution printed at most 4.3e-13 nV/rtHz at 1 kHz, and at ff_cold_high its integrated contribution came out negative, -8.1e-14 uVrms, as the kit's model gives it. The switch sits in series with the mirror's high output resistance, so its noise current circulates through its own channel and hardly reaches `gbn`.
 
 | Corner | Supply (uA) | Output common mode (mV) | Gain (dB) | Unity gain (MHz) | Phase margin (deg) | Common-mode margin (deg) |
 |---|---|---|---|---|---|---|
