@@ -66,12 +66,17 @@ class Row:
         return f"<= {self.maximum:g} {self.unit}"
 
     def margin(self, value):
-        margins = []
-        if self.minimum is not None:
-            margins.append(value - self.minimum)
-        if self.maximum is not None:
-            margins.append(self.maximum - value)
-        return min(margins)
+        return margin_within(self.minimum, self.maximum, value)
+
+
+def margin_within(minimum, maximum, value):
+    """Distance to the nearer limit, positive inside."""
+    margins = []
+    if minimum is not None:
+        margins.append(value - minimum)
+    if maximum is not None:
+        margins.append(maximum - value)
+    return min(margins)
 
 
 @dataclass(frozen=True)

@@ -14,7 +14,7 @@ import numpy as np
 
 from almar.blocks.amplifier import LIMITS, signoff_corners
 from almar.blocks.amplifier_schematic import DESIGN, load_design
-from almar.crossings import limit_value, read_log
+from almar.crossings import limit_value, margin_within, read_log
 from almar.files import write_atomically
 from almar.predictions import NETLIST, current_netlist
 
@@ -65,12 +65,7 @@ class Row:
         return f"sigma {bounds}" if self.statistic == "sigma" else f"{bounds}, every sample"
 
     def margin(self, value):
-        margins = []
-        if self.minimum is not None:
-            margins.append(value - self.minimum)
-        if self.maximum is not None:
-            margins.append(self.maximum - value)
-        return min(margins)
+        return margin_within(self.minimum, self.maximum, value)
 
 
 @dataclass(frozen=True)
