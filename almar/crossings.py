@@ -202,13 +202,19 @@ def with_node_sets(body, lines):
     return body[:start] + lines + body[end:]
 
 
-def deck(corner, bench, body, netlist, kit=None):
+def conditions(corner):
     passives = corner.passives
-    lines = [f"{bench} bench at crossing {corner.name}: {corner.process}, {corner.vdd:g} V, "
-             f"{corner.temperature:g} C, res {passives.res}, cap {passives.cap}"]
-    lines += corner_header(corner, kit)
-    lines.append(f".include {Path(netlist).resolve()}")
+    return (f"{corner.process}, {corner.vdd:g} V, {corner.temperature:g} C, res {passives.res}, "
+            f"cap {passives.cap}")
+
+
+def corner_deck(title, corner, body, netlist, kit=None):
+    lines = [title] + corner_header(corner, kit) + [f".include {Path(netlist).resolve()}"]
     return "\n".join(lines + body) + "\n"
+
+
+def deck(corner, bench, body, netlist, kit=None):
+    return corner_deck(f"{bench} bench at crossing {corner.name}: {conditions(corner)}", corner, body, netlist, kit)
 
 
 def simulate(case, bench, folder, text, wanted, program="ngspice", kit=None):

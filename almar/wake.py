@@ -9,8 +9,8 @@ import numpy
 
 from almar.blocks.amplifier import LIMITS, signoff_corners
 from almar.blocks.amplifier_schematic import load_design
-from almar.crossings import bench_text, read_log
-from almar.ngspice import RunError, corner_header, run_deck
+from almar.crossings import bench_text, conditions, corner_deck, number, read_log
+from almar.ngspice import RunError, run_deck
 from almar.predictions import NETLIST, current_netlist, write_csv
 
 BENCH = Path("benches/amplifier")
@@ -205,15 +205,7 @@ def study_corner(corner, text, folder, voltages, currents, release, program="ngs
 
 
 def deck(corner, body, netlist, kit=None):
-    lines = [f"wake study at {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temperature:g} C, "
-             f"res {corner.passives.res}, cap {corner.passives.cap}"]
-    lines += corner_header(corner, kit)
-    lines.append(f".include {Path(netlist).resolve()}")
-    return "\n".join(lines + body) + "\n"
-
-
-def number(value, digits=4):
-    return "" if value is None else f"{value:.{digits}g}"
+    return corner_deck(f"wake study at {corner.name}: {conditions(corner)}", corner, body, netlist, kit)
 
 
 def csv_rows(studies):
