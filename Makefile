@@ -17,7 +17,7 @@ TABLES = build/tables/tables.done
 TABLE_SOURCES = almar/gmid/grid.py almar/gmid/sweep.py almar/gmid/build.py almar/gmid/lookup.py
 
 .PHONY: all sizing netlists layout tables ring-check accuracy bench-tables bench-lookup test predictions signoff \
-	predictions-after check extracted-currents crossings montecarlo wake-study clean
+	predictions-after check extracted-currents crossings montecarlo wake-study switch-noise clean
 
 all: sizing netlists layout tables predictions
 
@@ -80,17 +80,23 @@ predictions: sizing netlists
 predictions-after:
 	$(ALMAR) predictions-after
 
-# the binding benches once at the crossings of the corner ranges, outside CI; a failed run stops make and a miss does not
+# sign-off's benches over temperature and supply at the locked corners and at the crossings, outside CI;
+# a condition without a figure stops make and a miss does not
 crossings: netlists
-	$(ALMAR) crossings --jobs $(JOBS)
+	$(PYTHON) -m almar.crossings --jobs $(JOBS)
 
-# the op bench over mismatch samples at tt and the two extreme corners, outside CI; a miss does not stop make
+# op over mismatch samples at tt and the two extreme corners, psrr and cmrr at the extreme corners, outside CI;
+# a miss does not stop make
 montecarlo: netlists
 	$(ALMAR) montecarlo --jobs $(JOBS)
 
 # the bias nodes through the wake bench at the five corners, outside CI
 wake-study: netlists
 	$(ALMAR) wake-study --jobs $(JOBS)
+
+# the series switch's noise at tt, on the schematic only, because sign-off renumbers an extracted netlist's devices
+switch-noise: netlists
+	PYTHONPATH=. $(PYTHON) tests/switch_noise.py build/spice/amplifier.spice build/switch_noise
 
 check: test ring-check predictions signoff predictions-after
 

@@ -75,16 +75,6 @@ def run_sizing(arguments):
     sizing.write(result.record(), arguments.output)
 
 
-def run_nodesets(arguments):
-    from almar.blocks import amplifier as sizing
-    from almar.blocks.amplifier_schematic import load_design
-
-    design = load_design(arguments.design)
-    if "estimate" not in design:
-        raise DescriptionError(f"{arguments.design}: the sizing result has no estimate section")
-    print("\n".join(sizing.nodeset_lines(design["estimate"], sizing.signoff_corners(arguments.limits))))
-
-
 def run_predictions(arguments):
     from almar.predictions import predict_devices
 
@@ -99,15 +89,6 @@ def run_predictions_after(arguments):
     _, lines = predict_loop(arguments.report, arguments.values, arguments.design, arguments.root, arguments.limits,
                             arguments.folder)
     print("\n".join(lines))
-
-
-def run_crossings(arguments):
-    from almar.crossings import cross
-
-    runs, _, lines = cross(arguments.design, arguments.limits, arguments.netlist, arguments.benches,
-                           arguments.folder, arguments.jobs)
-    print("\n".join(lines))
-    return 1 if any(run.failed for run in runs) else 0
 
 
 def run_montecarlo(arguments):
@@ -170,11 +151,6 @@ def main(argv=None):
     sizing.add_argument("--output", default="build/design/amplifier.json")
     sizing.set_defaults(run=run_sizing)
 
-    nodesets = steps.add_parser("nodesets", help="print the benches' node sets from the sizing estimate")
-    nodesets.add_argument("--design", default="design/amplifier.json")
-    nodesets.add_argument("--limits", default="signoff/amplifier.limits.toml")
-    nodesets.set_defaults(run=run_nodesets)
-
     predictions = steps.add_parser("predictions", help="set the tables' I_D and gm of every sized device beside "
                                                        "ngspice's operating point")
     predictions.add_argument("--design", default="design/amplifier.json")
@@ -196,18 +172,9 @@ def main(argv=None):
     after.add_argument("--folder", default="build/predictions")
     after.set_defaults(run=run_predictions_after)
 
-    crossings = steps.add_parser("crossings", help="run the amplifier's benches once at the crossings of the corner "
-                                                   "ranges and judge their figures against the rows")
-    crossings.add_argument("--design", default="design/amplifier.json")
-    crossings.add_argument("--limits", default="signoff/amplifier.limits.toml")
-    crossings.add_argument("--netlist", default="build/spice/amplifier.spice")
-    crossings.add_argument("--benches", default="benches/amplifier")
-    crossings.add_argument("--folder", default="build/crossings")
-    crossings.add_argument("--jobs", type=int, default=None, help="runs at once (default: the core count)")
-    crossings.set_defaults(run=run_crossings)
-
-    samples = steps.add_parser("montecarlo", help="run the op bench over mismatch samples at tt, ss_hot_low and "
-                                                  "fs_hot_high and write their spread to doc/")
+    samples = steps.add_parser("montecarlo", help="run op over mismatch samples at tt, ss_hot_low and fs_hot_high, "
+                                                  "and psrr and cmrr at the two extreme corners, and write their "
+                                                  "spread to doc/")
     samples.add_argument("--config", default="signoff/amplifier.toml")
     samples.add_argument("--limits", default="signoff/amplifier.limits.toml")
     samples.add_argument("--design", default="design/amplifier.json")

@@ -103,14 +103,15 @@ def probes(netlist_text, nodes=NODES, chargers=CHARGERS):
 
 
 def with_probes(body, voltages, currents):
-    """The bench with its device currents saved ahead of the transient and every probe written after it."""
+    """The bench with its device currents saved ahead of the release transient, the first of the deck, and
+    every probe written while that transient's vectors are current."""
     vectors = [vector for group in currents.values() for vector in group]
     tran = [index for index, line in enumerate(body) if line.strip().lower().startswith("tran ")]
     end = [index for index, line in enumerate(body) if line.strip().lower() == ".endc"]
-    if len(tran) != 1 or len(end) != 1:
-        raise WakeError("the wake bench needs one tran line and one .endc")
+    if not tran or len(end) != 1:
+        raise WakeError("the wake bench needs a tran line and one .endc")
     body = list(body)
-    body.insert(end[0], f"wrdata {DATA} " + " ".join(voltages + vectors))
+    body.insert(tran[0] + 1, f"wrdata {DATA} " + " ".join(voltages + vectors))
     body.insert(tran[0], "save all " + " ".join(vectors))
     return body
 

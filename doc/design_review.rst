@@ -246,7 +246,7 @@ These were found while the amplifier was sized and its first three benches were 
      - ngspice falls back to a transient operating point when Newton, gmin stepping and source stepping fail. The 1 TH inductors of the open-loop bench do not settle in that transient, and a run at ff_cold_high printed a gain of 6.7 dB and a crossover of 320 Hz as if they were figures. An ``ac`` analysis works out its own operating point again, so a check after ``op`` alone does not cover it.
      - High
      - Every deck switches the transient fallback off with ``optran 1 1 1 0 0 0``, so a missed operating point is an ngspice error that voids the run. Newton starts from node sets printed from the sizing's estimate. With node sets typed from an older design, 0.1 to 0.3 V off at the cold corners, the operating point at ff_cold_high and sf_cold_low was reached only by the transient fallback. With the estimate's node sets all three benches converge by plain Newton at every corner and in every mismatch sample.
-     - ``test_no_bench_falls_back_to_a_transient_operating_point`` in ``tests/test_benches.py`` and ``test_block_matches_the_estimate`` in ``tests/test_nodesets.py``.
+     - ``test_no_bench_falls_back_to_a_transient_operating_point`` in ``tests/test_benches.py``. R50 replaced the node sets.
    * - R35
      - With the bias mirrors at L = 1 and 2 um and the error amplifier's mirror on 2 um fingers at L = 2 um, the output common-mode error over the 40 samples at tt had a sigma of 13.6 mV and reached -33 mV. The ratio errors of M3 and M4 to MB2, of MT to MB1, of M9 and M10 to M20 and of the 3:1 and 2:3 chain all reach the output common mode through the error pair, whose gm/ID the crossover relation holds near 7.
      - High
@@ -265,8 +265,58 @@ These were found while the amplifier was sized and its first three benches were 
    * - R38
      - The noise bench names the series switch as ``xdut.xms`` to print its contribution. Sign-off renumbers the devices of an extracted netlist, so on the layout that name does not exist and the deck would stop with an ngspice error.
      - Medium
-     - None yet. The name holds on the schematic, where the rows are judged in this release. The layout step has to find the switch by a name that extraction keeps.
-     - Open until the whole layout is extracted.
+     - The switch's figures moved to ``benches/amplifier/switch_noise.sp``, the noise bench's circuit with analyses of its own, which ``make switch-noise`` runs on the schematic at tt and which is not a sign-off bench. No sign-off deck names a device of the block, so the noise bench runs as it stands on an extracted netlist.
+     - ``test_no_signoff_bench_names_a_device_of_the_block`` and ``test_signoff_runs_the_ten_benches_and_not_the_switch_deck`` in ``tests/test_benches.py``. ``tests/test_switch_noise.py`` holds the deck's circuit equal to the noise bench's, runs it at tt, and fails it on a missing figure or an unknown device. ``make switch-noise`` on 2026-12-25 on a230fb2 printed 5.0e-14 nV/rtHz at 1 kHz and 2.6e-14 uVrms from 1 Hz to 1 MHz.
+
+Findings of the circuit review
+------------------------------
+
+These findings come from a review of the amplifier's benches against its circuit. R45 to R49 were repaired in the benches and left the circuit unchanged. R50 changed the detector and bias resistors and the way the benches close their loop, and R44 follows from it. The figures of R45 to R49 come from ``signoff sim`` of the ten benches at the five corners with ``--samples 0``, and of the op, psrr and cmrr benches over 40 samples at tt, run on 2026-12-25 on a230fb2 with the repaired benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R45
+     - The supply bench put its ripple on ``vdd`` and the mirror's input branch only, so ripple on ``vss`` was never judged. Driven from ``vss``, the output common mode moves by 23.6 mV/V at ss_hot_low and 23.8 mV/V at fs_hot_high, a rejection of 32.5 dB against the 35 dB of psrr_common_mode, and the worst differential rejection of the 40 samples at tt falls from 95.2 to 74.1 dB. The path runs through the error amplifier. Its 3:1 and 2:3 mirror chain makes the current of M21 1.5 times that of M16 less half that of M15, so half of any change of the tail current reaches M21 as a differential input would, and it is referred to the input as that change over twice the g_m of M15. At ss_hot_low the tail MTC sits at a V_DS of 0.44 V against a V_dsat of 0.30 V, with 3.08 uS of output conductance over its four fingers, while the gates of M15 and M16 hold ``ct`` to 0.27 V/V of the ripple. MTC therefore loses 2.25 uA/V through its output conductance, and 1.32 uA/V more because ``gbn`` falls by 12.9 mV/V with ``ib``, 3.57 uA/V in all. With 53.4 uS in M15 the tail moves the output common mode by -33.4 mV/V, the output conductance of M21, whose drain follows ``cmo``, by -7.1 mV/V, and the current that the rest of the loop asks of M20 by +17.6 mV/V. The sum, -23.0 mV/V, lies within 3 % of the simulated -23.6 mV/V. At tt the same path gives -12.2 mV/V, or 38.3 dB.
+     - High
+     - The supply bench runs a second AC analysis with 1 V on ``vss`` alone. It prints each rail's figures, and ``diff_db`` and ``cm_db`` are the worse rail. The circuit is unchanged, so psrr_common_mode misses at ss_hot_low and fs_hot_high. In copies of the netlist that were not kept, an ideal 20.1 uA source in place of MTC raised the rejection at ss_hot_low to 39.4 dB, the bodies of M15 and M16 on ``ct`` to 39.8 dB, and an ideal ``ib`` only to 32.9 dB, so the feeding mirror is not the cause.
+     - ``test_supply_rejection_drives_vdd_and_then_vss`` and ``test_row_figures_are_the_worse_rail_in_either_order`` in ``tests/test_benches.py``. The psrr bench gave a common-mode rejection of 32.5 dB at ss_hot_low and fs_hot_high and 38.3 to 42.6 dB at the other corners, and a differential rejection of 74.1 to 116.3 dB over the 40 samples, 74.1 dB at sample 29.
+   * - R46
+     - The rejection decks added 1e-10 to the response, so the exactly symmetric schematic printed 199.8 to 200 dB of differential supply and common-mode rejection at every corner under the names that the rows judge. A row at the corners would have read the floor as met.
+     - High
+     - A response under 1e-9 is printed under its name with ``_floor`` before ``_db``, which no row names. ``signoff sim`` reports a row whose figure a run does not print, or prints under another name, as not measured, and names the figures that the run did print, so the floor is never judged as met.
+     - ``test_response_just_under_the_floor_is_not_judged`` and ``test_response_just_over_the_floor_is_judged`` plant a response of 0.99e-9 and 1.01e-9 in copies of both decks, and ``test_zero_differential_ripple_prints_a_finite_rejection`` requires the floor's name at tt. A copy of the psrr deck that printed its differential figure under another name left psrr_differential not measured over two samples in ``signoff sim``.
+   * - R47
+     - The noise bench integrated the input-referred noise to 1 MHz only, 35.5 uVrms at tt. A sampling stage after the amplifier sees the output noise of the whole band, 150.0 uVrms from 1 Hz to 1 GHz at tt.
+     - Medium
+     - The noise bench prints ``output_total_1g_uv``, the differential output noise from 1 Hz to 1 GHz, under the same check of a positive power as its other figures. No row names it, and sign-off prints it with the bench's figures.
+     - ``test_negative_noise_power_voids_the_run`` plants a negative output total, and ``test_output_noise_to_1_ghz_exceeds_the_input_noise_to_1_mhz`` runs the bench at tt. The bench gave 137.4 to 166.4 uVrms over the five corners.
+   * - R48
+     - The slew rate was the mean slope between 10 % and 90 % of the step, 12.86 V/us at ss_hot_low. A mean slope takes in the start and the settling tail of the step, so it reads under the slew of the output. One pole at the corner's crossover of 16.85 MHz would give a mean slope of about 15.4 V/us.
+     - Medium
+     - ``slew_v_per_us`` is the largest magnitude of the slope of the differential output from the step to the end of the run. At ss_hot_low it is 16.36 V/us, 0.92 of the 17.83 V/us that the 40 uA tail MT gives into C_c of 2.244 pF at that corner.
+     - ``test_slew_matches_the_tail_current_over_the_compensation_capacitance`` runs the step bench at ss_hot_low and holds the ratio to the hand figure between 0.75 and 1.25, which the mean slope, at 0.72, fails. slew_rate gave 16.08 to 29.20 V/us over the five corners.
+   * - R49
+     - The op and power-down benches printed the current from ``vdd`` alone. The 10 uA of the feeding mirror's reference branch, which ``vbias`` feeds, appeared in no figure, so which currents supply_current and powerdown_current count could not be read from the results.
+     - Medium
+     - Both benches print the reference branch as ``reference_ua`` and ``reference_na``, and the README gives the currents that each row counts.
+     - ``test_reference_branch_is_printed_beside_the_supply_current`` in ``tests/test_benches.py``. The branch carried 10.0 uA at every corner, awake and asleep.
+   * - R44
+     - The decks started Newton from node sets on 20 nets inside the block, such as ``xdut.avg``, ``xdut.gcp`` and ``xdut.ls``. An extracted netlist keeps a net's name only where the top cell labels it, and names the other pieces of a resistive net NET__*, so on the layout a node set could name a net that does not exist.
+     - Medium
+     - R50 removed every node set, and the sign-off decks name the block's ports only. The layout must still label each port in the top cell.
+     - ``test_no_bench_carries_node_sets`` and ``test_no_signoff_bench_names_a_net_inside_the_block`` in ``tests/test_benches.py``. A test that reads the decks and the GDS and fails on a probed net with no label comes with the layout.
+   * - R50
+     - Two of six conditions inside the ranges gave no figures from the decks as committed. At fs, 27 C and 2.97 V the op, open-loop and step benches stopped with too many iterations, and 25 of 40 op samples did the same. At tt, -40 C and 3.63 V the step bench started from ``outp`` at 5.0 V and ``avg`` at -295 V, and 12 of 40 op samples stopped with an argument out of range for ``^``. Two causes were found. First, in the buffer the input common mode follows the outputs, and below the supply range the amplifier then has a second operating point with both outputs at ``vss``, the input pair off and the fold outputs high. There the error amplifier's M21 leaves saturation (0.31 V of V_SD against 0.66 V of V_dsat at fs, -40 C and 2.78 V), M20 gets 19.4 uA, and M9 and M10 sink no more than the 38.8 uA that M3 and M4 source. Source stepping followed that branch and stopped at 78 to 84 % of the supplies, and gmin stepping failed as well. Newton reached the wanted point only from node sets within about 0.1 V of it. The node sets were fitted in ``vdd`` over the five corners and missed by up to 0.63 V at other temperatures, and even a fit over all 45 conditions left 0.38 V on ``gcp``, which spans 0.42 to 1.76 V. With the committed node sets the op bench failed at 7 of the 45 conditions, and with the 45-condition fit at 4. Second, the kit's ``res_xhigh_po`` multiplies its body resistance by 1.1228 - 0.1228 sqrt(1 + (1.304 V / L_eff)^2), which turns negative above about 190 V across the 27 um detector resistor. That gives the model false roots, and Newton found them with ``avg`` at -295 V and, once the node sets were gone, at -9e14 V with -2758 uA from ``vdd`` at fs, -40 C and 2.97 V.
+     - High
+     - RS1, RS2 and RP are ``res_high_po``, whose body is linear, at 200.05 um, 200.05 um and 96.085 um. The sizing chose RP again for the same 50 mV beyond the headroom of M3. Every awake bench except the wake bench feeds back the outputs' difference around ``vocm``, as the common-mode loop bench already did, so the input common mode is held at ``vocm`` while the differential loop is the buffer's, and no deck carries node sets. The wake bench keeps the plain buffer. After its power-down release it runs a second transient, awake, with both outputs held at ``vss`` until 2 us, and its run is void unless the outputs then reach the settled output of the first transient. At the 45 conditions in range the outputs leave that state in 0.10 to 0.15 us. It holds below range, at 2.6 and 2.7 V at fs at -40 C and 27 C and at ss at -40 C, and at 2.6 V at ss at 27 C and at tt at -40 C.
+     - ``signoff sim`` of the ten benches at the five corners at -40, 27 and 125 C and 2.97, 3.3 and 3.63 V gave every figure at all 45 conditions, on 2026-12-25 with the changed circuit and benches. The op bench over 40 samples at each of the 45 conditions converged in all 1800 runs, with a worst output common-mode error of -19.46 mV at fs, 125 C and 2.97 V in sample 34 and an offset sigma of 2.38 to 2.51 mV. The wake bench at the 45 conditions gave every figure. ``signoff sim signoff/amplifier.toml wake --corner fs_hot_high,ss_hot_low,tt --at temp=-40,27 --at vdd=2.6,2.7,2.97`` gave the state's exit times and the void runs below range. ``test_no_bench_carries_node_sets``, ``test_awake_buffers_feed_back_the_difference_around_vocm`` and ``test_wake_keeps_the_buffer_and_holds_both_outputs_at_vss_while_asleep`` in ``tests/test_benches.py``.
 
 Cell checks
 -----------

@@ -16,7 +16,7 @@ CORNERS = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["
 CORNERS["tt_low"] = {"name": "tt_low", "process": "tt", "vdd": 3.3, "temp": 27, "res": "low", "cap": "low"}
 CORNERS["tt_high"] = {"name": "tt_high", "process": "tt", "vdd": 3.3, "temp": 27, "res": "high", "cap": "high"}
 RESISTORS = [("sky130_fd_pr__res_high_po_0p35", 1), ("sky130_fd_pr__res_high_po_0p35", 10),
-             ("sky130_fd_pr__res_xhigh_po_0p35", 1), ("sky130_fd_pr__res_xhigh_po_0p35", 10)]
+             ("sky130_fd_pr__res_high_po_0p35", 100), ("sky130_fd_pr__res_high_po_0p35", 200)]
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 CAPACITORS = [(10, 10), (30, 30), (5, 40)]
 FREQUENCY_HZ = 1e6

@@ -58,15 +58,16 @@ def test_netlist_without_the_amplifier_fails():
         devices(NETLIST.replace(".subckt amplifier", ".subckt other"))
 
 
-def test_probes_go_around_the_transient():
-    body = ["tran 1n 15u 0 5n", "print settle_us", ".endc"]
+def test_probes_go_around_the_release_transient():
+    body = ["tran 1n 15u 0 5n", "print settle_us", "alter @vpd[pwl] = [ 0 0 1u 0 ]", "tran 1n 10u 0 5n", ".endc"]
     probed = with_probes(body, ["v(xdut.gbn)"], {"gbn": ["@m.xdut.xms.mx[id]"]})
-    assert probed == ["save all @m.xdut.xms.mx[id]", "tran 1n 15u 0 5n", "print settle_us",
-                      "wrdata wake.txt v(xdut.gbn) @m.xdut.xms.mx[id]", ".endc"]
+    assert probed == ["save all @m.xdut.xms.mx[id]", "tran 1n 15u 0 5n",
+                      "wrdata wake.txt v(xdut.gbn) @m.xdut.xms.mx[id]", "print settle_us",
+                      "alter @vpd[pwl] = [ 0 0 1u 0 ]", "tran 1n 10u 0 5n", ".endc"]
 
 
 def test_bench_without_a_transient_fails():
-    with pytest.raises(WakeError, match="one tran line"):
+    with pytest.raises(WakeError, match="a tran line"):
         with_probes(["op", ".endc"], ["v(xdut.gbn)"], {})
 
 

@@ -26,7 +26,6 @@ DETECTOR_OHMS = 200e3
 NOMINAL_VDD = 3.3
 
 HIGH_PO = "sky130_fd_pr__res_high_po_0p35"
-XHIGH_PO = "sky130_fd_pr__res_xhigh_po_0p35"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
@@ -82,7 +81,7 @@ SATURATED = ("M5", "M7", "MT", "MTC", "M15", "M20C")
 GCN_LENGTHS = tuple(round(1.0 + 0.25 * step, 2) for step in range(29))
 GCN_FINGERS = (2.0, 5.0)
 GCP_MARGIN_V = 0.05
-GCP_RANGE_UM = (1.0, 15.0)
+GCP_RANGE_UM = (8.0, 110.0)
 
 
 # a node that the estimate brings this close to a rail leaves its device out of saturation and off the tables
@@ -384,7 +383,7 @@ def fold_headroom(tables, corner, sizes, resistors):
 def choose_gcp_resistor(tables, corners, sizes, resistors):
     """The shortest RP, to the 5 nm grid, that leaves M3 GCP_MARGIN_V beyond its headroom at every corner."""
     def least(length):
-        trial = dict(resistors, RP={"model": XHIGH_PO, "l": snap(length)})
+        trial = dict(resistors, RP={"model": HIGH_PO, "l": snap(length)})
         try:
             return min(fold_headroom(tables, corner, sizes, trial) for corner in corners)
         except (TableError, SizingError, relations.RelationError):
@@ -399,7 +398,7 @@ def choose_gcp_resistor(tables, corners, sizes, resistors):
             high = middle
         else:
             low = middle
-    return {"model": XHIGH_PO, "l": snap(high + 0.0049)}
+    return {"model": HIGH_PO, "l": snap(high + 0.0049)}
 
 
 def passive_sizes(tables, sizes):
@@ -410,10 +409,10 @@ def passive_sizes(tables, sizes):
     cs = NOMINAL.capacitance(MIM, side_cs, side_cs)
     cc = NOMINAL.capacitance(MIM, side_cc, side_cc)
     rz = relations.nulling_resistor(m11.gm, cc, LOAD_F, cs, m11.cgd)
-    rs_length = snap(NOMINAL.resistor_length(XHIGH_PO, DETECTOR_OHMS))
+    rs_length = snap(NOMINAL.resistor_length(HIGH_PO, DETECTOR_OHMS))
     rz_length = snap(NOMINAL.resistor_length(HIGH_PO, rz))
     resistors = {"RZ1": {"model": HIGH_PO, "l": rz_length}, "RZ2": {"model": HIGH_PO, "l": rz_length},
-                 "RS1": {"model": XHIGH_PO, "l": rs_length}, "RS2": {"model": XHIGH_PO, "l": rs_length}}
+                 "RS1": {"model": HIGH_PO, "l": rs_length}, "RS2": {"model": HIGH_PO, "l": rs_length}}
     capacitors = {"CC1": {"model": MIM, "w": side_cc, "l": side_cc}, "CC2": {"model": MIM, "w": side_cc, "l": side_cc},
                   "CS1": {"model": MIM, "w": side_cs, "l": side_cs}, "CS2": {"model": MIM, "w": side_cs, "l": side_cs}}
     return resistors, capacitors
@@ -525,63 +524,6 @@ def report(sizing):
                      f"{effects['rz_short_pm_deg']:.1f} deg, sink_ratio_three moves the output common mode by "
                      f"{effects['sink_ratio_three_mv']:.1f} mV")
     return "\n".join(lines)
-
-
-# nets probed from the bench: the block's ports by their bench names, the rest inside xdut
-BENCH_NETS = {"outp": "outp", "outn": "outn", "cmo": "cmo"}
-NODESET_NETS = ("outp", "outn", "o1", "o2", "avg", "gbn", "tail", "tr", "ct", "n1", "n2", "nc", "gcn", "cmo",
-                "gbp", "gcp", "g3", "rd", "f1", "f2", "ea", "eb", "ls")
-
-
-def nodeset_fit(estimate, corners):
-    """Each net's estimate as a + b (vdd - 3.3), fitted over the sign-off corners; ngspice knows no
-    temperature when it reads a node set, so the spread with temperature is left to Newton."""
-    import numpy as np
-
-    names = [corner.name for corner in corners]
-    missing = [name for name in names if name not in estimate]
-    if missing:
-        raise SizingError(f"sizing result: the estimate has no corner {missing[0]}")
-    basis = np.array([[1.0, corner.vdd - NOMINAL_VDD] for corner in corners])
-    fits = {}
-    for net in NODESET_NETS:
-        values = np.array([estimate[name][net] for name in names])
-        coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
-        fits[net] = tuple(float(value) for value in coefficients)
-    return fits
-
-
-def nodeset_value(coefficients, vdd):
-    a, b = coefficients
-    return a + b * (vdd - NOMINAL_VDD)
-
-
-def nodeset_lines(estimate, corners):
-    fits = nodeset_fit(estimate, corners)
-    items = []
-    for net in NODESET_NETS:
-        a, b = fits[net]
-        terms = f"{a:.3f}"
-        if round(b, 3):
-            terms += f"{b:+.3f}*(vdd-3.3)"
-        items.append(f"v({BENCH_NETS.get(net, f'xdut.{net}')})={{{terms}}}")
-    return wrapped(items)
-
-
-def nodeset_lines_at(nodes):
-    """Node sets of one corner's own estimate, for a run at conditions that the fitted sets do not reach."""
-    return wrapped([f"v({BENCH_NETS.get(net, f'xdut.{net}')})={nodes[net]:.3f}" for net in NODESET_NETS])
-
-
-def wrapped(items):
-    lines, line = [], ".nodeset"
-    for item in items:
-        if len(line) + len(item) + 1 > 110:
-            lines.append(line)
-            line = "+"
-        line += " " + item
-    lines.append(line)
-    return lines
 
 
 def sizes_from_design(design):

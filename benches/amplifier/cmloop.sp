@@ -25,16 +25,6 @@ cloadn outn 0 2p
 vinject cmg cmo dc 0 ac 1
 iinject 0 cmg dc 0 ac 0
 
-* node sets from the sizing estimate, as printed by python -m almar nodesets
-.nodeset v(outp)={1.650} v(outn)={1.650} v(xdut.o1)={0.924+0.086*(vdd-3.3)} v(xdut.o2)={0.924+0.086*(vdd-3.3)}
-+ v(xdut.avg)={1.650} v(xdut.gbn)={1.063+0.041*(vdd-3.3)} v(xdut.tail)={0.607-0.046*(vdd-3.3)}
-+ v(xdut.tr)={0.606-0.046*(vdd-3.3)} v(xdut.ct)={0.429-0.030*(vdd-3.3)} v(xdut.n1)={0.411-0.021*(vdd-3.3)}
-+ v(xdut.n2)={0.411-0.021*(vdd-3.3)} v(xdut.nc)={0.411-0.021*(vdd-3.3)} v(xdut.gcn)={1.449+0.034*(vdd-3.3)}
-+ v(cmo)={0.974+0.048*(vdd-3.3)} v(xdut.gbp)={1.829+1.199*(vdd-3.3)} v(xdut.gcp)={1.099+1.675*(vdd-3.3)}
-+ v(xdut.g3)={2.127+1.208*(vdd-3.3)} v(xdut.rd)={2.498+1.371*(vdd-3.3)} v(xdut.f1)={2.491+1.367*(vdd-3.3)}
-+ v(xdut.f2)={2.491+1.367*(vdd-3.3)} v(xdut.ea)={1.800+1.209*(vdd-3.3)} v(xdut.eb)={1.800+1.209*(vdd-3.3)}
-+ v(xdut.ls)={2.030+0.133*(vdd-3.3)}
-
 xdut inp inn outp outn vdd vss vocm ib cmo cmg pd amplifier
 
 .control
@@ -42,6 +32,12 @@ set num_threads=1
 * no transient fallback: an operating point that Newton, gmin and source stepping miss is an error
 optran 1 1 1 0 0 0
 op
+let idd_ua = -i(vdd)*1e6
+if idd_ua > 1000
+  echo "Error: false start, $&idd_ua uA from vdd is more than 1 mA"
+  quit 1
+end
+print idd_ua
 ac dec 40 0.1 1e9
 let tv = -v(cmo)/v(cmg)
 alter vinject acmag=0

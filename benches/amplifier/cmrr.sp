@@ -13,22 +13,12 @@ iref ibd 0 {iref}
 xmirror_in ibd ibd vbias vbias sky130_fd_pr__pfet_g5v0d10v5 L=2 W=5 nf=1
 xmirror_out ib ibd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=5 nf=1
 
-* each output drives the opposite input, and vcmin adds the same AC signal to both inputs
-einp inp cmin outn 0 1
-einn inn cmin outp 0 1
-vcmin cmin 0 dc 0 ac 1
+* each output drives the opposite input differentially around vocm, and vcmin adds the same AC signal to both inputs
+einp inp cmin outn outp 0.5
+einn inn cmin outp outn 0.5
+vcmin cmin vocm dc 0 ac 1
 cloadp outp 0 2p
 cloadn outn 0 2p
-
-* node sets from the sizing estimate, as printed by python -m almar nodesets
-.nodeset v(outp)={1.650} v(outn)={1.650} v(xdut.o1)={0.924+0.086*(vdd-3.3)} v(xdut.o2)={0.924+0.086*(vdd-3.3)}
-+ v(xdut.avg)={1.650} v(xdut.gbn)={1.063+0.041*(vdd-3.3)} v(xdut.tail)={0.607-0.046*(vdd-3.3)}
-+ v(xdut.tr)={0.606-0.046*(vdd-3.3)} v(xdut.ct)={0.429-0.030*(vdd-3.3)} v(xdut.n1)={0.411-0.021*(vdd-3.3)}
-+ v(xdut.n2)={0.411-0.021*(vdd-3.3)} v(xdut.nc)={0.411-0.021*(vdd-3.3)} v(xdut.gcn)={1.449+0.034*(vdd-3.3)}
-+ v(cmo)={0.974+0.048*(vdd-3.3)} v(xdut.gbp)={1.829+1.199*(vdd-3.3)} v(xdut.gcp)={1.099+1.675*(vdd-3.3)}
-+ v(xdut.g3)={2.127+1.208*(vdd-3.3)} v(xdut.rd)={2.498+1.371*(vdd-3.3)} v(xdut.f1)={2.491+1.367*(vdd-3.3)}
-+ v(xdut.f2)={2.491+1.367*(vdd-3.3)} v(xdut.ea)={1.800+1.209*(vdd-3.3)} v(xdut.eb)={1.800+1.209*(vdd-3.3)}
-+ v(xdut.ls)={2.030+0.133*(vdd-3.3)}
 
 xdut inp inn outp outn vdd vss vocm ib cmo cmo pd amplifier
 
@@ -37,16 +27,29 @@ set num_threads=1
 * no transient fallback: an operating point that Newton, gmin and source stepping miss is an error
 optran 1 1 1 0 0 0
 op
-ac dec 10 100 10k
+let idd_ua = -i(vdd)*1e6
+if idd_ua > 1000
+  echo "Error: false start, $&idd_ua uA from vdd is more than 1 mA"
+  quit 1
+end
+print idd_ua
+ac lin 1 1k 1k
 * the buffer has unity differential gain, so the output's response is already referred to the input
-let gain_diff = abs(v(outp)-v(outn))
-let gain_cm = abs((v(outp)+v(outn))/2)
-* a response under 1e-10 prints as 200 dB, so the exactly symmetric schematic still gives a finite figure
-let diff_rejection = -db(gain_diff+1e-10)
-let cm_rejection = -db(gain_cm+1e-10)
-meas ac cmrr_db find diff_rejection at=1k
-meas ac cm_db find cm_rejection at=1k
-print cmrr_db cm_db
+let cmrr_response = abs(v(outp)-v(outn))
+let cm_response = abs((v(outp)+v(outn))/2)
+
+* A response under 1e-9 is the numerical floor of a symmetric circuit. It is printed under a _floor name that no
+* row names, so sign-off reports such a row as not measured rather than met.
+foreach figure cmrr cm
+  let response = {$figure}_response
+  if response < 1e-9
+    let {$figure}_floor_db = -db(response+1e-10)
+    print {$figure}_floor_db
+  else
+    let {$figure}_db = -db(response)
+    print {$figure}_db
+  end
+end
 .endc
 
 .end

@@ -30,7 +30,8 @@ op
 let idd_na = -i(vdd)*1e9
 * the kit's PMOS reports a positive drain current where it sources into its drain node
 let mirror_na = @m.xmirror_out.msky130_fd_pr__pfet_g5v0d10v5[id]*1e9
-print idd_na mirror_na
+let reference_na = -i(vbias)*1e9
+print idd_na mirror_na reference_na
 .endc
 
 .end

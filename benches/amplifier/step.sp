@@ -13,24 +13,14 @@ iref ibd 0 {iref}
 xmirror_in ibd ibd vbias vbias sky130_fd_pr__pfet_g5v0d10v5 L=2 W=5 nf=1
 xmirror_out ib ibd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=5 nf=1
 
-* each output drives the opposite input, and sig adds half of the differential test signal to each side
-einp inp sigp outn 0 1
-einn inn sign outp 0 1
-esigp sigp 0 sig 0 0.5
-esign sign 0 sig 0 -0.5
+* each output drives the opposite input differentially around vocm, and sig adds half of the test signal to each side
+einp inp sigp outn outp 0.5
+einn inn sign outp outn 0.5
+esigp sigp vocm sig 0 0.5
+esign sign vocm sig 0 -0.5
 vsig sig 0 pwl(0 -0.2 50n -0.2 51n 0.2)
 cloadp outp 0 2p
 cloadn outn 0 2p
-
-* node sets from the sizing estimate, as printed by python -m almar nodesets
-.nodeset v(outp)={1.650} v(outn)={1.650} v(xdut.o1)={0.924+0.086*(vdd-3.3)} v(xdut.o2)={0.924+0.086*(vdd-3.3)}
-+ v(xdut.avg)={1.650} v(xdut.gbn)={1.063+0.041*(vdd-3.3)} v(xdut.tail)={0.607-0.046*(vdd-3.3)}
-+ v(xdut.tr)={0.606-0.046*(vdd-3.3)} v(xdut.ct)={0.429-0.030*(vdd-3.3)} v(xdut.n1)={0.411-0.021*(vdd-3.3)}
-+ v(xdut.n2)={0.411-0.021*(vdd-3.3)} v(xdut.nc)={0.411-0.021*(vdd-3.3)} v(xdut.gcn)={1.449+0.034*(vdd-3.3)}
-+ v(cmo)={0.974+0.048*(vdd-3.3)} v(xdut.gbp)={1.829+1.199*(vdd-3.3)} v(xdut.gcp)={1.099+1.675*(vdd-3.3)}
-+ v(xdut.g3)={2.127+1.208*(vdd-3.3)} v(xdut.rd)={2.498+1.371*(vdd-3.3)} v(xdut.f1)={2.491+1.367*(vdd-3.3)}
-+ v(xdut.f2)={2.491+1.367*(vdd-3.3)} v(xdut.ea)={1.800+1.209*(vdd-3.3)} v(xdut.eb)={1.800+1.209*(vdd-3.3)}
-+ v(xdut.ls)={2.030+0.133*(vdd-3.3)}
 
 xdut inp inn outp outn vdd vss vocm ib cmo cmo pd amplifier
 
@@ -41,15 +31,24 @@ optran 1 1 1 0 0 0
 tran 0.1n 600n 0 0.2n
 let vd = v(outp)-v(outn)
 let vc = (v(outp)+v(outn))/2
+let supply = -i(vdd)
 meas tran vd_start find vd at=45n
 meas tran vd_end find vd at=600n
 meas tran vc_start find vc at=45n
+meas tran supply_start find supply at=45n
+let idd_ua = supply_start*1e6
+if idd_ua > 1000
+  echo "Error: false start, $&idd_ua uA from vdd is more than 1 mA"
+  quit 1
+end
+if abs(vd_start+0.2) > 0.01
+  echo "Error: false start, the differential output starts at $&vd_start V, more than 10 mV from -0.2 V"
+  quit 1
+end
 let swing = vd_end-vd_start
-let above10 = vd-vd_start-0.1*swing
-let above90 = vd-vd_start-0.9*swing
-meas tran t10 when above10=0 rise=1
-meas tran t90 when above90=0 rise=1
-let slew_v_per_us = 0.8*swing/(t90-t10)/1e6
+let slope = abs(deriv(vd))
+meas tran slope_max max slope from=50n to=600n
+let slew_v_per_us = slope_max/1e6
 * settling is the last exit from a band of 1 % of the step around the final value
 let outside = abs(vd-vd_end)-0.01*abs(swing)
 meas tran t_settle when outside=0 cross=last
@@ -59,7 +58,7 @@ meas tran vc_low min vc from=50n to=600n
 let kick_up = abs(vc_high-vc_start)
 let kick_down = abs(vc_low-vc_start)
 let cm_kick_mv = 1e3*(kick_up+kick_down+abs(kick_up-kick_down))/2
-print slew_v_per_us settle_ns cm_kick_mv
+print idd_ua slew_v_per_us settle_ns cm_kick_mv
 .endc
 
 .end

@@ -24,7 +24,6 @@ The first block is the two-stage fully differential amplifier of the reference d
 | `make crossings` | runs the amplifier's benches of binding rows once at twelve crossings of the corner ranges, outside CI, and judges their figures against the rows |
 | `make montecarlo` | runs the op bench over 500 mismatch samples at tt and 40 at ss_hot_low and fs_hot_high, outside CI, and writes the document Mismatch samples |
 | `make wake-study` | runs the wake bench at the five corners, outside CI, and prints when each bias node arrives and which current moves it |
-| `python -m almar nodesets` | prints the benches' node sets from the estimate in `design/amplifier.json` |
 
 `.ci/run` installs the system packages and its own fresh virtual environment, runs `make check` with an empty `HOME` and prints `signoff/pending`.
 
@@ -131,7 +130,7 @@ Three parts differ from the reference design.
 - The NMOS cascode gate `gcn` comes from one diode MB8 fed with Ib by MB7, because the stacked diodes of the reference design would put `gcn` near 2 V under the thick-oxide body effect. Sizing chooses the diode's finger width and L.
 - M20 sits under a cascode M20C with its gate on `gcn`, so M20 works at the V_DS of M9 and M10, and they copy it 2.000 times.
 
-The PMOS cascode gate `gcp` is set by the diode MB3, the resistor RP in `res_xhigh_po` and the sink MB6. The detector resistors are also `res_xhigh_po`.
+The PMOS cascode gate `gcp` is set by the diode MB3, the resistor RP and the sink MB6. RP and the detector resistors RS1 and RS2 are `res_high_po`, as RZ1 and RZ2 are. The kit's `res_xhigh_po` is not used, because its body resistance carries the factor 1.1228 - 0.1228 sqrt(1 + (1.304 V / L_eff)^2), which turns negative once about 190 V stands across a 27 um body. Newton then found false roots of the op bench with `avg` at -295 V or at 9e14 V, and ngspice accepted them.
 
 ### Ports
 
@@ -174,8 +173,8 @@ Each sized device is then evaluated at the 15 table points (at 3.3 V and nominal
 | CC1, CC2 | cap_mim_m3_1 | 31.475 x 31.475 um | 2.0 pF |
 | CS1, CS2 | cap_mim_m3_1 | 11.03 x 11.03 um | 250 fF |
 | RZ1, RZ2 | res_high_po_0p35 | L 1.625 um | 2.58 kOhm |
-| RS1, RS2 | res_xhigh_po_0p35 | L 27.135 um | 200 kOhm |
-| RP | res_xhigh_po_0p35 | L 13.97 um | 103 kOhm |
+| RS1, RS2 | res_high_po_0p35 | L 200.05 um | 200 kOhm |
+| RP | res_high_po_0p35 | L 96.085 um | 96.6 kOhm |
 
 RZ puts the nulling zero on the output pole at tt. The gcn diode is the one, of fingers of 2 and 5 um and L from 1 to 8 um, that leaves M9 the most headroom while M7 stays 50 mV clear of saturation at all 20 points. RP is the shortest resistor that leaves M3 50 mV beyond its headroom rule at all 20 points. The least margins of the relations were these.
 
@@ -196,34 +195,57 @@ The benches are plain ngspice decks in `benches/amplifier/`. Each feeds `ib` fro
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| `op.sp` | buffer at rest | `idd_ua`, `vocm_error_mv`, `offset_mv` |
-| `openloop.sp` | outputs tied back to the inputs through 1 TH inductors, AC drive through 1 F capacitors | `gain_db`, `ugf_mhz`, `pm_deg` |
-| `cmloop.sp` | loop broken between `cmo` and `cmg`, Middlebrook voltage and current injection combined | `gain_db`, `ugf_mhz`, `pm_deg` |
-| `step.sp` | buffer, `sig` stepped from -200 to +200 mV in 1 ns | `slew_v_per_us`, `settle_ns`, `cm_kick_mv` |
-| `cmstep.sp` | buffer, `vocm` stepped from 1.625 to 1.675 V in 1 ns | `settle_ns` |
-| `psrr.sp` | buffer, 1 V of AC on `vdd` | `diff_db`, `cm_db` at 1 kHz |
-| `cmrr.sp` | buffer, 1 V of AC added to both inputs | `cmrr_db`, `cm_db` at 1 kHz |
-| `noise.sp` | buffer, `.noise` of the differential output referred to `sig` | `density_1k_nv`, `total_uv` from 1 Hz to 1 MHz, `switch_1k_nv`, `switch_total_uv` |
-| `wake.sp` | buffer with `sig` at 400 mV, `pd` at `vdd` until 5 us and then released in 10 ns | `settle_us` |
-| `powerdown.sp` | buffer with `pd` at `vdd` and `ib` fed | `idd_na`, `mirror_na` |
+| `op.sp` | buffer at rest | `idd_ua`, `reference_ua`, `vocm_error_mv`, `offset_mv` |
+| `openloop.sp` | outputs tied back to the inputs through 1 TH inductors, AC drive through 1 F capacitors | `idd_ua`, `gain_db`, `ugf_mhz`, `pm_deg` |
+| `cmloop.sp` | loop broken between `cmo` and `cmg`, Middlebrook voltage and current injection combined | `idd_ua`, `gain_db`, `ugf_mhz`, `pm_deg` |
+| `step.sp` | buffer, `sig` stepped from -200 to +200 mV in 1 ns | `idd_ua`, `slew_v_per_us`, `settle_ns`, `cm_kick_mv` |
+| `cmstep.sp` | buffer, `vocm` stepped from 1.625 to 1.675 V in 1 ns | `idd_ua`, `settle_ns` |
+| `psrr.sp` | buffer, 1 V of AC on `vdd` and the mirror's input branch, then on `vss` alone | `idd_ua`, `diff_vdd_db`, `diff_vss_db`, `cm_vdd_db`, `cm_vss_db`, and the worse rail as `diff_db` and `cm_db`, at 1 kHz |
+| `cmrr.sp` | buffer, 1 V of AC added to both inputs | `idd_ua`, `cmrr_db`, `cm_db` at 1 kHz |
+| `noise.sp` | buffer, `.noise` of the differential output referred to `sig` | `idd_ua`, `density_1k_nv`, `total_uv` from 1 Hz to 1 MHz, `output_total_1g_uv` at the output from 1 Hz to 1 GHz |
+| `wake.sp` | buffer with `sig` at 400 mV, `pd` at `vdd` until 5 us and then released in 10 ns | `idd_ua`, `settle_us` |
+| `powerdown.sp` | buffer with `pd` at `vdd` and `ib` fed | `idd_na`, `mirror_na`, `reference_na` |
 
-A settling time runs from the start of the step or release to the last time that the output leaves a band of 1 % of the step around its value at the end of the run. For the differential step and the wake-up the band is 4 mV, and for the common-mode step 0.5 mV. The slew rate is the mean slope of the differential output between 10 % and 90 % of its step, and `cm_kick_mv` is the largest excursion of the output common mode after the step.
+A settling time runs from the start of the step or release to the last time that the output leaves a band of 1 % of the step around its value at the end of the run. For the differential step and the wake-up the band is 4 mV, and for the common-mode step 0.5 mV. The slew rate is the largest magnitude of the slope of the differential output from the step to the end of the run, and `cm_kick_mv` is the largest excursion of the output common mode after the step. At ss_hot_low `signoff sim` of the step bench on 2026-12-25 on a230fb2 gave 16.36 V/us, against 17.83 V/us for the 40 uA of the tail MT into C_c of 2.244 pF at that corner. A test holds the ratio of the two between 0.75 and 1.25. The former figure, the mean slope between 10 % and 90 % of the step, was 12.86 V/us there.
 
-The rejections are printed as positive decibels, the ratio of the AC input to the output's response. The buffer's differential gain is one, so the response is already referred to the input. 1e-10 is added to the response, so a zero response prints as 200 dB. On the symmetric schematic the differential response to ripple and to the input common mode is of that order at every corner, and the rows are judged on the 40 mismatch samples. In the supply bench the mirror's input branch carries the same ripple as `vdd`, as it would on the block's own rail. With that branch held quiet, the mirror's output alone turns the ripple into about 80 uA/V of `ib`, and the common-mode figure fell to 28.5 to 39.2 dB over the five corners.
+A run that does not start from the point that its bench sets up prints an ngspice error that begins with `false start` and stops, so that sign-off voids it and never takes its figures. Each awake bench prints the supply current that it checked as `idd_ua`.
 
-The noise bench runs with `sqrnoise` set, so that powers keep their sign. It reports the contribution of the series switch MS, which the kit's model of a fully-on nfet_g5v0d10v5 can make negative, beside the totals. A total that is negative, zero or not a number voids the run with an ngspice error. A test plants a negative total in a copy of the deck and requires the error.
+| Bench | Checked | Voids the run when |
+|---|---|---|
+| op, openloop, cmloop, psrr, cmrr, noise | current from `vdd` at the operating point | above 1 mA |
+| step, cmstep | current from `vdd` at 45 ns, 5 ns before the step | above 1 mA |
+| wake | current from `vdd` at 15 us, 10 us after the release | above 1 mA |
+| step | `vd_start`, the differential output at 45 ns | more than 10 mV from -200 mV |
+| cmstep | `vc_start`, the output common mode at 45 ns | more than 10 mV from 1.625 V |
 
-The wake-up and power-down benches start from the sleeping operating point and carry no node sets. `mirror_na` is the current of the feeding mirror's output device, which is part of `idd_na`.
+In the `signoff sim` runs of 2026-12-25 on a230fb2 the awake amplifier drew 321 to 335 uA at the five corners. The common-mode step is not run over mismatch samples, whose output common mode reaches -15.2 mV from `vocm` at tt and would void it. Tests plant a current source on `vdd` in a copy of each awake bench, sized from the current of an unplanted run so that the total is 999 or 1001 uA. They also move the start of the differential step 9.9 and 10.1 mV, and of the common-mode step 9.8 and 10.2 mV, to either side of its set value, and require each run to be measured or voided.
+
+The rejections are printed as positive decibels, the ratio of the AC input to the output's response at 1 kHz. The buffer's differential gain is one, so the response is already referred to the input. The supply bench runs two AC analyses. The first puts 1 V on `vdd` and on the mirror's input branch, which carries the same ripple as it would on the block's own rail, and the second puts 1 V on `vss` alone. `diff_db` and `cm_db`, which the rows judge, are the worse of the two rails. With the mirror's input branch held quiet, the mirror's output alone turns the ripple on `vdd` into about 80 uA/V of `ib`, and the common-mode figure fell to 28.5 to 39.2 dB over the five corners.
+
+A response under 1e-9 is taken as the numerical floor of a symmetric circuit. Its figure is printed as the rejection of the response plus 1e-10, so that it stays finite, under its name with `_floor` before `_db`, such as `diff_floor_db`. No row names such a figure. `signoff sim` reports a row whose figure a run does not print, or prints under another name, as not measured, and names the run and the figures that it did print. For a row over samples it counts the runs that gave no value. On the symmetric schematic the differential responses to ripple and to the input common mode lie at the floor at every corner, so the rows psrr_differential and cmrr are judged on the 40 mismatch samples alone. Tests plant a response of 0.99e-9 and 1.01e-9 in copies of both benches and require the floor name and the row's name in turn.
+
+The noise bench runs with `sqrnoise` set, so that powers keep their sign. Beside the input-referred figures it prints `output_total_1g_uv`, the noise at the differential output from 1 Hz to 1 GHz, because a sampling stage after the amplifier sees the whole band. A noise power that is negative, zero or not a number voids the run with an ngspice error. Tests plant a negative input total and a negative output total in copies of the deck and require the error.
+
+The contribution of the series switch MS, which the kit's model of a fully-on nfet_g5v0d10v5 can make negative, is printed by `benches/amplifier/switch_noise.sp` as `switch_1k_nv` and `switch_total_uv`, each root with the sign of its power. The deck names the device `m.xdut.xms`, which holds on the schematic only because sign-off renumbers the devices of an extracted netlist, so it is not a sign-off bench. `make switch-noise` runs it on `build/spice/amplifier.spice` at tt with the kit's corner files, and fails when ngspice reports an error or leaves a figure out. Tests hold its circuit equal to the noise bench's and require that no sign-off deck names a device of the block.
+
+The wake-up and power-down benches start from the sleeping operating point. `mirror_na` is the current of the feeding mirror's output device, which is part of `idd_na`. The op and power-down benches print the current of the mirror's reference branch, which `vbias` feeds, as `reference_ua` and `reference_na`. It is the 10 uA of `iref` at every corner, awake or asleep, and no row counts it.
+
+| Row | Figure | Counts | Leaves out |
+|---|---|---|---|
+| supply_current | `op.idd_ua` | the current from `vdd`, which is the block's own current and the mirror output's `ib` | the reference branch, `reference_ua` |
+| powerdown_current | `powerdown.idd_na` | the current from `vdd`, which is the block's leakage and the mirror output's `mirror_na` | the reference branch, `reference_na` |
 
 The common-mode loop bench holds the input common mode at `vocm` while the differential loop stays closed. In the plain buffer the input common mode follows the output, and the tail's output conductance then closes a second, positive common-mode loop through the first stage that the return ratio at the break would include.
 
-Every deck switches off ngspice's transient fallback for the operating point (`optran 1 1 1 0 0 0`), so a DC solution that Newton, gmin and source stepping do not reach is an ngspice error and voids the run. Without it a failed operating point of the open-loop bench settled as a transient through the 1 TH inductors, and one run at ff_cold_high printed a gain of 6.7 dB. The open-loop deck also checks that no voltage stands across its inductors. Each deck of the awake amplifier starts Newton from node sets that `python -m almar nodesets` prints from the sizing's estimate of the node voltages, fitted linearly in `vdd` over the five corners. With them every bench converges at every corner, and every mismatch sample, by plain Newton. A test holds the decks' node sets equal to the printed ones. No deck calls `reset`, and each bench is one ngspice run with all of its analyses.
+Every deck switches off ngspice's transient fallback for the operating point (`optran 1 1 1 0 0 0`), so a DC solution that Newton, gmin and source stepping do not reach is an ngspice error and voids the run. Without it a failed operating point of the open-loop bench settled as a transient through the 1 TH inductors, and one run at ff_cold_high printed a gain of 6.7 dB. The open-loop deck also checks that no voltage stands across its inductors.
+
+No deck carries node sets. Each awake bench except the wake bench feeds back the outputs' difference around `vocm`, as the common-mode loop bench does, so the input common mode is held at `vocm` while the differential loop is the buffer's. In the plain buffer the input common mode follows the outputs, and below about 2.8 V at the slow PMOS corners the amplifier then has a second operating point with both outputs at `vss` and the input pair off. gmin and source stepping run along that branch and fail, and Newton reaches the wanted point only from node sets within about 0.1 V of it, which node sets fitted in `vdd` alone cannot give across temperature. With the input common mode at `vocm` every bench converges from no node sets at the 45 conditions of the corner study. The wake bench keeps the plain buffer and holds both outputs at `vss` while asleep, so its release shows at every corner that the amplifier leaves that state. No deck calls `reset`, and each bench is one ngspice run with all of its analyses.
 
 A voltage-only break of the common-mode loop at tt, driving `cmg` through 1 F with a 1 TH inductor from `cmo`, gave a crossover of 9.19 MHz and 71.2 deg against the Middlebrook figures of 9.10 MHz and 63.9 deg on 2026-12-25. The crossovers agree within 1 %. The voltage break leaves out the loading of the diode node `cmo` by the sinks' gates, which the combined injection includes.
 
 ### Results on the schematic
 
-The sign-off run of `.ci/run` on a clean clone of f684af3 on 2026-12-25 ran the ten benches at the five corners, and the op, psrr and cmrr benches over 40 mismatch samples at tt, on the schematic. Each binding row and each stretch row was met. The table gives each row's worst figure, its corner and its margin.
+The sign-off run of `.ci/run` on a clean clone of f684af3 on 2026-12-25 ran the ten benches at the five corners, and the op, psrr and cmrr benches over 40 mismatch samples at tt, on the schematic, and each row was met. The bench repairs R45 to R49 of the design review changed the figures of three rows. Their lines in the table come from `signoff sim` of the ten benches at the five corners with `--samples 0`, and of the op, psrr and cmrr benches over 40 samples at tt, run on 2026-12-25 on a230fb2 with the repaired benches. The other rows gave the same figures in those runs. Every binding row was met, and the stretch row psrr_common_mode missed at ss_hot_low and fs_hot_high. The table gives each row's worst figure, its corner and its margin.
 
 | Row | Kind | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|---|
@@ -237,16 +259,16 @@ The sign-off run of `.ci/run` on a clean clone of f684af3 on 2026-12-25 ran the 
 | wake_settling | binding | at most 3 us | 0.341 us | ss_hot_low | 2.66 us |
 | powerdown_current | stretch | at most 50 nA | 1.32 nA | fs_hot_high | 48.7 nA |
 | step_settling | stretch | at most 200 ns | 46.3 ns | ss_hot_low | 153.7 ns |
-| psrr_differential | stretch | at least 50 dB, every sample | 95.2 dB | tt, sample 22 | 45.2 dB |
+| psrr_differential | stretch | at least 50 dB, every sample | 74.1 dB | tt, sample 29 | 24.1 dB |
 | cmrr | stretch | at least 50 dB, every sample | 72.0 dB | tt, sample 29 | 22.0 dB |
 | offset_sigma | stretch | sigma at most 3 mV | 2.27 mV | tt, 40 samples | 0.73 mV |
 | cm_step_settling | stretch | at most 200 ns | 174.5 ns | ss_hot_low | 25.5 ns |
-| slew_rate | stretch | at least 10 V/us | 12.86 V/us | ss_hot_low | 2.86 V/us |
-| psrr_common_mode | stretch | at least 35 dB | 43.2 dB | ss_hot_low | 8.2 dB |
+| slew_rate | stretch | at least 10 V/us | 16.08 V/us | fs_hot_high | 6.08 V/us |
+| psrr_common_mode | stretch | at least 35 dB | 32.45 dB | fs_hot_high | -2.55 dB, missed |
 | noise_1khz | stretch | printed | 232.8 to 297.8 nV/rtHz | | |
 | noise_total | stretch | printed | 30.9 to 41.7 uVrms | | |
 
-Every binding row stays open in `signoff/pending` until the layout is extracted. In power-down the feeding mirror's output sits a few mV under `vdd` in triode and carries 3 pA to 0.23 nA of `idd_na`, the leakage of the open switch MS. The rest is the leakage of the block's own devices, and the total grows to 1.23 nA at ss_hot_low and 1.32 nA at fs_hot_high. The narrowest stretch margins are the common-mode step at ss_hot_low and the slew rate at the two hot corners. The noise at 1 kHz lies far above the input pair's thermal noise, about 12 nV/rtHz by hand at tt, and is flicker noise of the thick-oxide devices. The series switch's own contribution printed at most 4.3e-13 nV/rtHz at 1 kHz, and at ff_cold_high its integrated contribution came out negative, -8.1e-14 uVrms, as the kit's model gives it. The switch sits in series with the mirror's high output resistance, so its noise current circulates through its own channel and hardly reaches `gbn`.
+Every binding row stays open in `signoff/pending` until the layout is extracted. In power-down the feeding mirror's output sits a few mV under `vdd` in triode and carries 3 pA to 0.23 nA of `idd_na`, the leakage of the open switch MS. The rest is the leakage of the block's own devices, and the total grows to 1.23 nA at ss_hot_low and 1.32 nA at fs_hot_high. The narrowest stretch margin is the common-mode step's at ss_hot_low. The noise at 1 kHz lies far above the input pair's thermal noise, about 12 nV/rtHz by hand at tt, and is flicker noise of the thick-oxide devices. In the run of f684af3 the noise bench still printed the series switch's own contribution, at most 4.3e-13 nV/rtHz at 1 kHz, and at ff_cold_high its integrated contribution came out negative, -8.1e-14 uVrms, as the kit's model gives it. `make switch-noise` on 2026-12-25 on a230fb2 printed 5.0e-14 nV/rtHz and 2.6e-14 uVrms at tt. The switch sits in series with the mirror's high output resistance, so its noise current circulates through its own channel and hardly reaches `gbn`.
 
 | Corner | Supply (uA) | Output common mode (mV) | Gain (dB) | Unity gain (MHz) | Phase margin (deg) | Common-mode margin (deg) |
 |---|---|---|---|---|---|---|
@@ -258,13 +280,25 @@ Every binding row stays open in `signoff/pending` until the layout is extracted.
 
 | Corner | Wake-up (us) | Power-down (nA) | Step settling (ns) | Slew (V/us) | Common-mode kick (mV) | Common-mode step (ns) | Supply rejection, common mode (dB) | Noise at 1 kHz (nV/rtHz) | Noise, 1 Hz to 1 MHz (uVrms) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.261 | 0.21 | 36.1 | 16.11 | 6.00 | 132.5 | 48.6 | 261.5 | 35.5 |
-| ss_hot_low | 0.341 | 1.23 | 46.3 | 12.86 | 6.92 | 174.5 | 43.2 | 292.9 | 41.2 |
-| ff_cold_high | 0.312 | 0.21 | 28.0 | 19.92 | 5.14 | 100.2 | 51.6 | 236.7 | 31.3 |
-| sf_cold_low | 0.328 | 0.17 | 31.7 | 19.58 | 6.27 | 133.7 | 48.4 | 232.8 | 30.9 |
-| fs_hot_high | 0.327 | 1.32 | 40.8 | 13.32 | 6.06 | 123.3 | 47.9 | 297.8 | 41.7 |
+| tt | 0.261 | 0.21 | 36.1 | 19.75 | 6.00 | 132.5 | 38.3 | 261.5 | 35.5 |
+| ss_hot_low | 0.341 | 1.23 | 46.3 | 16.36 | 6.92 | 174.5 | 32.5 | 292.9 | 41.2 |
+| ff_cold_high | 0.312 | 0.21 | 28.0 | 23.59 | 5.14 | 100.2 | 42.6 | 236.7 | 31.3 |
+| sf_cold_low | 0.328 | 0.17 | 31.7 | 29.20 | 6.27 | 133.7 | 42.1 | 232.8 | 30.9 |
+| fs_hot_high | 0.327 | 1.32 | 40.8 | 16.08 | 6.06 | 123.3 | 32.5 | 297.8 | 41.7 |
 
-The 40 mismatch samples at tt gave a differential supply rejection of 95.2 to 136.3 dB and a common-mode rejection of 72.0 to 112.3 dB. The symmetric schematic prints 199.8 to 200 dB for both at every corner.
+The slew rate and the supply rejection in this table, and the table below, come from the `signoff sim` runs of a230fb2 with the repaired benches. The supply rejection is the worse rail's. The reference branch carried 10.0 uA at every corner, awake and asleep.
+
+| Corner | Common-mode rejection of ripple on `vdd` (dB) | Common-mode rejection of ripple on `vss` (dB) | Output noise, 1 Hz to 1 GHz (uVrms) |
+|---|---|---|---|
+| tt | 48.6 | 38.3 | 150.0 |
+| ss_hot_low | 43.2 | 32.5 | 166.4 |
+| ff_cold_high | 51.6 | 42.6 | 137.4 |
+| sf_cold_low | 48.4 | 42.1 | 143.8 |
+| fs_hot_high | 47.9 | 32.5 | 165.2 |
+
+Ripple on `vss` reaches the output common mode through the error amplifier, whose 3:1 and 2:3 mirror chain hands half of any change of its tail current to M21 as if it were a differential input. At the hot corners the tail MTC sits 0.12 to 0.14 V above its V_dsat and its current moves with `vss`. The design review (R45) gives the figures.
+
+The 40 mismatch samples at tt gave a differential supply rejection of 95.2 to 136.3 dB from `vdd`, 74.1 to 124.5 dB from `vss` and 74.1 to 116.3 dB for the worse rail, and a common-mode rejection of 72.0 to 112.3 dB. On the symmetric schematic both differential figures lie at the floor, 199.96 to 200 dB, at every corner, and print as `diff_floor_db` and `cmrr_floor_db`, which no row judges.
 
 ### Wake-up
 
@@ -282,21 +316,30 @@ The wake time is set by the PMOS bias gate `gbp`. First `ib`, 10.1 to 11.1 uA th
 
 ### Mismatch and Monte Carlo
 
-Sign-off runs the rows with samples at tt only. `make montecarlo` runs the op bench on the schematic over 500 samples at tt and 40 at each of ss_hot_low and fs_hot_high with `signoff sim`, outside CI, judges the two mismatch rows at each corner and writes the document Mismatch samples, its table `doc/montecarlo.csv` and two histograms. A row that misses at an extreme corner is printed, and would be listed in `signoff/pending`. Its run of 2026-12-25 at commit b9f669d, which the document names, took 69 s on 8 cores and missed no row.
+Sign-off runs the rows with samples at tt only. `make montecarlo` runs, with `signoff sim` on the schematic and outside CI, the op bench over 500 samples at tt and 40 at each of ss_hot_low and fs_hot_high, and the psrr and cmrr benches over 40 samples at each of ss_hot_low and fs_hot_high. It judges the four rows with samples at each corner where their bench ran, and writes the document Mismatch samples, its table `doc/montecarlo.csv` and two histograms of the op figures. A row that misses at an extreme corner is printed, and would be listed in `signoff/pending`. Its run of 2026-12-25, `python -m almar montecarlo --jobs 3 --folder /tmp/xw/mc` on a230fb2 with the uncommitted benches and sizing of that day, which the document names, took 5 min 53 s on 3 cores and missed no row.
 
 | Corner | Samples | Offset sigma (mV) | Output common mode, mean (mV) | Sigma (mV) | Worst sample (mV) |
 |---|---|---|---|---|---|
-| tt | 500 | 2.18 | -3.21 | 5.18 | -18.60 |
-| ss_hot_low | 40 | 2.33 | -5.68 | 5.95 | -19.24 |
-| fs_hot_high | 40 | 2.31 | -2.29 | 5.92 | -15.57 |
+| tt | 500 | 2.24 | -3.20 | 5.16 | -18.50 |
+| ss_hot_low | 40 | 2.50 | -5.64 | 5.92 | -19.13 |
+| fs_hot_high | 40 | 2.51 | -2.28 | 5.88 | -15.49 |
 
-The output common-mode error is the weak figure. Its worst sample at ss_hot_low is 0.76 mV inside the row, and at tt the limit lies 3.2 sigma from the mean. The mirror ratios that reach the output common mode through the error pair are listed in the design review (R35).
+| Corner | Samples | Supply rejection, differential, least (dB) | Common-mode rejection, least (dB) |
+|---|---|---|---|
+| ss_hot_low | 40 | 73.6 | 72.6 |
+| fs_hot_high | 40 | 74.6 | 71.7 |
+
+The output common-mode error is the weak figure. Its worst sample at ss_hot_low is 0.87 mV inside the row, and at tt the limit lies 3.3 sigma from the mean. The mirror ratios that reach the output common mode through the error pair are listed in the design review (R35). Both rejections are least in sample 29 at both corners, at least 21.7 dB inside their rows.
 
 `almar/mismatch.py` works the input offset sigma out by hand from the kit's threshold mismatch, A_VT of 8.2 mV um for the nfet_g5v0d10v5 and 12.0 mV um for the pfet_g5v0d10v5, over each device's gate area. The input pair gives 1.83 mV, the sinks M9 and M10 referred to the input 1.03 mV and the fold sources M3 and M4 0.64 mV, 2.20 mV in all. The kit models no current-factor mismatch for these devices. A test holds the measured sigma of `doc/montecarlo.csv` at tt within 0.75 to 1.33 times the hand figure.
 
 ### Corner crossings
 
-`make crossings` runs the four benches of binding rows once, outside CI, at twelve crossings of the corner ranges that sign-off's five corners leave out: slow devices when cold, fast devices when hot at the low supply, and resistors and capacitors against the transistors. Each crossing starts Newton from the sizing's estimate at its own conditions, because the fitted node sets of the benches missed the buffer's operating point at the five cold crossings of slow or skewed devices. The wake bench starts asleep and runs as it stands. On 2026-12-25 all 48 runs converged and no figure missed its row. The least margins were 70.6 deg of differential and 55.4 deg of common-mode phase margin, both at ss_hot_low with low resistors and capacitors, a unity-gain frequency of 16.32 MHz at sf at 125 C on 2.97 V, and a wake-up of 0.368 us at ss at -40 C on 2.97 V. The document Corner crossings gives every case and its figures.
+`make crossings` runs sign-off's ten benches, unchanged, with `signoff sim` outside CI. Each of the five locked corners keeps its process and its resistor and capacitor corner and runs at -40, 27 and 125 C and at 2.97, 3.3 and 3.63 V. The twelve crossings of the corner ranges that `almar/crossings.py` lists run as corners of their own, and at each of the 57 conditions the op bench also runs over 40 mismatch samples. The locked file holds none of the crossings' resistor and capacitor corners, so the runner writes `build/crossings/amplifier.toml`, which includes `signoff/amplifier.toml` and adds the twelve corners, and stops unless `signoff validate` accepts it. One `signoff sim` call runs one condition, because sign-off leaves a row out of its values file altogether once any run of the row gave no value.
+
+The runner reads each call's values file and what `signoff sim` printed, and writes the document Corner crossings with the least margin of each row and every condition and bench that gave no figure, with sign-off's reason. Such a condition is a miss, and the runner then exits non-zero. A figure past its limit is listed and does not stop the run. `--corners`, `--temperatures`, `--supplies`, `--cases` and `--samples` narrow a run.
+
+The whole set has not been run yet. The document holds a run of 2026-12-25 on 3 cores over tt and fs_hot_high at -40 and 27 C and at 2.97 and 3.63 V and over the crossings ss_cold_low and tt_res_low_cap_high, on a230fb2 with the uncommitted benches and sizing of that day. Every bench gave its figures at all ten conditions. Only the stretch row psrr_common_mode missed, at 34.18 dB at fs_hot_high at 27 C on 2.97 V.
 
 ### Faults
 
