@@ -14,7 +14,8 @@ import numpy as np
 
 from almar.blocks.amplifier import LIMITS, signoff_corners
 from almar.blocks.amplifier_schematic import DESIGN, load_design
-from almar.crossings import limit_value, margin_within, read_log
+from almar.crossings import CrossingError, Row, list_table, read_log, revision, spoken
+from almar.crossings import read_rows as rows_of
 from almar.files import write_atomically
 from almar.predictions import NETLIST, current_netlist
 
@@ -23,11 +24,13 @@ CONFIG = Path("signoff/amplifier.toml")
 FOLDER = Path("build/montecarlo")
 DOC = Path("doc")
 BENCH = "op"
+REJECTION = ("psrr", "cmrr")
 
-RUNS = (("tt", 500), ("ss_hot_low", 40), ("fs_hot_high", 40))
-FIGURES = ("offset_mv", "vocm_error_mv")
-ROWS = ("output_cm_error_mismatch", "offset_sigma")
-COLUMNS = ("corner", "figure", "samples", "mean", "sigma", "least", "greatest", "row", "verdict")
+# corner, samples, benches
+RUNS = (("tt", 500, (BENCH,)), ("ss_hot_low", 40, (BENCH, *REJECTION)), ("fs_hot_high", 40, (BENCH, *REJECTION)))
+FIGURES = {"op": ("offset_mv", "vocm_error_mv"), "psrr": ("diff_db",), "cmrr": ("cmrr_db",)}
+ROWS = ("output_cm_error_mismatch", "offset_sigma", "psrr_differential", "cmrr")
+COLUMNS = ("corner", "bench", "figure", "unit", "samples", "mean", "sigma", "least", "greatest", "row", "verdict")
 PLOTS = {"offset_mv": "montecarlo_offset.svg", "vocm_error_mv": "montecarlo_cm_error.svg"}
 
 # signoff sim numbers sample k of seed s as 10000 s + k
@@ -44,28 +47,6 @@ DECK_LINES = {
 
 class MonteCarloError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str
-    statistic: str | None
-    minimum: float | None
-    maximum: float | None
-    unit: str
-
-    def limit(self):
-        if self.minimum is not None and self.maximum is not None:
-            bounds = f"{self.minimum:g} to {self.maximum:g} {self.unit}"
-        elif self.minimum is not None:
-            bounds = f"at least {self.minimum:g} {self.unit}"
-        else:
-            bounds = f"at most {self.maximum:g} {self.unit}"
-        return f"sigma {bounds}" if self.statistic == "sigma" else f"{bounds}, every sample"
-
-    def margin(self, value):
-        return margin_within(self.minimum, self.maximum, value)
 
 
 @dataclass(frozen=True)
@@ -122,28 +103,32 @@ LIMIT_COLOUR = "#c0392b"
 def read_rows(path=LIMITS, names=ROWS):
     path = Path(path)
     try:
-        limits = tomllib.loads(path.read_text())
+        entries = {entry.get("name"): entry for entry in tomllib.loads(path.read_text()).get("spec", [])}
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise MonteCarloError(f"{path}: cannot read the rows ({error})") from None
-    entries = {entry.get("name"): entry for entry in limits.get("spec", [])}
+    try:
+        found = {row.name: row for row in rows_of(path, tuple(FIGURES))}
+    except CrossingError as error:
+        raise MonteCarloError(str(error)) from None
     rows = []
     for name in names:
-        entry = entries.get(name)
-        if entry is None:
-            raise MonteCarloError(f"{path}: no row {name}")
-        bench, _, figure = str(entry.get("figure", "")).partition(".")
-        if bench != BENCH or figure not in FIGURES:
-            raise MonteCarloError(f"{path}: row {name} judges {entry.get('figure')!r}, not a figure of the op bench "
-                                  f"({', '.join(FIGURES)})")
-        if "samples" not in entry:
+        row = found.get(name)
+        if row is None:
+            figure = entries[name].get("figure") if name in entries else None
+            raise MonteCarloError(f"{path}: no row {name}" if figure is None else
+                                  f"{path}: row {name} judges {figure!r}, not a figure of "
+                                  f"{', '.join(FIGURES)}")
+        if row.figure not in FIGURES[row.bench]:
+            raise MonteCarloError(f"{path}: row {name} judges {row.bench}.{row.figure}, not one of "
+                                  f"{', '.join(FIGURES[row.bench])}")
+        if not row.samples:
             raise MonteCarloError(f"{path}: row {name} has no samples")
-        statistic = entry.get("statistic")
-        if statistic not in (None, "sigma"):
-            raise MonteCarloError(f"{path}: row {name} takes the {statistic} of its samples, which is not judged here")
-        minimum, maximum = limit_value(entry, "min", path), limit_value(entry, "max", path)
-        if minimum is None and maximum is None:
+        if row.statistic not in (None, "sigma"):
+            raise MonteCarloError(f"{path}: row {name} takes the {row.statistic} of its samples, which is not judged "
+                                  f"here")
+        if row.minimum is None and row.maximum is None:
             raise MonteCarloError(f"{path}: row {name} has neither min nor max")
-        rows.append(Row(name, figure, statistic, minimum, maximum, entry.get("unit", "")))
+        rows.append(row)
     return rows
 
 
@@ -192,12 +177,12 @@ def check_deck(path, corner, number):
     return int(found["seed"])
 
 
-def read_samples(folder, corner, count, seed=0, bench=BENCH, figures=FIGURES):
+def read_samples(folder, corner, count, seed=0, bench=BENCH, figures=FIGURES[BENCH]):
     runs = Path(folder) / "spec" / bench
     first = seed * SEED_STRIDE + 1
     samples = []
     for number in range(first, first + count):
-        where = f"{corner.name} sample {number}"
+        where = f"{corner.name} {bench} sample {number}"
         log = runs / f"{corner.name}_sample_{number}" / "run.log"
         try:
             text = log.read_text(errors="replace")
@@ -219,8 +204,8 @@ def read_samples(folder, corner, count, seed=0, bench=BENCH, figures=FIGURES):
     return samples
 
 
-def simulate(config, corner, count, folder, jobs, seed=0, program="signoff"):
-    command = [program, "sim", str(config), BENCH, "--schematic", "--corner", corner, "--samples", str(count),
+def simulate(config, corner, count, folder, jobs, seed=0, program="signoff", benches=(BENCH,)):
+    command = [program, "sim", str(config), *benches, "--schematic", "--corner", corner, "--samples", str(count),
                "--seed", str(seed), "--out", str(folder), "-j", str(jobs)]
     print(shlex.join(command), flush=True)
     try:
@@ -232,45 +217,37 @@ def simulate(config, corner, count, folder, jobs, seed=0, program="signoff"):
     return command
 
 
-def revision(git="git"):
-    def ask(*arguments):
-        try:
-            result = subprocess.run([git, *arguments], capture_output=True, text=True)
-        except OSError as error:
-            raise MonteCarloError(f"{git} cannot be run ({error})") from None
-        if result.returncode != 0:
-            raise MonteCarloError(f"git {' '.join(arguments)} exited with {result.returncode}: "
-                                  f"{result.stderr.strip()}")
-        return result.stdout.strip()
-
-    commit = ask("rev-parse", "--short", "HEAD")
-    changed = ask("status", "--porcelain", "--untracked-files=no")
-    return f"{commit} plus uncommitted changes" if changed else commit
-
-
 def number(value, digits=6):
     return f"{value:.{digits}g}"
 
 
 def spreads_of(found):
-    return {(corner, figure): spread([sample.figures[figure] for sample in samples])
-            for corner, samples in found.items() for figure in FIGURES}
+    return {(corner, bench, figure): spread([sample.figures[figure] for sample in samples])
+            for corner, benches in found.items() for bench, samples in benches.items() for figure in FIGURES[bench]}
 
 
 def verdicts_of(found, rows):
-    return [judge(corner, row, samples) for corner, samples in found.items() for row in rows]
+    return [judge(corner, row, benches[row.bench]) for corner, benches in found.items() for row in rows
+            if row.bench in benches]
 
 
-def csv_text(spreads, verdicts):
+def unit_of(figure, rows):
+    return next((row.unit for row in rows if row.figure == figure), "")
+
+
+def judged_by(verdicts, corner, figure):
+    return [verdict for verdict in verdicts if verdict.corner == corner and verdict.row.figure == figure]
+
+
+def csv_text(spreads, verdicts, rows):
     buffer = io.StringIO()
     buffer.write(f"# written by {GENERATOR}\n")
     writer = csv.writer(buffer, lineterminator="\n")
     writer.writerow(COLUMNS)
-    for (corner, figure), values in spreads.items():
-        judged = [verdict for verdict in verdicts if verdict.corner == corner and verdict.row.figure == figure]
-        for verdict in judged or [None]:
-            writer.writerow((corner, figure, values.count, number(values.mean), number(values.sigma),
-                             number(values.least), number(values.greatest),
+    for (corner, bench, figure), values in spreads.items():
+        for verdict in judged_by(verdicts, corner, figure) or [None]:
+            writer.writerow((corner, bench, figure, unit_of(figure, rows), values.count, number(values.mean),
+                             number(values.sigma), number(values.least), number(values.greatest),
                              verdict.row.name if verdict else "", verdict.status if verdict else ""))
     return buffer.getvalue()
 
@@ -384,66 +361,68 @@ def row_sentence(verdict, count):
             f"{verdict.value:.2f} {unit}, {-verdict.margin:.2f} {unit} past the limit.")
 
 
-def list_table(header, lines, widths):
-    out = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(width) for width in widths)}", ""]
-    for line in [header] + lines:
-        out.append(f"   * - {line[0]}")
-        out += [f"     - {cell}" for cell in line[1:]]
-    return out + [""]
+def counted(runs):
+    """Sample counts in words: 500 samples at tt and 40 samples at each of ss_hot_low and fs_hot_high."""
+    groups = {}
+    for name, count in runs:
+        groups.setdefault(count, []).append(name)
+    return " and ".join(f"{count} samples at {'each of ' if len(names) > 1 else ''}{' and '.join(names)}"
+                        for count, names in groups.items())
 
 
 def page(runs, corners, spreads, verdicts, rows, command, calls, commit, day, seed):
-    (first, first_count), others = runs[0], runs[1:]
-    if len({count for _, count in others}) == 1:
-        elsewhere = f"{others[0][1]} samples at each of {' and '.join(name for name, _ in others)}"
-    else:
-        elsewhere = " and ".join(f"{count} samples at {name}" for name, count in others)
-    judged = " and ".join(f"{row.name} ({row.limit()})" for row in rows)
+    drawn = [(name, count) for name, count, benches in runs if BENCH in benches]
+    rejection = [(name, count) for name, count, benches in runs if set(REJECTION) <= set(benches)]
+    judged = spoken([f"{row.name} ({row.limit()})" for row in rows])
     out = [f".. written by {GENERATOR}", "", "Mismatch samples", "================", "",
            f"Sign-off draws the mismatch samples of a row at the typical corner only. Here the op bench, the "
            f"amplifier as a unity-gain differential buffer at rest, was simulated on the schematic over "
-           f"{first_count} mismatch samples at {first} and {elsewhere}. The samples of each corner were judged "
-           f"against the rows {judged}, with the limits of the specification. A miss is reported and does not "
-           f"stop the run.", "",
-           "Run", "---", "",
-           f"The figures were made by ``{command}`` at commit {commit} on {day}. It ran signoff sim once for each "
-           f"corner, one after the other, with seed {seed}, and each sample drew its mismatch with an ngspice seed "
-           f"of its own.", "", "::", ""]
+           f"{counted(drawn)}."]
+    if rejection:
+        out[-1] += (f" The supply and common-mode rejection benches {' and '.join(REJECTION)} were simulated over "
+                    f"{counted(rejection)}.")
+    out[-1] += (f" The samples of each corner were judged against the rows {judged}, with the limits of the "
+                f"specification. A miss is reported and does not stop the run.")
+    out += ["", "Run", "---", "",
+            f"The figures were made by ``{command}`` at commit {commit} on {day}. It ran signoff sim once for each "
+            f"corner, one after the other, with seed {seed}, and each sample drew its mismatch with an ngspice seed "
+            f"of its own.", "", "::", ""]
     out += [f"   {shlex.join(call)}" for call in calls]
     out += ["", "Results", "-------", ""]
 
-    for name, count in runs:
+    for name, count, benches in runs:
         corner = corners[name]
         passives = corner.passives
         out += [name, "~" * len(name), "",
                 f"Process {corner.process}, {corner.vdd:g} V, {corner.temperature:g} C, resistors {passives.res} "
-                f"and capacitors {passives.cap}, {count} samples.", ""]
+                f"and capacitors {passives.cap}, {count} samples of {' and '.join(benches)}.", ""]
         lines = []
-        for figure in FIGURES:
-            values = spreads[name, figure]
-            judged = [verdict for verdict in verdicts if verdict.corner == name and verdict.row.figure == figure]
-            for verdict in judged or [None]:
-                lines.append((f"``{figure}``", f"{values.mean:.2f}", f"{values.sigma:.2f}", f"{values.least:.2f}",
-                              f"{values.greatest:.2f}", verdict.row.name if verdict else "",
-                              verdict.status if verdict else ""))
-        out += list_table(("Figure", "Mean (mV)", "Sigma (mV)", "Least (mV)", "Greatest (mV)", "Row", "Verdict"),
-                          lines, (18, 11, 11, 11, 12, 24, 9))
+        for bench in benches:
+            for figure in FIGURES[bench]:
+                values = spreads[name, bench, figure]
+                for verdict in judged_by(verdicts, name, figure) or [None]:
+                    lines.append((f"``{bench}.{figure}``", unit_of(figure, rows), f"{values.mean:.2f}",
+                                  f"{values.sigma:.2f}", f"{values.least:.2f}", f"{values.greatest:.2f}",
+                                  verdict.row.name if verdict else "", verdict.status if verdict else ""))
+        out += list_table(("Figure", "Unit", "Mean", "Sigma", "Least", "Greatest", "Row", "Verdict"), lines,
+                          (22, 7, 9, 9, 9, 10, 24, 9))
         out += [" ".join(row_sentence(verdict, count) for verdict in verdicts if verdict.corner == name), ""]
 
     out += ["Distributions", "-------------", "",
-            f"Each histogram gives the share of a corner's samples in each bin, so that {first} with "
-            f"{first_count} samples compares with the corners of fewer. The dashed lines are the limits of a "
+            f"Each histogram gives the share of a corner's op samples in each bin, so that {drawn[0][0]} with "
+            f"{drawn[0][1]} samples compares with the corners of fewer. The dashed lines are the limits of a "
             f"row that every sample must meet.", ""]
-    for figure in FIGURES:
+    for figure in PLOTS:
         out += [f".. image:: {PLOTS[figure]}", f"   :alt: histograms of {figure} at "
-                f"{', '.join(name for name, _ in runs)}", ""]
+                f"{', '.join(name for name, _ in drawn)}", ""]
     return "\n".join(out).rstrip() + "\n"
 
 
 def summary(spreads, verdicts):
     header = ("corner", "figure", "samples", "mean", "sigma", "least", "greatest")
-    lines = [(corner, figure, str(values.count), f"{values.mean:.3f}", f"{values.sigma:.3f}", f"{values.least:.3f}",
-              f"{values.greatest:.3f}") for (corner, figure), values in spreads.items()]
+    lines = [(corner, f"{bench}.{figure}", str(values.count), f"{values.mean:.3f}", f"{values.sigma:.3f}",
+              f"{values.least:.3f}", f"{values.greatest:.3f}")
+             for (corner, bench, figure), values in spreads.items()]
     widths = [max(len(line[column]) for line in [header] + lines) for column in range(len(header))]
     out = ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in [header] + lines]
     for verdict in verdicts:
@@ -463,11 +442,13 @@ def write_documents(doc, runs, corners, found, rows, command, calls, commit, day
     doc = Path(doc)
     spreads = spreads_of(found)
     verdicts = verdicts_of(found, rows)
-    written = [write_atomically(doc / "montecarlo.csv", lambda path: path.write_text(csv_text(spreads, verdicts)))]
+    text = csv_text(spreads, verdicts, rows)
+    written = [write_atomically(doc / "montecarlo.csv", lambda path: path.write_text(text))]
     for figure, name in PLOTS.items():
-        distributions = [(corner, [sample.figures[figure] for sample in samples]) for corner, samples in found.items()]
-        text = histogram_svg(figure, distributions, rows)
-        written.append(write_atomically(doc / name, lambda path: path.write_text(text)))
+        distributions = [(corner, [sample.figures[figure] for sample in benches[BENCH]])
+                         for corner, benches in found.items() if BENCH in benches]
+        plot = histogram_svg(figure, distributions, rows)
+        written.append(write_atomically(doc / name, lambda path: path.write_text(plot)))
     text = page(runs, corners, spreads, verdicts, rows, command, calls, commit, day, seed)
     written.append(write_atomically(doc / "montecarlo.rst", lambda path: path.write_text(text)))
     return spreads, verdicts, written
@@ -478,7 +459,7 @@ def montecarlo(command, jobs=None, seed=0, config=CONFIG, limits=LIMITS, design=
     current_netlist(load_design(design), netlist)
     rows = read_rows(limits)
     corners = {corner.name: corner for corner in signoff_corners(limits)}
-    unknown = [name for name, _ in runs if name not in corners]
+    unknown = [name for name, _, _ in runs if name not in corners]
     if unknown:
         raise MonteCarloError(f"{limits}: no corner {', '.join(unknown)}")
     commit = revision(git)
@@ -487,14 +468,16 @@ def montecarlo(command, jobs=None, seed=0, config=CONFIG, limits=LIMITS, design=
 
     # one corner after another, each read before the next starts
     calls, found = [], {}
-    for name, count in runs:
+    for name, count, benches in runs:
         out = Path(folder) / name
-        calls.append(simulate(config, name, count, out, jobs, seed, program))
-        found[name] = read_samples(out, corners[name], count, seed)
+        calls.append(simulate(config, name, count, out, jobs, seed, program, benches))
+        found[name] = {bench: read_samples(out, corners[name], count, seed, bench, FIGURES[bench])
+                       for bench in benches}
 
     spreads, verdicts, written = write_documents(doc, runs, corners, found, rows, command, calls, commit, day, seed)
     misses = sum(verdict.status == "missed" for verdict in verdicts)
     lines = summary(spreads, verdicts)
-    lines.append(f"montecarlo: {sum(len(samples) for samples in found.values())} samples at {len(found)} corners, "
-                 f"{misses} misses; {', '.join(str(path) for path in written)}")
+    runs_count = sum(len(samples) for benches in found.values() for samples in benches.values())
+    lines.append(f"montecarlo: {runs_count} samples at {len(found)} corners, {misses} misses; "
+                 f"{', '.join(str(path) for path in written)}")
     return verdicts, lines

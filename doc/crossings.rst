@@ -1,14 +1,57 @@
+.. written by python -m almar.crossings
+
 Corner crossings
 ================
 
-The two-stage fully differential amplifier is signed off at five locked corners. Each of them ties one process corner to one temperature, one supply and one resistor and capacitor corner. The ranges of those corners allow other combinations as well, and the corners of a block do not count as closed until each of its benches has been run once at these crossings, outside CI. The crossings are of three kinds.
+The two-stage fully differential amplifier is signed off at five locked corners. Each of them ties one process corner to one temperature, one supply and one resistor and capacitor corner, and the ranges of those corners allow other combinations as well. Here sign-off's own benches were run unchanged with ``signoff sim`` outside CI at each locked corner over the range of temperature and supply, and at twelve crossings of the corner ranges with resistor and capacitor corners of their own.
 
-- Slow and cold. ss and fs devices at -40 C, which sign-off runs at 125 C only, and sf devices at -40 C on 3.63 V, which sign-off runs on 2.97 V.
-- Fast and hot at low supply. ff and sf devices at 125 C on 2.97 V, which sign-off runs at -40 C only, and ff devices at 125 C on 3.63 V as well.
-- Passives against transistors. tt devices with resistors and capacitors at opposite corners, and the sign-off corners ss_hot_low and ff_cold_high with their resistor and capacitor corners reversed.
+Conditions
+----------
 
-Cases
------
+Each locked corner keeps its process and its resistor and capacitor corner and is run at -40, 27 and 125 C and at 2.97, 3.3 and 3.63 V, 45 conditions in all. A condition is named by its corner, its temperature and its supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 14 14 16 16
+
+   * - Corner
+     - Process
+     - Resistors
+     - Capacitors
+     - Signed off at (C)
+     - Signed off at (V)
+   * - tt
+     - tt
+     - nominal
+     - nominal
+     - 27
+     - 3.3
+   * - ss_hot_low
+     - ss
+     - high
+     - high
+     - 125
+     - 2.97
+   * - ff_cold_high
+     - ff
+     - low
+     - low
+     - -40
+     - 3.63
+   * - sf_cold_low
+     - sf
+     - high
+     - low
+     - -40
+     - 2.97
+   * - fs_hot_high
+     - fs
+     - low
+     - high
+     - 125
+     - 3.63
+
+The crossings are slow devices when cold, fast devices when hot at the low supply, and resistors and capacitors against the transistors. A crossing is named by its case.
 
 .. list-table::
    :header-rows: 1
@@ -96,67 +139,182 @@ Cases
 Running the crossings
 ---------------------
 
-``make crossings`` builds the netlists and runs ``python -m almar crossings``. For each case and each of the op, openloop, cmloop and wake benches it writes one deck in a folder of its own under ``build/crossings``. The deck holds a title line, the kit lines of the case as sign-off writes them, the schematic netlist, and the bench's circuit and control block. The bench's control block sets ngspice to one thread. Each folder also holds the kit's ngspice start file and the run's log, and at most ``JOBS`` runs go at once.
+At each condition the benches other than op run once without mismatch, in one ``signoff sim`` call, and op runs once without and over 40 mismatch samples, in a second call. The rows psrr_differential and cmrr are judged on samples alone and are not run here. The document Mismatch samples gives them at ss_hot_low and fs_hot_high.
 
-The bench's node sets are the one change to its text, and the wake bench, which starts from the sleeping operating point and carries none, is run as it stands. In the benches they are fitted in the supply over the five sign-off corners, because ngspice reads them before it knows the temperature. Each crossing instead starts from the sizing's estimate of the node voltages at its own process, supply, temperature and resistor corner.
+The locked file holds no corner of a crossing. The runner therefore writes ``amplifier.toml`` beside the runs, a configuration that includes ``signoff/amplifier.toml`` and adds the twelve crossings as corners, and requires ``signoff validate`` to accept it before any run.
 
-Each figure that a run prints is judged against every binding row of the specification that names it. Rows over mismatch samples and stretch rows are not judged. The margin is the distance to the nearer limit and is positive inside it.
+Each figure and each verdict is sign-off's, from its values file and from what ``signoff sim`` printed. The margin is the distance to the nearer limit and is positive inside it. A values file or printout that is missing, cut short, or names another condition stops the runner with an error. A bench that gave no figure at a condition is listed with sign-off's reason, and the runner then exits non-zero.
 
-A run has failed when ngspice exits non-zero, prints an ``Error`` line, prints a figure that is not a finite number or leaves out a figure that a row needs. Its rows are then reported with the first error line in place of a figure. The command prints one line for each case and row, the worst figure of each row and every failed run, and writes the row of each case to ``build/crossings/crossings.csv``. It exits non-zero when a run has failed. A miss alone is a finding and exits zero.
+Run
+---
 
-Results
--------
+The figures were made by ``python -m almar.crossings --corners tt,fs_hot_high --temperatures=-40,27 --supplies 2.97,3.63 --cases ss_cold_low,tt_res_low_cap_high --jobs 3 --folder /tmp/xw/cross`` at commit a230fb2 plus uncommitted changes on 2026-12-25, with at most 3 ``signoff sim`` calls at once. Its 20 calls took 5 min 33 s. It covered 8 of the 45 conditions of the locked corners and 2 of the 12 crossings. Those run were tt and fs_hot_high at -40 and 27 C and at 2.97 and 3.63 V. The crossings run were ss_cold_low and tt_res_low_cap_high. The calls at one condition were these.
 
-The figures below come from ``make crossings`` on 2026-12-25, on the schematic, with the error amplifier's mirror at L = 3 um. All 48 runs gave their figures, and no figure missed its row.
+::
+
+   signoff sim signoff/amplifier.toml openloop cmloop step cmstep psrr cmrr noise wake powerdown --corner tt --at temp=-40 --at vdd=2.97 --samples 0 --seed 0 --out /tmp/xw/cross/tt_temp_-40_vdd_2.97/benches -j 1
+   signoff sim signoff/amplifier.toml op --corner tt --at temp=-40 --at vdd=2.97 --samples 40 --seed 0 --out /tmp/xw/cross/tt_temp_-40_vdd_2.97/samples -j 1
+
+Least margins
+-------------
+
+The table gives, for each row with a limit, the figure of least margin over all conditions and samples, and sign-off's verdict on it. A condition at which a row gave no figure is left out of its least margin and is listed under Conditions without a figure.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 14 14 24 12
+   :widths: 22 9 20 14 26 12 9
 
    * - Row
+     - Kind
      - Limit
-     - Worst figure
-     - Case
+     - Figure
+     - Condition
      - Margin
+     - Sign-off
    * - supply_current
+     - binding
      - at most 500 uA
-     - 344.6 uA
-     - ss_cold_high
-     - 155.4 uA
+     - 331.3 uA
+     - fs_hot_high, 27 C, 3.63 V
+     - 169 uA
+     - met
    * - output_cm_error
+     - binding
      - -20 to 20 mV
-     - -5.82 mV
-     - ss_hot_low_res_low
-     - 14.18 mV
+     - -5.225 mV
+     - fs_hot_high, 27 C, 2.97 V
+     - 14.8 mV
+     - met
+   * - output_cm_error_mismatch
+     - binding
+     - -20 to 20 mV, every sample
+     - -18.1 mV
+     - fs_hot_high, 27 C, 2.97 V, sample 34
+     - 1.9 mV
+     - met
    * - dc_gain
+     - binding
      - at least 60 dB
-     - 97.3 dB
-     - sf_hot_low
-     - 37.3 dB
+     - 112.6 dB
+     - fs_hot_high, 27 C, 2.97 V
+     - 52.6 dB
+     - met
    * - unity_gain_frequency
+     - binding
      - at least 10 MHz
-     - 16.32 MHz
-     - sf_hot_low
-     - 6.32 MHz
+     - 21.45 MHz
+     - fs_hot_high, 27 C, 2.97 V
+     - 11.4 MHz
+     - met
    * - phase_margin
+     - binding
      - at least 55 deg
-     - 70.6 deg
-     - ss_hot_low_res_low
-     - 15.6 deg
+     - 82.35 deg
+     - fs_hot_high, 27 C, 2.97 V
+     - 27.4 deg
+     - met
    * - cm_phase_margin
+     - binding
      - at least 45 deg
-     - 55.4 deg
-     - ss_hot_low_res_low
-     - 10.4 deg
+     - 63.85 deg
+     - tt, 27 C, 3.63 V
+     - 18.9 deg
+     - met
    * - wake_settling
+     - binding
      - at most 3 us
-     - 0.368 us
+     - 0.3554 us
      - ss_cold_low
-     - 2.63 us
+     - 2.64 us
+     - met
+   * - powerdown_current
+     - stretch
+     - at most 50 nA
+     - 0.2317 nA
+     - tt, 27 C, 3.63 V
+     - 49.8 nA
+     - met
+   * - step_settling
+     - stretch
+     - at most 200 ns
+     - 41.23 ns
+     - ss_cold_low
+     - 159 ns
+     - met
+   * - offset_sigma
+     - stretch
+     - sigma at most 3 mV
+     - 2.443 mV
+     - fs_hot_high, 27 C, 2.97 V, 40 samples
+     - 0.557 mV
+     - met
+   * - cm_step_settling
+     - stretch
+     - at most 200 ns
+     - 162.4 ns
+     - ss_cold_low
+     - 37.6 ns
+     - met
+   * - slew_rate
+     - stretch
+     - at least 10 V/us
+     - 16.72 V/us
+     - fs_hot_high, 27 C, 2.97 V
+     - 6.72 V/us
+     - met
+   * - psrr_common_mode
+     - stretch
+     - at least 35 dB
+     - 34.18 dB
+     - fs_hot_high, 27 C, 2.97 V
+     - -0.823 dB
+     - missed
 
-Both loop margins are least at ss_hot_low_res_low, which differs from the sign-off corner ss_hot_low only in its low resistors and capacitors. Its differential phase margin is 6.5 deg under the least of the sign-off corners, 77.1 deg at fs_hot_high, and its common-mode margin 5.0 deg under their least, 60.4 deg at ff_cold_high.
+The printed rows have no limit. Their least and greatest figures were these.
 
-Operating point at the cold crossings
--------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 24 16 24
 
-With the node sets that the benches carry, the op and openloop runs failed at the five cold cases of slow or skewed devices: ss_cold_low, ss_cold_high, fs_cold_low, fs_cold_high and sf_cold_high. Newton iteration, gmin stepping and source stepping each missed the operating point, and the benches allow no transient fallback, so each run stopped with ``Error: The operating point could not be simulated successfully.`` Against the operating points that a diagnostic run with the transient fallback allowed found there, the node sets of ``gcp``, ``g3``, ``gbp`` and ``ea`` were up to 0.30 V off, because the PMOS V_SG grows at -40 C and the fit in the supply averages the hot and the cold sign-off corners. The source stepping of ss_cold_low stopped at 2.69 V of its 2.97 V with the buffer's inputs and outputs at 0.45 V and the input pair off. Started from the exact operating point, Newton reached it at once at ss_cold_low and fs_cold_high, and with the estimate of each case, as above, every run converged by Newton alone. The cmloop bench, whose input common mode is held at vocm, had converged at all twelve cases with the fitted node sets too.
+   * - Row
+     - Least
+     - Condition
+     - Greatest
+     - Condition
+   * - noise_1khz
+     - 233.2 nV/rtHz
+     - ss_cold_low
+     - 263.5 nV/rtHz
+     - fs_hot_high, 27 C, 3.63 V
+   * - noise_total
+     - 31.02 uVrms
+     - ss_cold_low
+     - 35.74 uVrms
+     - fs_hot_high, 27 C, 3.63 V
+
+Figures past a limit
+--------------------
+
+Sign-off judged these figures past their row's limit. For a row over samples the worst sample is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 9 14 20 12
+
+   * - Condition
+     - Row
+     - Kind
+     - Figure
+     - Limit
+     - Margin
+   * - fs_hot_high, 27 C, 2.97 V
+     - psrr_common_mode
+     - stretch
+     - 34.18 dB
+     - at least 35 dB
+     - -0.823 dB
+
+Conditions without a figure
+---------------------------
+
+Every bench gave its figures at every condition.
