@@ -148,12 +148,12 @@ Each figure and each verdict is sign-off's, from its values file and from what `
 Run
 ---
 
-The figures were made by ``python -m almar.crossings --corners tt,fs_hot_high --temperatures=-40,27 --supplies 2.97,3.63 --cases ss_cold_low,tt_res_low_cap_high --jobs 3 --folder /tmp/xw/cross`` at commit a230fb2 plus uncommitted changes on 2026-12-25, with at most 3 ``signoff sim`` calls at once. Its 20 calls took 5 min 33 s. It covered 8 of the 45 conditions of the locked corners and 2 of the 12 crossings. Those run were tt and fs_hot_high at -40 and 27 C and at 2.97 and 3.63 V. The crossings run were ss_cold_low and tt_res_low_cap_high. The calls at one condition were these.
+The figures were made by ``python -m almar.crossings --jobs 2`` at commit 2cbff14 on 2026-12-25, with at most 2 ``signoff sim`` calls at once. Its 114 calls took 30 min 40 s. It covered all 45 conditions of the locked corners and all 12 crossings. The calls at one condition were these.
 
 ::
 
-   signoff sim signoff/amplifier.toml openloop cmloop step cmstep psrr cmrr noise wake powerdown --corner tt --at temp=-40 --at vdd=2.97 --samples 0 --seed 0 --out /tmp/xw/cross/tt_temp_-40_vdd_2.97/benches -j 1
-   signoff sim signoff/amplifier.toml op --corner tt --at temp=-40 --at vdd=2.97 --samples 40 --seed 0 --out /tmp/xw/cross/tt_temp_-40_vdd_2.97/samples -j 1
+   signoff sim signoff/amplifier.toml openloop cmloop step cmstep psrr cmrr noise wake powerdown --corner tt --at temp=-40 --at vdd=2.97 --samples 0 --seed 0 --out build/crossings/tt_temp_-40_vdd_2.97/benches -j 1
+   signoff sim signoff/amplifier.toml op --corner tt --at temp=-40 --at vdd=2.97 --samples 40 --seed 0 --out build/crossings/tt_temp_-40_vdd_2.97/samples -j 1
 
 Least margins
 -------------
@@ -174,100 +174,100 @@ The table gives, for each row with a limit, the figure of least margin over all 
    * - supply_current
      - binding
      - at most 500 uA
-     - 331.3 uA
-     - fs_hot_high, 27 C, 3.63 V
-     - 169 uA
+     - 346.9 uA
+     - ss_hot_low, 125 C, 3.63 V
+     - 153 uA
      - met
    * - output_cm_error
      - binding
      - -20 to 20 mV
-     - -5.225 mV
-     - fs_hot_high, 27 C, 2.97 V
-     - 14.8 mV
+     - -6.039 mV
+     - fs_hot_high, 125 C, 2.97 V
+     - 14 mV
      - met
    * - output_cm_error_mismatch
      - binding
      - -20 to 20 mV, every sample
-     - -18.1 mV
-     - fs_hot_high, 27 C, 2.97 V, sample 34
-     - 1.9 mV
+     - -19.46 mV
+     - fs_hot_high, 125 C, 2.97 V, sample 34
+     - 0.54 mV
      - met
    * - dc_gain
      - binding
      - at least 60 dB
-     - 112.6 dB
-     - fs_hot_high, 27 C, 2.97 V
-     - 52.6 dB
+     - 97.42 dB
+     - sf_hot_low
+     - 37.4 dB
      - met
    * - unity_gain_frequency
      - binding
      - at least 10 MHz
-     - 21.45 MHz
-     - fs_hot_high, 27 C, 2.97 V
-     - 11.4 MHz
+     - 16.11 MHz
+     - fs_hot_high, 125 C, 2.97 V
+     - 6.11 MHz
      - met
    * - phase_margin
      - binding
      - at least 55 deg
-     - 82.35 deg
-     - fs_hot_high, 27 C, 2.97 V
-     - 27.4 deg
+     - 70.57 deg
+     - ss_hot_low_res_low
+     - 15.6 deg
      - met
    * - cm_phase_margin
      - binding
      - at least 45 deg
-     - 63.85 deg
-     - tt, 27 C, 3.63 V
-     - 18.9 deg
+     - 55.45 deg
+     - ss_hot_low_res_low
+     - 10.5 deg
      - met
    * - wake_settling
      - binding
      - at most 3 us
      - 0.3554 us
-     - ss_cold_low
+     - ss_hot_low, -40 C, 2.97 V
      - 2.64 us
      - met
    * - powerdown_current
      - stretch
      - at most 50 nA
-     - 0.2317 nA
-     - tt, 27 C, 3.63 V
-     - 49.8 nA
+     - 4.021 nA
+     - sf_cold_low, 125 C, 3.63 V
+     - 46 nA
      - met
    * - step_settling
      - stretch
      - at most 200 ns
-     - 41.23 ns
-     - ss_cold_low
-     - 159 ns
+     - 48.98 ns
+     - ff_hot_low
+     - 151 ns
      - met
    * - offset_sigma
      - stretch
      - sigma at most 3 mV
-     - 2.443 mV
-     - fs_hot_high, 27 C, 2.97 V, 40 samples
-     - 0.557 mV
+     - 2.511 mV
+     - fs_hot_high, 125 C, 2.97 V, 40 samples
+     - 0.489 mV
      - met
    * - cm_step_settling
      - stretch
      - at most 200 ns
-     - 162.4 ns
-     - ss_cold_low
-     - 37.6 ns
+     - 199.3 ns
+     - ff_hot_low
+     - 0.721 ns
      - met
    * - slew_rate
      - stretch
      - at least 10 V/us
-     - 16.72 V/us
-     - fs_hot_high, 27 C, 2.97 V
-     - 6.72 V/us
+     - 15.81 V/us
+     - sf_hot_low
+     - 5.81 V/us
      - met
    * - psrr_common_mode
      - stretch
      - at least 35 dB
-     - 34.18 dB
-     - fs_hot_high, 27 C, 2.97 V
-     - -0.823 dB
+     - 31.23 dB
+     - fs_hot_high, 125 C, 2.97 V
+     - -3.77 dB
      - missed
 
 The printed rows have no limit. Their least and greatest figures were these.
@@ -282,15 +282,15 @@ The printed rows have no limit. Their least and greatest figures were these.
      - Greatest
      - Condition
    * - noise_1khz
-     - 233.2 nV/rtHz
-     - ss_cold_low
-     - 263.5 nV/rtHz
-     - fs_hot_high, 27 C, 3.63 V
+     - 232.8 nV/rtHz
+     - fs_cold_low
+     - 297.9 nV/rtHz
+     - ff_cold_high, 125 C, 3.63 V
    * - noise_total
-     - 31.02 uVrms
-     - ss_cold_low
-     - 35.74 uVrms
-     - fs_hot_high, 27 C, 3.63 V
+     - 30.97 uVrms
+     - fs_cold_low
+     - 41.74 uVrms
+     - fs_hot_high, 125 C, 3.63 V
 
 Figures past a limit
 --------------------
@@ -307,12 +307,60 @@ Sign-off judged these figures past their row's limit. For a row over samples the
      - Figure
      - Limit
      - Margin
+   * - tt, 125 C, 2.97 V
+     - psrr_common_mode
+     - stretch
+     - 34.5 dB
+     - at least 35 dB
+     - -0.504 dB
+   * - ss_hot_low, 125 C, 2.97 V
+     - psrr_common_mode
+     - stretch
+     - 32.63 dB
+     - at least 35 dB
+     - -2.37 dB
+   * - ss_hot_low, 125 C, 3.3 V
+     - psrr_common_mode
+     - stretch
+     - 33.16 dB
+     - at least 35 dB
+     - -1.84 dB
+   * - ss_hot_low, 125 C, 3.63 V
+     - psrr_common_mode
+     - stretch
+     - 33.02 dB
+     - at least 35 dB
+     - -1.98 dB
    * - fs_hot_high, 27 C, 2.97 V
      - psrr_common_mode
      - stretch
      - 34.18 dB
      - at least 35 dB
      - -0.823 dB
+   * - fs_hot_high, 125 C, 2.97 V
+     - psrr_common_mode
+     - stretch
+     - 31.23 dB
+     - at least 35 dB
+     - -3.77 dB
+   * - fs_hot_high, 125 C, 3.3 V
+     - psrr_common_mode
+     - stretch
+     - 32.17 dB
+     - at least 35 dB
+     - -2.83 dB
+   * - fs_hot_high, 125 C, 3.63 V
+     - psrr_common_mode
+     - stretch
+     - 32.53 dB
+     - at least 35 dB
+     - -2.47 dB
+   * - ss_hot_low_res_low
+     - psrr_common_mode
+     - stretch
+     - 32.66 dB
+     - at least 35 dB
+     - -2.34 dB
 
 Conditions without a figure
 ---------------------------

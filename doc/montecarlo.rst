@@ -8,13 +8,13 @@ Sign-off draws the mismatch samples of a row at the typical corner only. Here th
 Run
 ---
 
-The figures were made by ``python -m almar montecarlo --jobs 3 --folder /tmp/xw/mc`` at commit a230fb2 plus uncommitted changes on 2026-12-25. It ran signoff sim once for each corner, one after the other, with seed 0, and each sample drew its mismatch with an ngspice seed of its own.
+The figures were made by ``python -m almar montecarlo --jobs 4`` at commit 2cbff14 on 2026-12-25. It ran signoff sim once for each corner, one after the other, with seed 0, and each sample drew its mismatch with an ngspice seed of its own.
 
 ::
 
-   signoff sim signoff/amplifier.toml op --schematic --corner tt --samples 500 --seed 0 --out /tmp/xw/mc/tt -j 3
-   signoff sim signoff/amplifier.toml op psrr cmrr --schematic --corner ss_hot_low --samples 40 --seed 0 --out /tmp/xw/mc/ss_hot_low -j 3
-   signoff sim signoff/amplifier.toml op psrr cmrr --schematic --corner fs_hot_high --samples 40 --seed 0 --out /tmp/xw/mc/fs_hot_high -j 3
+   signoff sim signoff/amplifier.toml op --schematic --corner tt --samples 500 --seed 0 --out build/montecarlo/tt -j 4
+   signoff sim signoff/amplifier.toml op psrr cmrr --schematic --corner ss_hot_low --samples 40 --seed 0 --out build/montecarlo/ss_hot_low -j 4
+   signoff sim signoff/amplifier.toml op psrr cmrr --schematic --corner fs_hot_high --samples 40 --seed 0 --out build/montecarlo/fs_hot_high -j 4
 
 Results
 -------

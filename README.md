@@ -21,9 +21,10 @@ The first block is the two-stage fully differential amplifier of the reference d
 | `make bench-tables` | times one table, all 30 tables and the lookup, and gives the size of the tables |
 | `make ring-check` | checks that every MOS gate in the built GDS lies inside a closed tap ring of its type |
 | `make extracted-currents` | simulates the input pair's schematic and Magic's extraction of it side by side at the five corners |
-| `make crossings` | runs the amplifier's benches of binding rows once at twelve crossings of the corner ranges, outside CI, and judges their figures against the rows |
-| `make montecarlo` | runs the op bench over 500 mismatch samples at tt and 40 at ss_hot_low and fs_hot_high, outside CI, and writes the document Mismatch samples |
+| `make crossings` | runs sign-off's ten benches with `signoff sim` at the five corners over temperature and supply and at twelve crossings of the corner ranges, outside CI, and writes the document Corner crossings |
+| `make montecarlo` | runs the op bench over 500 mismatch samples at tt and 40 at ss_hot_low and fs_hot_high, and the psrr and cmrr benches over 40 at those two corners, outside CI, and writes the document Mismatch samples |
 | `make wake-study` | runs the wake bench at the five corners, outside CI, and prints when each bias node arrives and which current moves it |
+| `make switch-noise` | prints the series switch's own noise at tt on the schematic, which no sign-off deck may name |
 
 `.ci/run` installs the system packages and its own fresh virtual environment, runs `make check` with an empty `HOME` and prints `signoff/pending`.
 
@@ -108,15 +109,15 @@ For the g5v0d10v5 devices the kit's sf corner shifts V_th of the NMOS by -45 mV 
 
 Before the finger widths, lengths and V_DS points were added, all 30 tables took 140.8 s on 2 cores and the lookup served 1,857 to 3,350 requests a second. The new axes hold 8.4 times the points at 1.3 times the sweep time, because the sweeps are written and read as binary raw files, and the lookup is slower because it blends up to 27 whole curves. The build stays under 1 GB, and the tables within the 5 minutes allowed on 2 cores.
 
-Each bench of the amplifier is one ngspice run. The table gives the wall time of `signoff sim` for one bench at tt on the schematic, pinned to 2 cores, as the median of three runs on 2026-12-25. About 1 s of each is the kit's model load.
+Each bench of the amplifier is one ngspice run. The table gives the wall time of `signoff sim` for one bench at tt on the schematic, pinned to 2 cores, as the median of three runs on 2026-12-25 at commit 2cbff14, while other runs held the remaining cores. About 1 s of each is the kit's model load. The wake bench runs two transients.
 
 | Bench | Time (s) | Bench | Time (s) |
 |---|---|---|---|
-| op | 1.1 | psrr | 1.6 |
-| openloop | 1.6 | cmrr | 1.6 |
-| cmloop | 1.5 | noise | 1.8 |
-| step | 4.3 | wake | 4.0 |
-| cmstep | 5.1 | powerdown | 1.5 |
+| op | 1.5 | psrr | 1.9 |
+| openloop | 1.8 | cmrr | 1.7 |
+| cmloop | 2.0 | noise | 2.4 |
+| step | 4.9 | wake | 8.2 |
+| cmstep | 4.9 | powerdown | 1.4 |
 
 On 2026-12-25 `.ci/run` on a clean clone of f684af3 pinned to 2 cores with `taskset -c 0,1` took 11 min 5 s with the amplifier's sizing, ten benches, 40 samples of three benches, predictions and five faults. The unit tests took 182 s, the spec check of sign-off 82 s and its five faults 121 s. Before the seven benches of power-down, wake-up, steps, rejection and noise it took 9 min 29 s, and before the amplifier 5 min 52 s. `make` followed by `make check` on a fresh clone with no virtual environment, pinned to 6 cores, took 3 min 34 s.
 
@@ -183,7 +184,7 @@ RZ puts the nulling zero on the output pole at tt. The gcn diode is the one, of 
 | V_SD of M3 at least V_dsat + 150 mV | 50 mV | fs_hot_high |
 | V_DS of M9 at least V_dsat + 150 mV | 27 mV | fs at -40 C |
 | V_SD of MB2 at least V_dsat + 150 mV | 39 mV | fs_hot_high |
-| V_SD of MB2 within 50 mV of V_SD of M3 | 39 mV | ff at 125 C |
+| V_SD of MB2 within 50 mV of V_SD of M3 | 39 mV | fs_hot_high |
 | omega_cm = 2 gm15 / C_c under omega_u / 2 | 1.2 MHz | ss_hot_low |
 | gm/ID of M15 at most 11 | 2.5 | ff_cold_high |
 
@@ -245,48 +246,50 @@ A voltage-only break of the common-mode loop at tt, driving `cmg` through 1 F wi
 
 ### Results on the schematic
 
-The sign-off run of `.ci/run` on a clean clone of f684af3 on 2026-12-25 ran the ten benches at the five corners, and the op, psrr and cmrr benches over 40 mismatch samples at tt, on the schematic, and each row was met. The bench repairs R45 to R49 of the design review changed the figures of three rows. Their lines in the table come from `signoff sim` of the ten benches at the five corners with `--samples 0`, and of the op, psrr and cmrr benches over 40 samples at tt, run on 2026-12-25 on a230fb2 with the repaired benches. The other rows gave the same figures in those runs. Every binding row was met, and the stretch row psrr_common_mode missed at ss_hot_low and fs_hot_high. The table gives each row's worst figure, its corner and its margin.
+`make signoff` on 2026-12-25 at commit 2cbff14, pinned to 2 cores, ran the ten benches at the five corners, and the op, psrr and cmrr benches over 40 mismatch samples at tt, on the schematic. Every binding row was met, and the stretch row psrr_common_mode missed at ss_hot_low and fs_hot_high. The table gives each row's worst figure, its corner and its margin.
 
 | Row | Kind | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|---|
 | supply_current | binding | at most 500 uA | 333.2 uA | fs_hot_high | 166.8 uA |
-| output_cm_error | binding | -20 to 20 mV | -5.79 mV | ss_hot_low | 14.2 mV |
-| output_cm_error_mismatch | binding | -20 to 20 mV, every sample | -15.15 mV | tt, sample 34 | 4.8 mV |
+| output_cm_error | binding | -20 to 20 mV | -5.76 mV | ss_hot_low | 14.2 mV |
+| output_cm_error_mismatch | binding | -20 to 20 mV, every sample | -15.09 mV | tt, sample 34 | 4.9 mV |
 | dc_gain | binding | at least 60 dB | 107.9 dB | ss_hot_low | 47.9 dB |
-| unity_gain_frequency | binding | at least 10 MHz | 16.37 MHz | fs_hot_high | 6.37 MHz |
-| phase_margin | binding | at least 55 deg | 77.1 deg | fs_hot_high | 22.1 deg |
-| cm_phase_margin | binding | at least 45 deg | 60.4 deg | ff_cold_high | 15.4 deg |
-| wake_settling | binding | at most 3 us | 0.341 us | ss_hot_low | 2.66 us |
+| unity_gain_frequency | binding | at least 10 MHz | 16.36 MHz | fs_hot_high | 6.36 MHz |
+| phase_margin | binding | at least 55 deg | 77.0 deg | fs_hot_high | 22.0 deg |
+| cm_phase_margin | binding | at least 45 deg | 60.5 deg | ff_cold_high | 15.5 deg |
+| wake_settling | binding | at most 3 us | 0.342 us | ss_hot_low | 2.66 us |
 | powerdown_current | stretch | at most 50 nA | 1.32 nA | fs_hot_high | 48.7 nA |
 | step_settling | stretch | at most 200 ns | 46.3 ns | ss_hot_low | 153.7 ns |
-| psrr_differential | stretch | at least 50 dB, every sample | 74.1 dB | tt, sample 29 | 24.1 dB |
-| cmrr | stretch | at least 50 dB, every sample | 72.0 dB | tt, sample 29 | 22.0 dB |
-| offset_sigma | stretch | sigma at most 3 mV | 2.27 mV | tt, 40 samples | 0.73 mV |
-| cm_step_settling | stretch | at most 200 ns | 174.5 ns | ss_hot_low | 25.5 ns |
-| slew_rate | stretch | at least 10 V/us | 16.08 V/us | fs_hot_high | 6.08 V/us |
-| psrr_common_mode | stretch | at least 35 dB | 32.45 dB | fs_hot_high | -2.55 dB, missed |
-| noise_1khz | stretch | printed | 232.8 to 297.8 nV/rtHz | | |
-| noise_total | stretch | printed | 30.9 to 41.7 uVrms | | |
+| psrr_differential | stretch | at least 50 dB, every sample | 74.6 dB | tt, sample 29 | 24.6 dB |
+| cmrr | stretch | at least 50 dB, every sample | 72.3 dB | tt, sample 29 | 22.3 dB |
+| offset_sigma | stretch | sigma at most 3 mV | 2.43 mV | tt, 40 samples | 0.57 mV |
+| cm_step_settling | stretch | at most 200 ns | 190.8 ns | ss_hot_low | 9.2 ns |
+| slew_rate | stretch | at least 10 V/us | 16.10 V/us | fs_hot_high | 6.10 V/us |
+| psrr_common_mode | stretch | at least 35 dB | 32.53 dB | fs_hot_high | -2.47 dB, missed |
+| noise_1khz | stretch | printed | 233.2 to 297.9 nV/rtHz | | |
+| noise_total | stretch | printed | 31.0 to 41.7 uVrms | | |
 
-Every binding row stays open in `signoff/pending` until the layout is extracted. In power-down the feeding mirror's output sits a few mV under `vdd` in triode and carries 3 pA to 0.23 nA of `idd_na`, the leakage of the open switch MS. The rest is the leakage of the block's own devices, and the total grows to 1.23 nA at ss_hot_low and 1.32 nA at fs_hot_high. The narrowest stretch margin is the common-mode step's at ss_hot_low. The noise at 1 kHz lies far above the input pair's thermal noise, about 12 nV/rtHz by hand at tt, and is flicker noise of the thick-oxide devices. In the run of f684af3 the noise bench still printed the series switch's own contribution, at most 4.3e-13 nV/rtHz at 1 kHz, and at ff_cold_high its integrated contribution came out negative, -8.1e-14 uVrms, as the kit's model gives it. `make switch-noise` on 2026-12-25 on a230fb2 printed 5.0e-14 nV/rtHz and 2.6e-14 uVrms at tt. The switch sits in series with the mirror's high output resistance, so its noise current circulates through its own channel and hardly reaches `gbn`.
+Every binding row stays open in `signoff/pending` until the layout is extracted. The figures moved little when RS1, RS2 and RP changed to `res_high_po` and the benches' input common mode was tied to `vocm`. The common-mode step slowed most, from 174.5 to 190.8 ns at ss_hot_low, because the detector resistors are now 200 um long and load `avg` with their body capacitance. A copy of the common-mode step bench with the plain buffer and the old node sets gave 189.4 ns on the new netlist, so the bench's input common mode is not the cause. This is the narrowest stretch margin.
+
+In power-down the feeding mirror's output sits a few mV under `vdd` in triode and carries 3 pA to 0.23 nA of `idd_na`, the leakage of the open switch MS. The rest is the leakage of the block's own devices, and the total grows to 1.23 nA at ss_hot_low and 1.32 nA at fs_hot_high. The noise at 1 kHz lies far above the input pair's thermal noise, about 12 nV/rtHz by hand at tt, and is flicker noise of the thick-oxide devices. `make switch-noise` on 2026-12-25 on a230fb2 printed 5.0e-14 nV/rtHz and 2.6e-14 uVrms for the series switch at tt. The switch sits in series with the mirror's high output resistance, so its noise current circulates through its own channel and hardly reaches `gbn`.
 
 | Corner | Supply (uA) | Output common mode (mV) | Gain (dB) | Unity gain (MHz) | Phase margin (deg) | Common-mode margin (deg) |
 |---|---|---|---|---|---|---|
-| tt | 327.1 | -2.56 | 115.0 | 25.10 | 85.7 | 63.9 |
-| ss_hot_low | 328.0 | -5.79 | 107.9 | 16.85 | 83.7 | 66.7 |
-| ff_cold_high | 332.0 | -0.94 | 118.2 | 36.75 | 86.3 | 60.4 |
-| sf_cold_low | 322.0 | -2.94 | 117.4 | 40.92 | 94.3 | 65.1 |
-| fs_hot_high | 333.2 | -2.43 | 108.9 | 16.37 | 77.1 | 62.8 |
+| tt | 327.4 | -2.55 | 114.8 | 25.09 | 85.7 | 63.9 |
+| ss_hot_low | 328.2 | -5.76 | 107.9 | 16.85 | 83.7 | 66.7 |
+| ff_cold_high | 332.2 | -0.93 | 118.1 | 36.74 | 86.3 | 60.5 |
+| sf_cold_low | 322.4 | -2.93 | 117.5 | 40.93 | 94.3 | 65.1 |
+| fs_hot_high | 333.2 | -2.42 | 109.0 | 16.36 | 77.0 | 62.9 |
 
-| Corner | Wake-up (us) | Power-down (nA) | Step settling (ns) | Slew (V/us) | Common-mode kick (mV) | Common-mode step (ns) | Supply rejection, common mode (dB) | Noise at 1 kHz (nV/rtHz) | Noise, 1 Hz to 1 MHz (uVrms) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.261 | 0.21 | 36.1 | 19.75 | 6.00 | 132.5 | 38.3 | 261.5 | 35.5 |
-| ss_hot_low | 0.341 | 1.23 | 46.3 | 16.36 | 6.92 | 174.5 | 32.5 | 292.9 | 41.2 |
-| ff_cold_high | 0.312 | 0.21 | 28.0 | 23.59 | 5.14 | 100.2 | 42.6 | 236.7 | 31.3 |
-| sf_cold_low | 0.328 | 0.17 | 31.7 | 29.20 | 6.27 | 133.7 | 42.1 | 232.8 | 30.9 |
-| fs_hot_high | 0.327 | 1.32 | 40.8 | 16.08 | 6.06 | 123.3 | 32.5 | 297.8 | 41.7 |
+| Corner | Wake-up (us) | Power-down (nA) | Step settling (ns) | Slew (V/us) | Common-mode step (ns) | Supply rejection, common mode (dB) | Noise at 1 kHz (nV/rtHz) | Noise, 1 Hz to 1 MHz (uVrms) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.329 | 0.21 | 36.1 | 19.77 | 141.6 | 38.3 | 261.7 | 35.5 |
+| ss_hot_low | 0.342 | 1.23 | 46.3 | 16.37 | 190.8 | 32.6 | 293.1 | 41.3 |
+| ff_cold_high | 0.312 | 0.21 | 28.1 | 23.62 | 106.4 | 42.6 | 236.9 | 31.4 |
+| sf_cold_low | 0.331 | 0.17 | 31.7 | 29.18 | 135.3 | 42.1 | 233.2 | 31.0 |
+| fs_hot_high | 0.330 | 1.32 | 40.7 | 16.10 | 148.0 | 32.5 | 297.9 | 41.7 |
 
-The slew rate and the supply rejection in this table, and the table below, come from the `signoff sim` runs of a230fb2 with the repaired benches. The supply rejection is the worse rail's. The reference branch carried 10.0 uA at every corner, awake and asleep.
+The supply rejection is the worse rail's. The reference branch carried 10.0 uA at every corner, awake and asleep. The table below comes from the `signoff sim` runs of a230fb2 with the repaired benches, before the resistors changed.
 
 | Corner | Common-mode rejection of ripple on `vdd` (dB) | Common-mode rejection of ripple on `vss` (dB) | Output noise, 1 Hz to 1 GHz (uVrms) |
 |---|---|---|---|
@@ -296,27 +299,29 @@ The slew rate and the supply rejection in this table, and the table below, come 
 | sf_cold_low | 48.4 | 42.1 | 143.8 |
 | fs_hot_high | 47.9 | 32.5 | 165.2 |
 
-Ripple on `vss` reaches the output common mode through the error amplifier, whose 3:1 and 2:3 mirror chain hands half of any change of its tail current to M21 as if it were a differential input. At the hot corners the tail MTC sits 0.12 to 0.14 V above its V_dsat and its current moves with `vss`. The design review (R45) gives the figures.
+Ripple on `vss` reaches the output common mode through the error amplifier, whose 3:1 and 2:3 mirror chain hands half of any change of its tail current to M21 as if it were a differential input. At the hot corners the tail MTC sits 0.12 to 0.14 V above its V_dsat and its current moves with `vss`. The design review (R45) gives the figures. Over the 40 samples of `make montecarlo` the common-mode rejection from `vss` lies between 31.2 and 34.5 dB at ss_hot_low and between 30.9 and 34.5 dB at fs_hot_high.
 
-The 40 mismatch samples at tt gave a differential supply rejection of 95.2 to 136.3 dB from `vdd`, 74.1 to 124.5 dB from `vss` and 74.1 to 116.3 dB for the worse rail, and a common-mode rejection of 72.0 to 112.3 dB. On the symmetric schematic both differential figures lie at the floor, 199.96 to 200 dB, at every corner, and print as `diff_floor_db` and `cmrr_floor_db`, which no row judges.
+On the symmetric schematic the differential rejections lie at the floor, 199.96 to 200 dB, at every corner, and print as `diff_floor_db` and `cmrr_floor_db`, which no row judges. The rows psrr_differential and cmrr are judged on the mismatch samples.
 
 ### Wake-up
 
-With `pd` high the bias gates sit at the rails and the outputs float. When `pd` falls, the bias chain wakes one node after the other, and the differential output cannot settle before the cascode gate `gcn` has arrived. `make wake-study` runs the wake bench at the five corners, follows the bias nodes and the drain current of the device that moves each one, and takes the node's capacitance as that current times its 10 % to 90 % time over 80 % of its swing. Its run of 2026-12-25 at commit 42efb0c gave these figures.
+With `pd` high the bias gates sit at the rails, and the wake bench holds both outputs at `vss` through two bench switches. When `pd` falls the switches open, the bias chain wakes one node after the other, and the differential output cannot settle before the cascode gate `gcn` has arrived. `make wake-study` runs the wake bench at the five corners, follows the bias nodes and the drain current of the device that moves each one, and takes the node's capacitance as that current times its 10 % to 90 % time over 80 % of its swing. Its run of 2026-12-25 at commit 2cbff14 gave these figures.
 
 | Corner | gbn at 90 % (ns) | gbp at 90 % (ns) | gcn at 90 % (ns) | Differential output within 1 % (us) | Common-mode loop at 90 % (ns) |
 |---|---|---|---|---|---|
-| tt | 77 | 193 | 208 | 0.261 | 391 |
-| ss_hot_low | 88 | 203 | 223 | 0.341 | 278 |
-| ff_cold_high | 73 | 183 | 203 | 0.312 | 451 |
-| sf_cold_low | 76 | 197 | 217 | 0.328 | 411 |
-| fs_hot_high | 88 | 197 | 217 | 0.327 | 262 |
+| tt | 86 | 194 | 219 | 0.329 | 274 |
+| ss_hot_low | 86 | 200 | 220 | 0.342 | 275 |
+| ff_cold_high | 81 | 184 | 214 | 0.312 | 264 |
+| sf_cold_low | 81 | 194 | 219 | 0.331 | 284 |
+| fs_hot_high | 90 | 200 | 220 | 0.330 | 265 |
 
-The wake time is set by the PMOS bias gate `gbp`. First `ib`, 10.1 to 11.1 uA through MS, charges `gbn` in 73 to 88 ns, into an effective 0.77 to 1.04 pF on the gates of MB, MT, MTC, MB1 and MB6. Only then does MB1 pull `gbp` from `vdd` through MR, at 18.8 to 19.3 uA into 1.4 to 1.9 pF on the gates of M3, M4, M13, M14, MB2 and MB7, which takes a further 109 to 121 ns. `gbp` carries the largest charge of the chain. MB7 then lifts `gcn` at about 5.5 uA in 15 to 20 ns, and the differential output is within 1 % 53 to 118 ns later. A test compares the capacitance of `gbn` and `gbp` at tt with two thirds of the kit's oxide capacitance over their gate area, 0.79 and 2.15 pF, within a factor of 1.6. The error amplifier's nodes are the last bias nodes to arrive, at 262 to 451 ns, because the floating outputs start away from `vocm` and the common-mode loop has to pull them back. The output common mode does not enter the wake row. A shorter wake-up would need more current into `gbp`, and the row leaves a margin of 2.66 us.
+The wake time is set by the PMOS bias gate `gbp`. First `ib`, 10.4 to 11.2 uA through MS, charges `gbn` in 81 to 90 ns, into an effective 0.84 to 1.04 pF on the gates of MB, MT, MTC, MB1 and MB6. Only then does MB1 pull `gbp` from `vdd` through MR, at 18.8 to 19.6 uA into 1.35 to 1.88 pF on the gates of M3, M4, M13, M14, MB2 and MB7, which takes a further 103 to 114 ns. `gbp` carries the largest charge of the chain. MB7 then lifts `gcn` at about 5.5 uA in 20 to 30 ns, and the differential output is within 1 % 92 to 123 ns later. A test compares the capacitance of `gbn` and `gbp` at tt with two thirds of the kit's oxide capacitance over their gate area, within a factor of 1.6. The error amplifier's node `ea` is the last bias node to arrive, at 264 to 284 ns, because the outputs start at `vss` and the common-mode loop has to lift them to `vocm`. The output common mode does not enter the wake row. A shorter wake-up would need more current into `gbp`, and the row leaves a margin of 2.66 us.
+
+After the release the wake bench runs a second transient, awake, with both outputs held at `vss` until 2 us. The input pair is then off and the fold outputs are high, the state in which the plain buffer has a second operating point below the supply range (design review R50). The run is void unless the differential output, once let go, reaches the settled value of the first transient. In the run of the wake bench at the 45 conditions of the corner study the outputs left that state in 0.10 to 0.15 us. `signoff sim signoff/amplifier.toml wake --corner fs_hot_high,ss_hot_low,tt --at temp=-40,27 --at vdd=2.6,2.7,2.97` on 2026-12-25 voided the runs at 2.6 and 2.7 V at fs at -40 and 27 C and at ss at -40 C, and at 2.6 V at ss at 27 C and at tt at -40 C, where the state holds. At 2.97 V every run left it, so the margin to the supply range is about 0.2 V at the slow PMOS corners.
 
 ### Mismatch and Monte Carlo
 
-Sign-off runs the rows with samples at tt only. `make montecarlo` runs, with `signoff sim` on the schematic and outside CI, the op bench over 500 samples at tt and 40 at each of ss_hot_low and fs_hot_high, and the psrr and cmrr benches over 40 samples at each of ss_hot_low and fs_hot_high. It judges the four rows with samples at each corner where their bench ran, and writes the document Mismatch samples, its table `doc/montecarlo.csv` and two histograms of the op figures. A row that misses at an extreme corner is printed, and would be listed in `signoff/pending`. Its run of 2026-12-25, `python -m almar montecarlo --jobs 3 --folder /tmp/xw/mc` on a230fb2 with the uncommitted benches and sizing of that day, which the document names, took 5 min 53 s on 3 cores and missed no row.
+Sign-off runs the rows with samples at tt only. `make montecarlo` runs, with `signoff sim` on the schematic and outside CI, the op bench over 500 samples at tt and 40 at each of ss_hot_low and fs_hot_high, and the psrr and cmrr benches over 40 samples at each of ss_hot_low and fs_hot_high. It judges the four rows with samples at each corner where their bench ran, and writes the document Mismatch samples, its table `doc/montecarlo.csv` and two histograms of the op figures. A row that misses at an extreme corner is printed, and would be listed in `signoff/pending`. Its run of 2026-12-25 at commit 2cbff14, `make montecarlo JOBS=4` pinned to 4 cores, took 4 min 4 s and missed no row.
 
 | Corner | Samples | Offset sigma (mV) | Output common mode, mean (mV) | Sigma (mV) | Worst sample (mV) |
 |---|---|---|---|---|---|
@@ -339,7 +344,7 @@ The output common-mode error is the weak figure. Its worst sample at ss_hot_low 
 
 The runner reads each call's values file and what `signoff sim` printed, and writes the document Corner crossings with the least margin of each row and every condition and bench that gave no figure, with sign-off's reason. Such a condition is a miss, and the runner then exits non-zero. A figure past its limit is listed and does not stop the run. `--corners`, `--temperatures`, `--supplies`, `--cases` and `--samples` narrow a run.
 
-The whole set has not been run yet. The document holds a run of 2026-12-25 on 3 cores over tt and fs_hot_high at -40 and 27 C and at 2.97 and 3.63 V and over the crossings ss_cold_low and tt_res_low_cap_high, on a230fb2 with the uncommitted benches and sizing of that day. Every bench gave its figures at all ten conditions. Only the stretch row psrr_common_mode missed, at 34.18 dB at fs_hot_high at 27 C on 2.97 V.
+The document holds the run of 2026-12-25 at commit 2cbff14, `make crossings JOBS=2` pinned to 2 cores with `taskset -c 6,7`, whose 114 calls took 30 min 40 s while other runs held the remaining cores. Every bench gave its figures at all 57 conditions, and every op sample converged. Every binding row was met. Their least margins were 0.54 mV for output_cm_error_mismatch (-19.46 mV at fs_hot_high at 125 C on 2.97 V, sample 34), 15.6 deg for phase_margin and 10.5 deg for cm_phase_margin, both at the crossing ss_hot_low_res_low, and 6.11 MHz for unity_gain_frequency at fs_hot_high at 125 C on 2.97 V. The stretch row cm_step_settling held by 0.72 ns, at 199.3 ns at the crossing ff_hot_low, and psrr_common_mode missed at nine conditions, down to 31.23 dB at fs_hot_high at 125 C on 2.97 V.
 
 ### Faults
 
@@ -355,14 +360,14 @@ The compensation faults are planted in both halves, because the differential loo
 
 ### Predictions
 
-`make predictions` puts the tables' I_D and gm of the 34 sized transistors beside ngspice's operating point of the buffer at the five corners, in `build/predictions/devices.csv`. The switches, the pull-downs and pull-ups, the `pd_b` inverter and the input pair's dummies have no gm/ID target and are listed as not predicted. `make predictions-after` puts the relations' unity-gain frequency and phase margin beside sign-off's figures of each corner, in `build/predictions/amplifier.csv`, and fails when the report, its spec section or a figure is missing. A difference of more than 15 % is printed as a miss. In the run of 2026-12-25 none of the 350 figures missed.
+`make predictions` puts the tables' I_D and gm of the 34 sized transistors beside ngspice's operating point of the buffer at the five corners, in `build/predictions/devices.csv`. The switches, the pull-downs and pull-ups, the `pd_b` inverter and the input pair's dummies have no gm/ID target and are listed as not predicted. `make predictions-after` puts the relations' unity-gain frequency and phase margin beside sign-off's figures of each corner, in `build/predictions/amplifier.csv`, and fails when the report, its spec section or a figure is missing. A difference of more than 15 % is printed as a miss. In the run of 2026-12-25 at commit 2cbff14, after the sign-off run of that commit, none of the 350 figures missed.
 
 | Prediction | Largest difference | Where |
 |---|---|---|
 | I_D, tables against ngspice | -5.3 % (MB8 and MB7 at 10.0 against 10.57 uA) | fs_hot_high |
 | gm, tables against ngspice | -3.0 % (M11 at 637 against 657 uS) | fs_hot_high |
 | unity-gain frequency, g_m1 / C_c against sign-off | -10.1 % (36.79 against 40.92 MHz) | sf_cold_low |
-| phase margin, relations against sign-off | +6.3 % (100.2 against 94.3 deg) | sf_cold_low |
+| phase margin, relations against sign-off | +6.2 % (100.2 against 94.3 deg) | sf_cold_low |
 
 The device currents run up to 5 % above the design current where a copy works at a larger V_DS than its reference, such as M13 at V_SD = 1.98 V against MB2 at 0.68 V at fs_hot_high.
 
