@@ -702,7 +702,6 @@ def run_calls(calls, rows, jobs, program="signoff"):
 def cross(command, jobs=1, config=CONFIG, limits=LIMITS, design=DESIGN, netlist=NETLIST, folder=FOLDER, doc=DOC,
           corners=None, temperatures=TEMPERATURES, supplies=SUPPLIES, cases=None, samples=SAMPLES, seed=0,
           program="signoff", git="git"):
-    current_netlist(load_design(design), netlist)
     locked = {corner.name: corner for corner in signoff_corners(limits)}
     unknown = [name for name in corners or () if name not in locked]
     if unknown:
@@ -710,6 +709,7 @@ def cross(command, jobs=1, config=CONFIG, limits=LIMITS, design=DESIGN, netlist=
     unknown = [name for name in cases or () if name not in {case[0] for case in CASES}]
     if unknown:
         raise CrossingError(f"no crossing {', '.join(unknown)}")
+    current_netlist(load_design(design), netlist)
     benches = read_benches(config)
     rows = tuple(read_rows(limits, benches))
     folder = Path(folder)
