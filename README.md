@@ -119,7 +119,7 @@ Each bench of the amplifier is one ngspice run. The table gives the wall time of
 | step | 4.9 | wake | 8.2 |
 | cmstep | 4.9 | powerdown | 1.4 |
 
-On 2026-12-25 `.ci/run` on a clean clone of f684af3 pinned to 2 cores with `taskset -c 0,1` took 11 min 5 s with the amplifier's sizing, ten benches, 40 samples of three benches, predictions and five faults. The unit tests took 182 s, the spec check of sign-off 82 s and its five faults 121 s. Before the seven benches of power-down, wake-up, steps, rejection and noise it took 9 min 29 s, and before the amplifier 5 min 52 s. `make` followed by `make check` on a fresh clone with no virtual environment, pinned to 6 cores, took 3 min 34 s.
+On 2026-12-25 `.ci/run` on a clean clone of 13e629a pinned to 2 cores with `taskset -c 0,1` took 16 min 58 s with the amplifier's sizing, ten benches, 40 samples of three benches, predictions and five faults. The 30 tables took 339 s, the unit tests 326 s, the spec check of sign-off 164 s and its five faults 123 s. The machine ran slower that afternoon than in the morning, when the same op bench took 1.5 s against 2.6 s on an idle core, and a clean clone of f684af3 had taken 11 min 5 s with tables of 176 s. `make` followed by `make check` on a fresh clone with no virtual environment, pinned to 6 cores, took 3 min 34 s at f684af3.
 
 ## Amplifier
 
