@@ -6,10 +6,10 @@ from pathlib import Path
 from almar import spice
 from almar.blocks.amplifier import signoff_corners
 from almar.blocks.amplifier_schematic import amplifier, load_design
-from almar.ngspice import corner_header, run_deck
+from almar.crossings import FIGURE_LINE, corner_deck
+from almar.ngspice import run_deck
 
 BENCHES = Path("benches/amplifier")
-FIGURE_LINE = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", re.MULTILINE)
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 
 
@@ -53,7 +53,6 @@ def figures_of(output):
 def run(text, corner_name, netlist, folder):
     """One ngspice run of a deck with the kit lines of a sign-off corner ahead of it, as sign-off writes them."""
     lines = text.splitlines()
-    body = [lines[0]] + corner_header(corner(corner_name)) + [f".include {Path(netlist).resolve()}"] + lines[1:]
-    returncode, output, log = run_deck(folder, "run", "\n".join(body) + "\n")
+    returncode, output, log = run_deck(folder, "run", corner_deck(lines[0], corner(corner_name), lines[1:], netlist))
     errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]
     return Run(figures_of(output), errors, returncode, log)
