@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from almar.gmid import grid
+from almar.gmid import lookup as lookup_module
 from almar.gmid.headroom import Corner, corners_from_limits, least_headroom
 from almar.gmid.lookup import (EDGE_TOLERANCE, GridError, Table, TableError, length_pieces, lookup, open_table,
                                table_path)
@@ -430,3 +431,104 @@ def test_request_on_a_grid_length_ignores_its_neighbour(tmp_path):
     assert lookup(table, 1.0, 1.65, 0.0, w=WIDE, gm_id=ceiling * 0.99).gm_id == pytest.approx(ceiling * 0.99, rel=1e-3)
     with pytest.raises(GridError, match="^gm/ID = "):
         lookup(table, 0.925, 1.65, 0.0, w=WIDE, gm_id=ceiling * 0.99)
+
+
+def ionisation_arrays(prefactor, exponent, silent=()):
+    """Substrate current by the impact ionisation law on top of the synthetic device, with A and B functions of 1/L."""
+    arrays = synthetic_arrays()
+    _, lengths, _, vds, _ = mesh()
+    inverse = 1 / lengths
+    stretch = vds - arrays["vdsat"]
+    a, b = prefactor(inverse), exponent(inverse)
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        law = a * stretch * np.exp(-np.minimum(b / stretch, 34.0)) * arrays["id"]
+    arrays["isub"] = np.where((a > 0) & (b > 0) & (stretch > 0), law, 0.0)
+    for length in silent:
+        arrays["isub"][:, grid.LENGTHS_UM.index(length)] = 0.0
+    return arrays
+
+
+def law(table, l, vds, vsb, vgs, prefactor, exponent):
+    point = lookup(table, l, vds, vsb, w=WIDE, vgs=vgs)
+    stretch = vds - point.vdsat
+    a, b = prefactor(1 / l), exponent(1 / l)
+    expected = a * stretch * math.exp(-min(b / stretch, 34.0)) * point.id if a > 0 and b > 0 else 0.0
+    return point.isub, expected
+
+
+def kit_like_prefactor(inverse):
+    return 20 - 39 * inverse + 2 * inverse ** 2
+
+
+def kit_like_exponent(inverse):
+    return 80 - 150 * inverse
+
+
+def log_interpolated(table, monkeypatch, *request, **keys):
+    with monkeypatch.context() as patch:
+        patch.setattr(lookup_module, "ionisation", lambda *arguments: arguments[-1]["isub"])
+        return lookup(table, *request, **keys)
+
+
+@pytest.mark.parametrize("l,vds,vsb", [(2.31, 3.11, 0.17), (2.6, 2.71, 0.9), (3.5, 3.5, 0.44)])
+def test_substrate_current_follows_the_ionisation_law_inside_a_bin(tmp_path, monkeypatch, l, vds, vsb):
+    write_synthetic(tmp_path, arrays=ionisation_arrays(kit_like_prefactor, kit_like_exponent))
+    table = open_table(NMOS, "tt", 27, tmp_path)
+    found, expected = law(table, l, vds, vsb, 1.5, kit_like_prefactor, kit_like_exponent)
+    assert found == pytest.approx(expected, rel=1e-4)
+
+    # the logarithm of the same current, carried across the axes, misses by far more
+    plain = log_interpolated(table, monkeypatch, l, vds, vsb, w=WIDE, vgs=1.5).isub
+    assert abs(plain / expected - 1) > 0.01
+
+
+@pytest.mark.parametrize("ratio", [33.9, 34.1])
+def test_clamped_exponent_is_followed_on_both_sides_of_34(tmp_path, ratio):
+    exponent = 45.0
+    write_synthetic(tmp_path, arrays=ionisation_arrays(lambda inverse: 3 + 0 * inverse, lambda inverse: exponent + 0 * inverse))
+    table = open_table(NMOS, "tt", 27, tmp_path)
+    saturation = lookup(table, 5.5, 2.0, 0.0, w=WIDE, vgs=1.5).vdsat
+    vds = saturation + exponent / ratio
+    found, expected = law(table, 5.5, vds, 0.0, 1.5, lambda inverse: 3.0, lambda inverse: exponent)
+    assert found == pytest.approx(expected, rel=1e-4)
+    assert found == pytest.approx(3.0 * (vds - saturation) * math.exp(-min(ratio, 34.0))
+                                  * lookup(table, 5.5, vds, 0.0, w=WIDE, vgs=1.5).id, rel=1e-4)
+
+
+def test_length_without_substrate_current_drops_out(tmp_path):
+    def prefactor(inverse):
+        return 12 - 10 * inverse
+
+    write_synthetic(tmp_path, arrays=ionisation_arrays(prefactor, kit_like_exponent, silent=(2.005,)))
+    table = open_table(NMOS, "tt", 27, tmp_path)
+    found, expected = law(table, 2.31, 3.11, 0.17, 1.5, prefactor, kit_like_exponent)
+    assert expected > 0
+    assert found == pytest.approx(expected, rel=1e-4)
+
+
+def test_prefactor_through_zero_inside_a_bin_gives_no_current(tmp_path):
+    def prefactor(inverse):
+        return 300 * (inverse - 1 / 2.6) * (inverse - 1 / 2.2)
+
+    write_synthetic(tmp_path, arrays=ionisation_arrays(prefactor, kit_like_exponent))
+    table = open_table(NMOS, "tt", 27, tmp_path)
+    assert all(prefactor(1 / length) > 0 for length in (2.005, 3.0, 4.0))
+    assert lookup(table, 2.4, 3.11, 0.17, w=WIDE, vgs=1.5).isub < 1e-25
+    found, expected = law(table, 2.1, 3.11, 0.17, 1.5, prefactor, kit_like_exponent)
+    assert expected > 0
+    assert found == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("l,vds", [(2.31, 3.11), (2.31, 0.33), (1.0, 3.0)])
+def test_current_off_the_law_keeps_its_logarithmic_reading(table, monkeypatch, l, vds):
+    point = lookup(table, l, vds, 0.17, w=WIDE, vgs=1.5)
+    assert point.isub == log_interpolated(table, monkeypatch, l, vds, 0.17, w=WIDE, vgs=1.5).isub
+    assert point.isub == pytest.approx(1e-3 * vds * point.id, rel=1e-2)
+
+
+@pytest.mark.parametrize("vds", [1.3, 3.5])
+def test_exponent_clamped_on_every_plane_gives_a_current_in_proportion_to_x(tmp_path, vds):
+    write_synthetic(tmp_path, arrays=ionisation_arrays(lambda inverse: 3 + 0 * inverse, lambda inverse: 100 + 0 * inverse))
+    table = open_table(NMOS, "tt", 27, tmp_path)
+    found, expected = law(table, 5.5, vds, 0.0, 1.5, lambda inverse: 3.0, lambda inverse: 100.0)
+    assert found == pytest.approx(expected, rel=1e-3)

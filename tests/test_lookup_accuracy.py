@@ -8,6 +8,8 @@ LENGTH_UM = 1.2
 WIDTH_UM = 5.0
 VDS = 1.65
 LIMITS = {"id": 0.02, "gm": 0.02, "gds": 0.05, "gmb": 0.05, "cgg": 0.05}
+SUBSTRATE_LIMIT = 0.10
+HIGH_DRAIN_V = 2.5
 GATE = {"nfet_g5v0d10v5": 1.0, "pfet_g5v0d10v5": 1.2}
 CORNERS = [("tt", 27), ("ss", 125)]
 
@@ -17,7 +19,8 @@ def compare(folder, biases):
     for bias, reference in zip(biases, simulate(biases, folder)):
         table = open_table(grid.DEVICES[bias.device]["model"], bias.process, bias.temperature)
         point = lookup(table, bias.l, bias.vds, bias.vsb, w=bias.w, vgs=bias.vgs)
-        for name, limit in LIMITS.items():
+        limits = dict(LIMITS, isub=SUBSTRATE_LIMIT) if bias.vds >= HIGH_DRAIN_V else LIMITS
+        for name, limit in limits.items():
             looked_up, simulated = getattr(point, name), getattr(reference, name)
             error = looked_up / simulated - 1
             line = (f"{bias.device} W = {bias.w:g} um, L = {bias.l:g} um at {bias.process} {bias.temperature} C: "
@@ -40,17 +43,38 @@ def test_lookup_of_a_short_pmos_near_threshold(tmp_path):
     assert not misses, "lookup disagrees with ngspice beyond its limit:\n" + "\n".join(misses)
 
 
-# the two worst gds of a probe of 2,085 off-grid points, both a PMOS at large overdrive with V_SD between 0.65 and 1.0 V
-PROBE_MISSES = [
-    pytest.param(Bias("pfet_g5v0d10v5", "ss", 27, 2.0, 2.924, 1.997, 0.752, 0.641), id="saturation_edge",
-                 marks=pytest.mark.xfail(strict=True, reason="listed miss almar:misses:lookup_gds_saturation_edge")),
-    pytest.param(Bias("pfet_g5v0d10v5", "sf", 27, 5.0, 5.731, 1.853, 0.875, 0.242), id="long_pmos",
-                 marks=pytest.mark.xfail(strict=True, reason="listed miss almar:misses:lookup_gds_long_pmos")),
+# the two worst gds of a probe of 2,085 off-grid points on the former grid of 16 drain voltages
+FORMER_MISSES = [
+    pytest.param(Bias("pfet_g5v0d10v5", "ss", 27, 2.0, 2.924, 1.997, 0.752, 0.641), id="saturation_edge"),
+    pytest.param(Bias("pfet_g5v0d10v5", "sf", 27, 5.0, 5.731, 1.853, 0.875, 0.242), id="long_pmos"),
+]
+
+# a substrate current that log interpolation across L missed by up to 75 %, and gds at large overdrive
+HIGH_DRAIN_POINTS = [
+    pytest.param(Bias("pfet_g5v0d10v5", "sf", 27, 5.0, 2.31, 1.4076, 3.1112, 0.7201), id="sf_pmos_substrate"),
+    pytest.param(Bias("pfet_g5v0d10v5", "ff", 27, 2.0, 0.56, 1.110, 3.016, 0.121), id="ff_short_pmos_substrate"),
+    pytest.param(Bias("pfet_g5v0d10v5", "ss", 125, 5.0, 0.575, 1.143, 3.571, 0.595), id="ss_short_pmos_gds"),
+    pytest.param(Bias("pfet_g5v0d10v5", "ss", 125, 5.0, 0.585, 1.143, 3.571, 0.595), id="ss_short_pmos_gds_off_grid"),
+    pytest.param(Bias("pfet_g5v0d10v5", "sf", 27, 5.0, 2.885, 2.4244, 1.3902, 0.4371), id="sf_pmos_overdrive"),
+    pytest.param(Bias("pfet_g5v0d10v5", "tt", 27, 2.0, 3.31, 2.3315, 1.3137, 0.73), id="tt_pmos_overdrive"),
+    pytest.param(Bias("pfet_g5v0d10v5", "fs", 27, 5.0, 6.47, 2.2535, 1.9011, 0.6542), id="fs_pmos_overdrive"),
+    pytest.param(Bias("pfet_g5v0d10v5", "sf", 125, 5.0, 4.52, 2.4057, 2.0634, 0.767), id="sf_hot_pmos_overdrive"),
+    pytest.param(Bias("nfet_g5v0d10v5", "fs", 27, 5.0, 6.955, 2.2561, 2.0686, 0.3502), id="fs_nmos_overdrive"),
 ]
 
 
-@pytest.mark.parametrize("bias", PROBE_MISSES)
-def test_lookup_at_the_worst_points_of_the_probe(tmp_path, bias):
+# the kit's impact ionisation of a PMOS of 5 um fingers falls to zero just below 2 um at ss and just above at ff,
+# and the law cannot be carried across that edge
+EDGE_MISSES = [
+    pytest.param(Bias("pfet_g5v0d10v5", "ss", 27, 5.0, 1.95, 1.5, 3.1, 0.3), id="ss_pmos_below_2_um",
+                 marks=pytest.mark.xfail(strict=True, reason="listed miss almar:misses:lookup_isub_pmos_ss_edge")),
+    pytest.param(Bias("pfet_g5v0d10v5", "ff", 27, 5.0, 2.025, 1.5, 3.1, 0.3), id="ff_pmos_above_2_um",
+                 marks=pytest.mark.xfail(strict=True, reason="listed miss almar:misses:lookup_isub_pmos_ff_edge")),
+]
+
+
+@pytest.mark.parametrize("bias", FORMER_MISSES + HIGH_DRAIN_POINTS + EDGE_MISSES)
+def test_lookup_at_the_worst_points_of_the_probes(tmp_path, bias):
     misses = compare(tmp_path, [bias])
     assert not misses, "lookup disagrees with ngspice beyond its limit:\n" + "\n".join(misses)
 

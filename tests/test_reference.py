@@ -93,7 +93,8 @@ def test_a_case_just_past_its_limit_misses(name, limit):
 
 @pytest.mark.parametrize("order", [(0.01, -0.03, 0.002), (0.002, -0.03, 0.01), (-0.03, 0.01, 0.002)])
 def test_summary_takes_the_worst_magnitude_in_any_order(order):
-    rows = summary([result(id=value, gm=value, gds=value, cgg=value, gmb=value, gm_id_key=value) for value in order])
+    rows = summary([result(id=value, gm=value, gds=value, cgg=value, gmb=value, isub=value, gm_id_key=value)
+                    for value in order])
     count, middle, high, worst = rows["id"]
     assert count == 3
     assert worst == pytest.approx(0.03)

@@ -73,8 +73,9 @@ def test_deck_sweeps_once_without_reset(kit):
     assert "set filetype=binary" in text
     assert "dc vg 0 3.65 0.025" in text
     assert "foreach vsb 0 0.3 0.6 0.9 1.2" in text
-    assert "foreach vds 0.1 0.15 0.2 0.25 0.3 0.4 0.5 0.575 0.65 0.8 1 1.2 1.65 2.2 3 3.63" in text
+    assert "foreach vds 0.1 0.15 0.2 0.25 0.3 0.4 0.5 0.575 0.65 0.8 0.9 1 1.2 1.4 1.65 1.9 2.2 2.6 3 3.63" in text
     assert "alter vb dc = -$vsb" in text and "alter vd dc = $vds" in text
+    assert "    write sweep_{$vsb}_{$vds}.raw" in lines
     assert "[id]" in text and "[isub]" in text
 
 

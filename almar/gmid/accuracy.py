@@ -1,3 +1,4 @@
+import math
 import random
 import statistics
 from dataclasses import dataclass, field
@@ -7,17 +8,20 @@ from almar.gmid import grid
 from almar.gmid.lookup import lookup, open_table
 from almar.gmid.reference import Bias, simulate
 
-CASES = 54
+CASES = 60
+HIGH_DRAIN_CASES = 40
 SEED = 7
-PROCESSES = ("tt", "ss", "ff")
-LIMITS = {"id": 0.02, "gm": 0.02, "gds": 0.05, "cgg": 0.05, "gmb": 0.05, "gm_id_key": 0.03}
-QUANTITIES = ("id", "gm", "gds", "cgg", "gmb")
+PROCESSES = grid.PROCESSES
+LIMITS = {"id": 0.02, "gm": 0.02, "gds": 0.05, "cgg": 0.05, "gmb": 0.05, "isub": 0.10, "gm_id_key": 0.03}
+QUANTITIES = ("id", "gm", "gds", "cgg", "gmb", "isub")
 
 # rough thresholds that place the drawn gate voltages from weak to strong inversion; the tables are not read
 THRESHOLD = {"nfet_g5v0d10v5": (0.82, 0.31), "pfet_g5v0d10v5": (1.00, 0.25)}
 THRESHOLD_PER_KELVIN = -0.0012
 GM_ID_CEILING = {-40: 19.0, 27: 15.0, 125: 12.0}
-VDS_RANGE = (0.3, 3.3)
+OVERDRIVE_RANGE = (-0.1, 1.3)
+VDS_RANGE = (0.3, 3.63)
+HIGH_DRAIN_RANGE = (2.5, 3.63)
 SATURATION_MARGIN_V = 0.05
 
 
@@ -59,29 +63,45 @@ def case_name(device, process, temperature, index):
     return f"{polarity}_{process}_{temperature_name}_{index:02d}"
 
 
-def draw_cases(count=CASES, seed=SEED, processes=PROCESSES):
+def draw_cases(count=CASES, seed=SEED, processes=PROCESSES, high_drain=HIGH_DRAIN_CASES):
+    """Off-grid cases from weak inversion to 1.3 V of overdrive, the last high_drain of them with V_DS at least 2.5 V,
+    where the substrate current is judged."""
     chooser = random.Random(seed)
     devices = sorted(grid.DEVICES)
     combinations = [(device, process, temperature) for temperature in grid.TEMPERATURES
                     for process in processes for device in devices]
     cases = []
-    for index in range(count):
+    for index in range(count + high_drain):
         device, process, temperature = combinations[index % len(combinations)]
         width = grid.WIDTHS_UM[(index // len(combinations)) % len(grid.WIDTHS_UM)]
         length = off_grid(chooser, lambda c: 0.5 * 16 ** c.random(), grid.LENGTHS_UM, 0.03)
         body = off_grid(chooser, lambda c: c.uniform(0.0, 1.2), grid.VSB, 0.03)
         base, slope = THRESHOLD[device]
         threshold = base + slope * body + THRESHOLD_PER_KELVIN * (temperature - 27)
-        gate = off_grid(chooser, lambda c: threshold + c.uniform(-0.1, 0.8), grid.vgs_axis(), 0.002)
-        low = max(VDS_RANGE[0], gate - threshold + 0.3)
-        drain = off_grid(chooser, lambda c: c.uniform(low, VDS_RANGE[1]), grid.VDS, 0.02)
+        gate = off_grid(chooser, lambda c: threshold + c.uniform(*OVERDRIVE_RANGE), grid.vgs_axis(), 0.002)
+
+        # V_dsat stays below the overdrive, so this keeps most draws in saturation and some near its edge
+        low, high = (max(VDS_RANGE[0], gate - threshold), VDS_RANGE[1]) if index < count else HIGH_DRAIN_RANGE
+        drain = off_grid(chooser, lambda c: c.uniform(low, high), grid.VDS, 0.02)
         ratio = chooser.uniform(5.0, GM_ID_CEILING[temperature])
         cases.append(Case(case_name(device, process, temperature, index), device, process, temperature,
                           width, round(length, 3), round(drain, 3), round(body, 3), round(gate, 4), round(ratio, 2)))
     return cases
 
 
+def judged(case, vdsat):
+    """Quantities that a case is judged on: gm and gds in saturation only, the substrate current at high V_DS only."""
+    names = set(LIMITS)
+    if case.vds < vdsat + SATURATION_MARGIN_V:
+        names -= {"gm", "gds"}
+    if case.vds < HIGH_DRAIN_RANGE[0]:
+        names.discard("isub")
+    return names
+
+
 def relative(looked_up, simulated):
+    if simulated == 0:
+        return 0.0 if looked_up == 0 else math.inf
     return looked_up / simulated - 1
 
 
@@ -121,10 +141,12 @@ def evaluate(cases, folder, root="build/tables", jobs=None):
         result.lines.append(f"  gm/ID key: asked {case.gm_id:g}, V_GS {by_ratio.vgs:.4f} V gives {at_ratio.gm_id:.3f} "
                             f"in ngspice, {100 * result.errors['gm_id_key']:+.2f} % "
                             f"(limit {100 * LIMITS['gm_id_key']:g} %)")
-        if not saturated:
-            result.errors.pop("gm")
-            result.errors.pop("gds")
+        kept = judged(case, at_gate.vdsat)
+        if not {"gm", "gds"} <= kept:
             result.lines.append("  gm and gds are not judged within 50 mV of V_dsat")
+        if "isub" not in kept:
+            result.lines.append(f"  isub is judged only from {HIGH_DRAIN_RANGE[0]:g} V of V_DS")
+        result.errors = {name: error for name, error in result.errors.items() if name in kept}
         results.append(result)
     return results
 

@@ -22,6 +22,9 @@ FLOOR = 1e-30
 # each quantity is carried across L as q * L**power, which varies little with L
 LENGTH_POWER = {"id": 1, "isub": 1, "gm": 1, "gmb": 1, "gds": 1, "cgg": -1, "cgd": 0, "vth": 0, "vdsat": 0}
 
+# BSIM4 holds exp(-B / x) at exp(-34) for B / x above 34
+EXPONENT_CLAMP = 34.0
+
 LENGTH_ORDER = 2
 BODY_ORDER = 2
 DRAIN_ORDER = 2
@@ -317,27 +320,103 @@ def cubic(axis, values, points):
         values[:, planes, last] - values[:, planes, last - 1])
 
 
-def curve(table, width, l, vds, vsb):
-    """Every quantity per um of width at L, V_DS and V_SB, along the V_GS axis."""
+@dataclass(frozen=True)
+class Weights:
+    lengths: tuple
+    length_shares: tuple
+    bodies: tuple
+    body_shares: tuple
+    drains: tuple
+    drain_shares: tuple
+    target: float
+
+
+def weights(table, width, l, vds, vsb):
     lengths, length_shares = zip(*length_weights(table, l))
     bodies, body_shares = zip(*axis_weights(table.axes["vsb"], vsb, "vsb", BODY_ORDER))
     drains, drain_shares = zip(*axis_weights(table.axes["vds"], vds, "vds", DRAIN_ORDER))
-    shares = np.einsum("i,j,k->ijk", length_shares, body_shares, drain_shares).ravel()
-    index = np.ix_(lengths, bodies, drains)
-    planes = table.curves[:, width][(slice(None),) + index].reshape(len(table.quantities), len(shares), -1)
-    thresholds = table.thresholds[width][index].ravel()
+    thresholds = table.thresholds[width][np.ix_(lengths, bodies, drains)]
+    target = float(np.einsum("i,j,k,ijk->", length_shares, body_shares, drain_shares, thresholds))
+    return Weights(lengths, length_shares, bodies, body_shares, drains, drain_shares, target)
+
+
+def aligned(table, width, planes, target, gates, quantities=None):
+    """The planes, given as lists of length, body and drain indices, read at the gate voltages, each at the overdrive
+    of the request, because a current exponential in V_th does not interpolate at equal V_GS."""
     axis = table.axes["vgs"]
+    quantities = range(len(table.quantities)) if quantities is None else quantities
+    shifted = gates[None, :] + (table.thresholds[width][np.ix_(*planes)].ravel() - target)[:, None]
 
-    # each plane is read at the overdrive of the request, because a current exponential in V_th does not
-    # interpolate at equal V_GS
-    target = float(shares @ thresholds)
-    blended = np.einsum("p,qpg->qg", shares, cubic(axis, planes, axis[None, :] + (thresholds - target)[:, None]))
+    # only the steps around the points are copied, with two to spare on each side for the cubic's window
+    steps = (shifted - axis[0]) / (axis[1] - axis[0])
+    first = max(int(np.floor(steps.min())) - 2, 0)
+    last = max(min(int(np.ceil(steps.max())) + 3, len(axis)), first + 4)
+    first = min(first, last - 4)
+    curves = table.curves[:, width, ..., first:last][np.ix_(quantities, *planes)]
+    read = cubic(axis[first:last], curves.reshape(len(curves), -1, curves.shape[-1]), shifted)
+    return read.reshape(curves.shape[:-1] + (len(gates),))
 
+
+def curve(table, width, l, share):
+    """Every quantity per um of width at L, V_DS and V_SB, along the V_GS axis."""
+    read = aligned(table, width, (share.lengths, share.bodies, share.drains), share.target, table.axes["vgs"])
+    blended = np.einsum("i,j,k,qijkg->qg", share.length_shares, share.body_shares, share.drain_shares, read)
     result = {}
     for quantity, values in zip(table.quantities, blended):
         scale = l ** LENGTH_POWER[quantity]
         result[quantity] = (np.exp(values) if quantity in POSITIVE else values) / scale
     return result
+
+
+def ionisation(table, width, l, vds, share, gate, point):
+    """Substrate current per um at the gate voltage by the kit's impact ionisation law,
+    I_sub = A x exp(-min(B / x, 34)) I_D with x = V_DS - V_dsat. A and B depend on the device's L and W alone and are
+    binned in 1/L. They change I_sub by decades inside one bin and bend it at the exponent's clamp, where its logarithm
+    does not interpolate, so both are found on each plane and carried across the axes instead."""
+    positions = [table.quantities.index(quantity) for quantity in ("id", "isub", "vdsat")]
+    floor = np.log(FLOOR) + np.log(10)
+    pair = [len(table.axes["vds"]) - 2, len(table.axes["vds"]) - 1]
+    gates = np.array([gate])
+
+    def ratios(drains):
+        planes = aligned(table, width, (share.lengths, share.bodies, drains), share.target, gates, positions)
+        current, substrate, saturation = planes[..., 0]
+        stretches = table.axes["vds"][list(drains)][None, None, :] - saturation
+        with np.errstate(divide="ignore", invalid="ignore"):
+            return substrate - current - np.log(np.maximum(stretches, FLOOR)), stretches, substrate
+
+    # B from the two highest drain planes, where the exponent is not clamped
+    logs, stretches, substrate = ratios(pair)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        exponent = (logs[:, :, 1] - logs[:, :, 0]) / (1 / stretches[:, :, 0] - 1 / stretches[:, :, 1])
+    fitted = (exponent > 0) & (exponent < EXPONENT_CLAMP * stretches[:, :, 0]) & np.all(substrate > floor, axis=2)
+
+    # A on each plane of the request's window
+    logs, stretches, substrate = ratios(share.drains)
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        prefactor = np.exp(logs + np.minimum(exponent[:, :, None] / stretches, EXPONENT_CLAMP))
+    valid = fitted[:, :, None] & (stretches > 0) & (substrate > floor) & np.isfinite(prefactor)
+
+    # a length whose A or B is not positive carries no substrate current at any bias and drops out
+    stored = table.curves[positions[1], width][np.ix_(share.lengths, share.bodies, pair)]
+    kept = [index for index, values in enumerate(stored) if not np.all(values <= floor)]
+    if not kept:
+        return point["isub"]
+    length_shares = share.length_shares
+    if len(kept) < len(share.lengths):
+        length_shares = lagrange([1 / float(table.axes["l_um"][share.lengths[index]]) for index in kept], 1 / l)
+
+    # A goes through zero inside some bins, so it is carried linearly, and a value below zero means no current
+    carried_prefactor = np.einsum("i,j,k,ijk->", length_shares, share.body_shares, share.drain_shares,
+                                  np.where(valid, prefactor, 0.0)[kept])
+    carried_exponent = np.einsum("i,j,ij->", length_shares, share.body_shares, np.where(fitted, exponent, 0.0)[kept])
+    stretch = vds - point["vdsat"]
+    if not (np.all(valid[kept]) and stretch > 0):
+        return point["isub"]
+    if carried_prefactor <= 0 or carried_exponent <= 0:
+        return 0.0
+    law = carried_prefactor * stretch * math.exp(-min(carried_exponent / stretch, EXPONENT_CLAMP)) * point["id"]
+    return law if math.isfinite(law) else point["isub"]
 
 
 def within(value, low, high, name):
@@ -391,9 +470,11 @@ def lookup(table, l, vds, vsb, *, w, fingers=1, vgs=None, gm_id=None, id_per_w=N
         raise TableError(f"fingers = {fingers!r} must be a whole number of at least 1")
     width = width_index(table, w)
 
-    values = curve(table, width, l, vds, vsb)
+    share = weights(table, width, l, vds, vsb)
+    values = curve(table, width, l, share)
     gate = gate_voltage(table, values, key, value)
     point = at_gate(table, values, gate)
+    point["isub"] = ionisation(table, width, l, vds, share, gate, point)
     total = w * fingers
     return Point(vgs=gate, id=point["id"] * total, isub=point["isub"] * total, gm=point["gm"] * total,
                  gds=point["gds"] * total, gmb=point["gmb"] * total, cgg=point["cgg"] * total,

@@ -73,7 +73,8 @@ def deck(device, process, temperature, library=None):
               f"    alter vb dc = {body_sign}$vsb",
               f"    alter vd dc = {drain_sign}$vds",
               f"    dc vg 0 {number(stop)} {number(step)}",
-              "    write sweep_{$vsb}_{$vds}.raw " + " ".join(saved),
+              # a bare write takes every saved vector; naming all of them took half of the run's time
+              "    write sweep_{$vsb}_{$vds}.raw",
               "    destroy all",
               "  end",
               "end",

@@ -53,14 +53,16 @@ Each table holds one device at one process and temperature: nfet_g5v0d10v5 and p
 | Axis | Points |
 |---|---|
 | W (finger) | 2, 5 um |
-| L | 0.5, 0.55, 0.6, 0.605, 0.7, 0.8, 0.805, 0.9, 0.95, 1, 1.005, 1.25, 1.5, 2, 2.005, 3, 4, 4.005, 5, 6, 8 um |
+| L | 0.5, 0.525, 0.55, 0.575, 0.6, 0.605, 0.7, 0.8, 0.805, 0.9, 0.95, 1, 1.005, 1.25, 1.5, 1.75, 1.9, 2, 2.005, 2.1, 2.5, 3, 4, 4.005, 5, 6, 8 um |
 | V_SB | 0, 0.3, 0.6, 0.9, 1.2 V |
-| V_DS | 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.575, 0.65, 0.8, 1.0, 1.2, 1.65, 2.2, 3.0, 3.63 V |
+| V_DS | 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.575, 0.65, 0.8, 0.9, 1.0, 1.2, 1.4, 1.65, 1.9, 2.2, 2.6, 3.0, 3.63 V |
 | V_GS | 0 to 3.65 V in 25 mV steps |
 
 Every point stores, per um of width, the channel current I_D, the substrate current, gm, gds, gmb, C_gg (intrinsic plus overlap) and C_gd, and also V_th and V_dsat, in single precision. A table is written as `build/tables/<device>/<process>_<temperature>.npz` only after the run has ended and every sweep has been read back whole. A table whose record (kit, device, model, polarity, process, temperature) or axes differ from the request is refused.
 
 The kit's L bins change at 0.6, 0.8, 1, 2, 4 and 8 um. ngspice serves a length on a bin edge from the shorter bin and a length 1 nm longer from the next one, and the two differ by up to 20 %. Each edge below 8 um is therefore swept at the edge and 5 nm past it, and no interpolation crosses an edge.
+
+Three regions of the grid are denser than the rest. From 0.8 to 2.6 V the drain voltages lie 0.1 to 0.4 V apart, because at an overdrive near 1 V the device leaves the triode region there and gds falls steeply with V_DS. The shortest bin holds five lengths, because gds·L of a short PMOS at high V_SD has a minimum inside it. The lengths 1.75, 1.9, 2.1 and 2.5 um follow the PMOS substrate current, which changes by decades on both sides of 2 um.
 
 ## Lookup
 
@@ -71,43 +73,64 @@ The interpolation follows the device physics of each axis.
 - Across L it runs through the three nearest lengths of one kit bin, with weights in 1/L, on I_D·L, gm·L, gmb·L, gds·L and C_gg/L, because the kit's binned parameters vary with 1/L.
 - Across V_SB and V_DS it runs through the three nearest points. Each neighbouring plane is read at the overdrive V_GS - V_th of the request, so a current exponential in V_th interpolates as well near threshold as above it.
 - Along V_GS each curve is read through its four nearest steps.
-- Currents and conductances are interpolated as logarithms.
+- Currents and conductances are interpolated as logarithms, apart from the substrate current.
 
 The gm/ID and I_D/W keys use only the branch of each curve that runs monotonically up to V_GS = 3.65 V, because the leakage floor below threshold is flat or noisy. At 125 C that branch of the NMOS starts near a gm/ID of 14, so a higher target is refused.
 
-`Point.id` and the I_D/W key are the channel current. The substrate current is `Point.isub`, and `Point.terminal` is their sum, the current that an ammeter in the drain or a mirror sees. For a PMOS above 2.5 V of V_SD the substrate current reaches the size of the channel current. Device predictions compare the channel current with ngspice's channel current (`@m[id]`), and supply and branch currents use the terminal current.
+`Point.id` and the I_D/W key are the channel current. The substrate current is `Point.isub`, and `Point.terminal` is their sum, the current that an ammeter in the drain or a mirror sees. For a PMOS above 2.5 V of V_SD near L = 2 um the substrate current reaches half the channel current. Device predictions compare the channel current with ngspice's channel current (`@m[id]`), and supply and branch currents use the terminal current.
+
+### Substrate current
+
+The kit's models give the substrate current by the BSIM4 impact ionisation law
+
+I_sub = A · x · exp(-min(B / x, 34)) · I_D, with x = V_DS - V_dsat,
+
+where A and B depend on the device's L and W alone and are binned in 1/L. In the PMOS both pass through zero near L = 2 um, where I_sub rises to half of I_D and then falls to nothing. Neither I_sub nor its logarithm interpolates across such a bin, and the clamp of the exponent at 34 bends it along V_DS. The lookup therefore finds B on each plane from its two highest drain voltages, 3.0 and 3.63 V, and A on each plane at its own drain voltage. It carries A and B across L, V_SB and V_DS with the weights of the other quantities, A linearly because it can change sign, and evaluates the law at the request. A zero or negative A or B gives no substrate current, as in the kit. A length whose substrate current is zero at every bias drops out of the weights. This happens at 2.0 um for a PMOS of 5 um fingers at ss and at 2.005 um at ff, and at 0.5 um for a PMOS of 2 um fingers at ff. Where the law cannot be fitted, below V_dsat or where a plane holds no substrate current, its logarithm is interpolated as before.
 
 ### Accuracy
 
-The off-grid test draws 54 cases with seed 7 over both devices, tt, ss and ff, the three temperatures and both finger widths, with L, V_GS, V_DS and V_SB off the grid, V_DS from 0.3 to 3.3 V and V_DS at least 50 mV above V_dsat. Each case is looked up with the V_GS key and compared with the same device simulated alone in ngspice, and the gm/ID that ngspice gives at the V_GS that the gm/ID key returned is compared with the request. ngspice's C_gg is taken from the gate current of an AC run at 1 MHz, apart from the operating-point capacitances that the table stores. `make bench-lookup` on 2026-12-25 gave these errors, with no case past its limit.
+The off-grid test draws 100 cases with seed 7 over both devices, all five processes, the three temperatures and both finger widths, with L, V_GS, V_DS and V_SB off the grid and a rough overdrive from -0.1 to 1.3 V. The first 60 cases take V_DS from the overdrive, and at least 0.3 V, up to 3.63 V, and the last 40 take V_DS from 2.5 to 3.63 V. Each case is looked up with the V_GS key and compared with the same device simulated alone in ngspice, and the gm/ID that ngspice gives at the V_GS that the gm/ID key returned is compared with the request. gm and gds are judged at least 50 mV above ngspice's V_dsat, and the substrate current from 2.5 V of V_DS, where it adds to the terminal current. ngspice's C_gg is taken from the gate current of an AC run at 1 MHz, apart from the operating-point capacitances that the table stores. `make bench-lookup` on 2026-12-25 gave these errors, with no case past its limit.
 
-| Quantity | Median | 90th percentile | Worst | Limit |
-|---|---|---|---|---|
-| I_D | 0.09 % | 0.43 % | 0.89 % | 2 % |
-| gm | 0.05 % | 0.38 % | 0.80 % | 2 % |
-| gds | 0.39 % | 1.00 % | 2.04 % | 5 % |
-| C_gg | 0.05 % | 0.17 % | 0.39 % | 5 % |
-| gmb | 0.07 % | 0.44 % | 0.94 % | 5 % |
-| gm/ID key | 0.11 % | 0.24 % | 0.38 % | 3 % |
+| Quantity | Cases judged | Median | 90th percentile | Worst | Limit |
+|---|---|---|---|---|---|
+| I_D | 100 | 0.03 % | 0.29 % | 0.84 % | 2 % |
+| gm | 100 | 0.01 % | 0.18 % | 0.74 % | 2 % |
+| gds | 100 | 0.17 % | 0.57 % | 2.56 % | 5 % |
+| C_gg | 100 | 0.11 % | 0.39 % | 0.74 % | 5 % |
+| gmb | 100 | 0.04 % | 0.23 % | 0.88 % | 5 % |
+| substrate current | 64 | 0.08 % | 0.36 % | 1.06 % | 10 % |
+| gm/ID key | 100 | 0.10 % | 0.25 % | 0.45 % | 3 % |
+
+The same draw on the former lookup and grid (commit d625bec, 16 drain voltages and 21 lengths, with the logarithm of the substrate current carried across L) missed the substrate current's limit at 32 of its 64 judged cases, by up to 925 %, and gds at 3 cases, by up to 12.0 %.
 
 The fixed-gate test looks up each device at L = 1.2 um and V_DS = 1.65 V at tt 27 C and ss 125 C, and a PMOS at L = 0.55 um and V_SG = 1.0 V at ff -40 C. All five quantities lie within 0.3 % of ngspice. At V_GS of 1.0 V the NMOS current at ss 125 C is 27 % above that at tt 27 C, so a lookup of the wrong corner fails the test.
 
-A wider probe of 2,085 off-grid points at all five processes, with V_DS at least 50 mV above V_dsat, found I_D and gm within 2 % everywhere and gds past 5 % at 9 points, all of them a PMOS at large overdrive with V_SD between 0.75 and 1.0 V. The two worst stand in the fixed-gate test as listed misses. A PMOS of 2 um fingers at L = 2.924 um, V_SG = 1.997 V, V_SD = 0.752 V and V_SB = 0.641 V at ss 27 C reads gds 7.2 % high (`almar:misses:lookup_gds_saturation_edge`), and a PMOS of 5 um fingers at L = 5.731 um, V_SG = 1.853 V, V_SD = 0.875 V and V_SB = 0.242 V at sf 27 C reads gds 5.9 % low (`almar:misses:lookup_gds_long_pmos`).
+The same test holds eleven points where the former lookup missed, and each now lies within its limits:
+
+- the two worst gds of a probe of 2,085 points, PMOS at large overdrive with V_SD of 0.752 and 0.875 V, which read 7.2 % high and 5.9 % low;
+- a PMOS of 5 um fingers at sf 27 C, L = 2.31 um, V_SD = 3.11 V, whose substrate current read 75 % low;
+- a PMOS of 2 um fingers at ff 27 C, L = 0.56 um, V_SD = 3.02 V, whose substrate current read 36 times too high;
+- a PMOS of 5 um fingers at ss 125 C, V_SD = 3.57 V and 0.2 V of overdrive, whose gds read 6.9 % high at L = 0.575 um, now a grid length, and which the test also looks up at 0.585 um;
+- five devices at overdrives from 1.13 to 1.28 V and V_DS from 1.31 to 2.07 V, whose gds read 5.7 to 13.8 % low.
+
+Probes outside the tests drew 800 further off-grid points over both devices, all five processes, the three temperatures, both finger widths, L from 0.5 to 8 um and overdrives up to 1.3 V: 300 with V_DS from 0.3 to 3.63 V and 500 with V_DS from 2.5 to 3.63 V. On 2026-12-25 I_D lay within 1.1 % of ngspice at every point, gm within 1.0 % and gds within 3.9 % wherever they are judged, and the substrate current within 6 % at all 610 points from 2.5 V of V_DS but one. That point, a PMOS of 5 um fingers at ff 125 C and L = 2.043 um, read it 34 % high, 2.6 % in the terminal current. Below 2.5 V of V_DS the substrate current missed 10 % at 13 points, all of them with a substrate current below 1e-8 of I_D.
+
+Within about 0.07 um of the 2 um edge the substrate current of a PMOS of 5 um fingers cannot be followed, because the kit's A and B pass through zero between two grid lengths. Two points stand in the fixed-gate test as listed misses. At ss 27 C, L = 1.95 um, V_SG = 1.5 V, V_SD = 3.1 V and V_SB = 0.3 V the lookup reads it 16 % low, 5.3 % in the terminal current (`almar:misses:lookup_isub_pmos_ss_edge`). At ff 27 C and L = 2.025 um at the same bias it reads it 105 % high, 12 % in the terminal current (`almar:misses:lookup_isub_pmos_ff_edge`). A PMOS that sees a high V_SD is better kept out of the lengths from 1.9 to 2.1 um.
 
 For the g5v0d10v5 devices the kit's sf corner shifts V_th of the NMOS by -45 mV and of the PMOS by -80 mV, so sf is a fast NMOS with a slow PMOS and fs the reverse. At -40 C and V_GS = 1.0 V the NMOS carries 17.2 uA at sf and 7.3 uA at tt. Relations and corner studies take each corner from the tables and never from its name.
 
 ### Budget
 
-`make bench-tables` on 2026-12-25 gave these figures. The lookup runs on one thread, so its rate follows the load on the machine more than the core count.
+`make bench-tables` on 2026-12-25, pinned to 2 cores with `taskset -c 0,1` while the unit tests held the other six, gave these figures. The lookup runs on one thread, so its rate follows the load on the machine more than the core count.
 
-| Figure | 8 cores | 2 cores (`taskset -c 0,1`, 2 tables at once) |
+| Figure | Grid of 20 drain voltages and 27 lengths | Former grid of 16 and 21, commit d625bec |
 |---|---|---|
-| One table alone | 11.8 s | 11.6 s |
-| All 30 tables | 49.9 s | 186.7 s |
-| Size of the 30 tables | 535 MB | 535 MB |
-| Lookups with the V_GS key | 750 per second | 767 per second |
+| One table alone | 24.0 s | 19.7 s |
+| All 30 tables | 298.4 s | 330.5 s |
+| Size of the 30 tables | 859 MB | 536 MB |
+| Lookups with the V_GS key | 297 per second | 547 per second |
 
-Before the finger widths, lengths and V_DS points were added, all 30 tables took 140.8 s on 2 cores and the lookup served 1,857 to 3,350 requests a second. The new axes hold 8.4 times the points at 1.3 times the sweep time, because the sweeps are written and read as binary raw files, and the lookup is slower because it blends up to 27 whole curves. The build stays under 1 GB, and the tables within the 5 minutes allowed on 2 cores.
+The former grid was timed the same afternoon on the same two cores. The new grid holds 1.47 times the points and still sweeps faster, because each sweep now writes its raw file with a bare `write`. Naming all 649 saved vectors in the command had taken half of each run. The lookup is slower because it also reads the two highest drain planes and fits the substrate current's law at the gate voltage. The machine runs slower in the afternoon than in the morning, when the former grid had taken 11.6 s for one table and 186.7 s for all 30 on 2 cores. The tables stay within the 5 minutes allowed on 2 cores, and `du -sh build` gave 980M with the tables and the run folders of every study outside CI.
 
 Each bench of the amplifier is one ngspice run. The table gives the wall time of `signoff sim` for one bench at tt on the schematic, pinned to 2 cores, as the median of three runs on 2026-12-25 at commit 2cbff14, while other runs held the remaining cores. About 1 s of each is the kit's model load. The wake bench runs two transients.
 
