@@ -421,7 +421,8 @@ def write_config(path, config, locked, cases=CASES, program="signoff"):
         raise CrossingError(f"{program} cannot be run ({error})") from None
     if result.returncode != 0:
         said = (result.stdout + result.stderr).strip().splitlines()
-        raise CrossingError(f"{path}: signoff validate refuses the configuration: {said[-1] if said else ''}")
+        reason = said[-1] if said else f"exit status {result.returncode}"
+        raise CrossingError(f"{path}: signoff validate refuses the configuration: {reason}")
     return path
 
 

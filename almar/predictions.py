@@ -276,10 +276,14 @@ def read_values(path=VALUES):
                     raise PredictionError(f"{path}: {entry['row']} at {entry['where']} appears twice for the "
                                           f"{entry['netlist']} netlist")
                 try:
-                    values[key] = float(entry["value"])
+                    value = float(entry["value"])
                 except (TypeError, ValueError):
                     raise PredictionError(f"{path}: {entry['row']} at {entry['where']} holds {entry['value']!r}, "
                                           f"not a number") from None
+                if not math.isfinite(value):
+                    raise PredictionError(f"{path}: {entry['row']} at {entry['where']} holds {entry['value']!r}, "
+                                          f"not a finite number")
+                values[key] = value
     except (OSError, UnicodeDecodeError, csv.Error) as error:
         raise PredictionError(f"{path}: cannot read the sign-off values ({error})") from None
     return values

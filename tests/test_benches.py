@@ -395,6 +395,41 @@ def test_start_just_past_its_band_voids_the_run(start_runs, bench, start, side):
     assert band < abs(result.figures[start] - target) < band + 0.0005
 
 
+# dc error across the feedback inductors
+
+FEEDBACK = {"p": "lfeedp feedp inp 1e12", "n": "lfeedn feedn inn 1e12"}
+ACROSS = {"p_above_past": ("p", 1.01e-6), "p_below_past": ("p", -1.01e-6),
+          "n_above_past": ("n", 1.01e-6), "n_below_past": ("n", -1.01e-6),
+          "p_above_inside": ("p", 0.99e-6), "n_below_inside": ("n", -0.99e-6)}
+
+
+@pytest.fixture(scope="module")
+def inductor_runs(netlist, tmp_path_factory):
+    # a 1 mV offset at the block's input keeps inp and inn apart, as in a mismatched block, so that a check
+    # across the wrong pair of nodes sees it
+    shifted = planted(deck("openloop"), "xdut inp ", "voffset shifted inp dc 1m\nxdut shifted ")
+    cases = {}
+    for label, (side, volts) in ACROSS.items():
+        line = FEEDBACK[side]
+        split = line.replace(f" in{side} ", " across ") + f"\nvacross in{side} across dc {volts:.3e}"
+        cases[label] = (planted(shifted, line, split), "tt")
+    return run_all(cases, netlist, tmp_path_factory.mktemp("inductor"))
+
+
+@pytest.mark.parametrize("label", [label for label in ACROSS if label.endswith("_past")])
+def test_dc_error_just_over_1_uv_across_either_feedback_inductor_voids_the_run(inductor_runs, label):
+    result = inductor_runs[label]
+    assert result.voided and "did not converge" in result.errors[0]
+    assert not {"gain_db", "ugf_mhz", "pm_deg"} & set(result.figures)
+
+
+@pytest.mark.parametrize("label", [label for label in ACROSS if label.endswith("_inside")])
+def test_dc_error_just_under_1_uv_across_either_feedback_inductor_is_measured(inductor_runs, label):
+    result = inductor_runs[label]
+    assert not result.voided, result.errors
+    assert set(FIGURES["openloop"]) <= set(result.figures)
+
+
 # noise
 
 @pytest.mark.parametrize("old, new", [
@@ -423,3 +458,48 @@ def test_slew_matches_the_tail_current_over_the_compensation_capacitance(netlist
     result = run(deck("step"), "ss_hot_low", netlist, tmp_path)
     assert not result.voided, result.errors
     assert 0.75 < result.figures["slew_v_per_us"] / hand < 1.25
+
+
+# the kick, a zero noise power and the power-down current
+
+KICKS = {"up": "let kick_up = abs(vc_high-vc_start)", "down": "let kick_down = abs(vc_low-vc_start)"}
+NOISE_POWERS = {"total_power": "noise2.inoise_total", "density_power": "noise3.inoise_spectrum",
+                "output_power": "noise5.onoise_total"}
+STEP_FIGURES = "print idd_ua slew_v_per_us settle_ns cm_kick_mv"
+
+
+@pytest.fixture(scope="module")
+def planted_runs(at_tt, netlist, tmp_path_factory):
+    cases = {}
+    for side, line in KICKS.items():
+        text = planted(deck("step"), STEP_FIGURES, STEP_FIGURES + " kick_up kick_down")
+        cases[f"kick_{side}"] = (planted(text, line, line + "+0.01"), "tt")
+    for power, source in NOISE_POWERS.items():
+        cases[f"noise_zero_{power}"] = (planted(deck("noise"), f"let {power} = {source}", f"let {power} = 0*{source}"),
+                                        "tt")
+    extra = 49.9e-9 - at_tt["powerdown"].figures["idd_na"] * 1e-9
+    cases["powerdown_draw"] = (planted(deck("powerdown"), "vdd vdd 0 {vdd}\n",
+                                       f"vdd vdd 0 {{vdd}}\niextra vdd 0 dc {extra:.9e}\n"), "tt")
+    return run_all(cases, netlist, tmp_path_factory.mktemp("planted"))
+
+
+@pytest.mark.parametrize("larger, smaller", [("up", "down"), ("down", "up")])
+def test_common_mode_kick_is_the_larger_side_in_either_order(planted_runs, larger, smaller):
+    result = planted_runs[f"kick_{larger}"]
+    assert not result.voided, result.errors
+    figures = result.figures
+    assert figures[f"kick_{larger}"] > figures[f"kick_{smaller}"] + 0.005
+    assert figures["cm_kick_mv"] == pytest.approx(1e3 * figures[f"kick_{larger}"], rel=1e-5)
+
+
+@pytest.mark.parametrize("power", NOISE_POWERS)
+def test_zero_noise_power_voids_the_run(planted_runs, power):
+    result = planted_runs[f"noise_zero_{power}"]
+    assert result.voided and "not positive" in result.errors[0]
+    assert not {"total_uv", "density_1k_nv", "output_total_1g_uv"} & set(result.figures)
+
+
+def test_known_draw_from_vdd_reads_as_a_positive_power_down_current(planted_runs):
+    result = planted_runs["powerdown_draw"]
+    assert not result.voided, result.errors
+    assert result.figures["idd_na"] == pytest.approx(49.9, abs=0.01)

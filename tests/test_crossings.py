@@ -9,8 +9,8 @@ from almar import crossings, spice
 from almar.blocks.amplifier import signoff_corners
 from almar.blocks.amplifier_schematic import amplifier, load_design
 from almar.crossings import (CASES, Condition, CrossingError, Figure, Gap, Row, by_condition, calls_at, cross,
-                             crossing_config, extremes, least, read_benches, read_call, read_printout, read_rows,
-                             read_values, run_call, write_config)
+                             crossing_config, extremes, least, read_benches, read_call, read_log, read_printout,
+                             read_rows, read_values, revision, run_call, write_config)
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "amplifier.toml"
@@ -300,6 +300,12 @@ def test_refused_configuration_fails(tmp_path):
         write_config(tmp_path / "amplifier.toml", "signoff/amplifier.toml", LOCKED, program=program)
 
 
+def test_killed_validation_refuses_the_configuration(tmp_path):
+    program = fake(tmp_path, "signoff", "#!/bin/sh\nkill -KILL $$\n")
+    with pytest.raises(CrossingError, match="signoff validate refuses the configuration: exit status -9"):
+        write_config(tmp_path / "amplifier.toml", "signoff/amplifier.toml", LOCKED, program=program)
+
+
 def test_crossing_named_as_a_locked_corner_fails(tmp_path):
     cases = CASES + (("tt", "tt", 3.3, 27, "low", "low"),)
     with pytest.raises(CrossingError, match="tt share a name with a locked corner"):
@@ -348,6 +354,14 @@ def test_signoff_that_cannot_read_its_configuration_fails(tmp_path):
     assert "SIGNOFF ERROR" in fixture_call(TT_COLD, "benches", tmp_path).log.read_text()
 
 
+def test_signoff_killed_after_writing_its_reports_fails(tmp_path):
+    # the stand-in leaves complete reports, so only the exit status tells of the kill
+    program = fake(tmp_path, "killed", f"#!/bin/sh\n{stand_in(tmp_path)} \"$@\"\nkill -KILL $$\n")
+    call = fixture_call(TT_CROSSING, "benches", tmp_path / "runs")
+    with pytest.raises(CrossingError, match="tt_res_low_cap_high: signoff sim exited with -9"):
+        run_call(call, ROWS, program=program)
+
+
 def test_runner_lists_each_condition_without_a_figure(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     netlist = spice.write(amplifier(load_design(DESIGN)), tmp_path / "amplifier.spice")
@@ -389,3 +403,27 @@ def test_runner_exits_non_zero_on_a_condition_without_a_figure(monkeypatch, gaps
 def test_unknown_crossing_fails(capsys):
     assert crossings.main(["--cases", "tt_nowhere"]) == 1
     assert "no crossing tt_nowhere" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("ending, code", [("exit 128", 128), ("kill -KILL $$", -9)])
+def test_failed_git_fails(tmp_path, ending, code):
+    git = fake(tmp_path, "git", f"#!/bin/sh\necho abc1234\n{ending}\n")
+    with pytest.raises(CrossingError, match=f"git rev-parse --short HEAD exited with {code}"):
+        revision(git)
+
+
+# ngspice logs
+
+LOG = "settle_us = 1.25\ngain_db = 96.1\n"
+
+
+@pytest.mark.parametrize("text, returncode, reason", [
+    (LOG, 0, None),
+    (LOG, 1, "ngspice exited with 1"),
+    (LOG, -9, "ngspice exited with -9"),
+    ("settle_us = 1.25\n", 0, "ngspice printed no gain_db"),
+    ("settle_us = 1.2.5\ngain_db = 96.1\n", 0, "ngspice printed settle_us = 1.2.5, not a number"),
+    (LOG + "Error: no such vector settle\n", 0, "Error: no such vector settle"),
+])
+def test_ngspice_log_is_read_with_its_exit_status(text, returncode, reason):
+    assert read_log(text, returncode, ["settle_us", "gain_db"])[1] == reason

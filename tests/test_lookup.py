@@ -294,6 +294,28 @@ def test_axes_of_another_grid_are_refused(root, axis):
         open_table(NMOS, "tt", 27, root)
 
 
+@pytest.mark.parametrize("axis", ["w_um", "l_um", "vsb", "vds", "vgs"])
+@pytest.mark.parametrize("step", [0.0, -0.001])
+def test_axis_that_stands_still_or_falls_is_refused(root, axis, step):
+    path = table_path(NMOS, "tt", 27, root)
+
+    def repeat(contents):
+        values = contents[axis].astype(float)
+        values[1] = values[0] + step
+        contents[axis] = values
+
+    rewrite(path, repeat)
+    with pytest.raises(TableError, match=f"the {axis} axis is not an increasing list"):
+        Table.load(path)
+
+
+def test_axis_of_one_point_is_refused(root):
+    path = table_path(NMOS, "tt", 27, root)
+    rewrite(path, lambda contents: contents.update(vsb=contents["vsb"][:1]))
+    with pytest.raises(TableError, match="the vsb axis is not an increasing list"):
+        Table.load(path)
+
+
 def test_wrong_kit_is_refused(tmp_path):
     with pytest.raises(TableError, match="nokit_fd_pr__nfet_g5v0d10v5 is not a sky130"):
         open_table("nokit_fd_pr__nfet_g5v0d10v5", "tt", 27, tmp_path)

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "amplifier.json"
 MEASURED = ROOT / "doc" / "montecarlo.csv"
 NMOS_CONSTANT = f"sw_mm_vth0_{NMOS}"
+NMOS_TERM = f"{NMOS_CONSTANT}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
 
 # measured over hand; a factor of 2 either way falls outside
 BAND = (0.75, 1.33)
@@ -88,6 +89,66 @@ def test_kit_varies_threshold_alone():
     assert set(thresholds) == set(mismatch.MODELS.values())
     for threshold in thresholds.values():
         assert threshold.a_vt_mv_um > 0, f"{threshold.parameter} gives no threshold mismatch"
+
+
+def once(old, new, start=None, end=None):
+    def edit(text):
+        first = text.index(start) if start else 0
+        last = text.index(end, first) if end else len(text)
+        part = text[first:last]
+        assert part.count(old) == 1, f"{old} is not in the kit once"
+        return text[:first] + part.replace(old, new) + text[last:]
+
+    return edit
+
+
+def tt_mm(old, new):
+    return {mismatch.LIBRARY: once(old, new, ".lib tt_mm\n", ".endl tt_mm")}
+
+
+def nmos_delvto(term, after=""):
+    # the switched term closes the NMOS delvto expression and its line
+    return {mismatch.FETS: once(NMOS_TERM + "}", term + "}" + after)}
+
+
+@pytest.mark.parametrize("edits", [
+    tt_mm(".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0"),
+    tt_mm(".param mismatch_factor=1", ".param mismatch_factor=0"),
+    tt_mm(".param mismatch_factor=1", ".param mismatch_factor=-1"),
+], ids=["switch_off", "factor_zero", "factor_negative"])
+def test_section_that_draws_no_mismatch_fails(tmp_path, edits):
+    kit = kit_copy(tmp_path, edits)
+    with pytest.raises(mismatch.MismatchError, match="section tt_mm sets MC_MM_SWITCH times mismatch_factor"):
+        mismatch.kit_mismatch(kit)
+
+
+def test_section_with_half_the_mismatch_halves_a_vt(tmp_path):
+    kit = kit_copy(tmp_path, tt_mm(".param mismatch_factor=1", ".param mismatch_factor=0.5"))
+    half, full = mismatch.kit_mismatch(kit)[NMOS], mismatch.kit_mismatch()[NMOS]
+    assert half.factor == 0.5
+    assert half.a_vt_mv_um == pytest.approx(full.a_vt_mv_um / 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("draw, says", [
+    ("AGAUSS(0.1,1.0,1)", "not one of mean 0"),
+    ("AGAUSS(-0.1,1.0,1)", "not one of mean 0"),
+    ("AGAUSS(0,1.0)", "not one of mean 0"),
+    ("AGAUSS(O,1.0,1)", "= O is not a number"),
+], ids=["mean_above", "mean_below", "two_arguments", "garbled"])
+def test_draw_off_zero_mean_fails(tmp_path, draw, says):
+    kit = kit_copy(tmp_path, nmos_delvto(NMOS_TERM.replace("AGAUSS(0,1.0,1)", draw)))
+    with pytest.raises(mismatch.MismatchError, match=says):
+        mismatch.kit_mismatch(kit)
+
+
+@pytest.mark.parametrize("term, after", [
+    (f"{NMOS_TERM}+{NMOS_TERM}", ""),
+    (NMOS_TERM, "\n+ mulvsat = 1 + 0.01 * MC_MM_SWITCH"),
+], ids=["term_twice", "unread_expression"])
+def test_model_naming_the_switch_twice_fails(tmp_path, term, after):
+    kit = kit_copy(tmp_path, nmos_delvto(term, after))
+    with pytest.raises(mismatch.MismatchError, match=f"{NMOS} names MC_MM_SWITCH 2 times"):
+        mismatch.kit_mismatch(kit)
 
 
 def test_kit_without_parameter_fails(tmp_path):

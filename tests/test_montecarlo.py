@@ -1,4 +1,5 @@
 import csv
+import re
 import shutil
 from dataclasses import replace
 from pathlib import Path
@@ -103,6 +104,22 @@ def test_samples_of_another_corner_fail():
         read_samples(FIXTURE, replace(SS_HOT_LOW, process="fs", vdd=3.63), 3)
 
 
+@pytest.mark.parametrize("old, new, says", [
+    ("corners/ss.spice", "corners/fs.spice", "runs at fs, 2.97 V, 125 C, not at ss, 2.97 V, 125 C"),
+    (".param vdd=2.97", ".param vdd=2.98", "runs at ss, 2.98 V, 125 C, not at ss, 2.97 V, 125 C"),
+    (".temp 125", ".temp 124.9", "runs at ss, 2.97 V, 124.9 C, not at ss, 2.97 V, 125 C"),
+    (".temp 125", ".temp hot", "gives temperature hot and vdd 2.97, not numbers"),
+    (".temp 125", "", "gives its temperature as nothing"),
+])
+def test_deck_off_its_corner_fails(runs, old, new, says):
+    deck = sample_log(runs, 2).with_name("run.sp")
+    text = deck.read_text()
+    assert old in text
+    deck.write_text(text.replace(old, new))
+    with pytest.raises(MonteCarloError, match=f"ss_hot_low sample 2: .* {re.escape(says)}"):
+        read_samples(runs, SS_HOT_LOW, 3)
+
+
 def test_sample_without_mismatch_fails(runs):
     deck = sample_log(runs, 2).with_name("run.sp")
     deck.write_text(deck.read_text().replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0"))
@@ -119,11 +136,12 @@ def test_deck_whose_repeated_lines_disagree_fails(runs):
         read_samples(runs, SS_HOT_LOW, 3)
 
 
-def test_failed_signoff_sim_fails(tmp_path):
+@pytest.mark.parametrize("ending, code", [("exit 1", 1), ("kill -KILL $$", -9)])
+def test_failed_signoff_sim_fails(tmp_path, ending, code):
     program = tmp_path / "signoff"
-    program.write_text("#!/bin/sh\nexit 1\n")
+    program.write_text(f"#!/bin/sh\n{ending}\n")
     program.chmod(0o755)
-    with pytest.raises(MonteCarloError, match="ss_hot_low: signoff sim exited with 1"):
+    with pytest.raises(MonteCarloError, match=f"ss_hot_low: signoff sim exited with {code};"):
         simulate("signoff/amplifier.toml", "ss_hot_low", 3, tmp_path / "out", 1, program=str(program))
 
 
@@ -159,6 +177,15 @@ def test_garbled_rejection_row_fails(tmp_path, entry, says):
                     f'[[spec]]\nname = "psrr_differential"\n{entry}')
     with pytest.raises(MonteCarloError, match=says):
         read_rows(path, ("cmrr", "psrr_differential"))
+
+
+@pytest.mark.parametrize("statistic, says", [('"mean"', "takes the mean"), ("3", "takes the 3")])
+def test_offset_row_of_another_statistic_fails(tmp_path, statistic, says):
+    path = tmp_path / "limits.toml"
+    path.write_text(f'[[spec]]\nname = "offset_sigma"\nfigure = "op.offset_mv"\nmax = 3\nunit = "mV"\nsamples = 40\n'
+                    f'statistic = {statistic}\n')
+    with pytest.raises(MonteCarloError, match=f"row offset_sigma {says} of its samples"):
+        read_rows(path, ("offset_sigma",))
 
 
 @pytest.mark.parametrize("value, status", [(49.999, "missed"), (50.001, "met"), (50.0, "met")])

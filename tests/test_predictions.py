@@ -1,6 +1,7 @@
 import csv
 import json
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,8 +14,8 @@ from almar.blocks.amplifier_schematic import NMOS, NOT_PREDICTED, amplifier, loa
 from almar.gmid.lookup import lookup, open_table
 from almar.ngspice import RunError, corner_header, kit_folder
 from almar.predictions import (PREDICTED, PredictionError, Probe, bench_circuit, current_netlist,
-                               device_misses, difference, loop_misses, predict_loop, schematic_probes,
-                               simulate)
+                               device_misses, difference, is_miss, loop_misses, predict_loop, read_report,
+                               schematic_probes, simulate)
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = Path(__file__).parent / "fixtures" / "signoff"
@@ -46,6 +47,21 @@ def edited_values(folder, keep):
     path = folder / "values.csv"
     path.write_text("".join(line for line in lines if keep(line)))
     return path
+
+
+def values_with_layout(folder, layout_first, scale=0.95):
+    # extracted rows of another run, set a few percent off the schematic rows
+    lines = (FIXTURES / "values.csv").read_text().splitlines(keepends=True)
+    layout, added = {}, []
+    for line in lines:
+        if line.startswith(("unity_gain_frequency,", "phase_margin,")):
+            row, where, value, unit, _ = line.strip().split(",")
+            layout[row, where] = float(f"{float(value) * scale:.6g}")
+            added.append(f"{row},{where},{layout[row, where]!r},{unit},layout\n")
+    lines = lines[:1] + added + lines[1:] if layout_first else lines + added
+    path = folder / "values.csv"
+    path.write_text("".join(lines))
+    return path, layout
 
 
 # predictions-after on sign-off's files
@@ -90,6 +106,39 @@ def test_after_fails_on_report_of_another_run(tmp_path):
         after(tmp_path, report=path)
 
 
+@pytest.mark.parametrize("layout_first", [True, False])
+def test_after_takes_layout_rows_of_another_run(tmp_path, layout_first):
+    path, layout = values_with_layout(tmp_path, layout_first)
+    rows, _ = after(tmp_path, values=path)
+    names = {"ugf_mhz": "unity_gain_frequency", "pm_deg": "phase_margin"}
+    assert [(row[4], row[5]) for row in rows] == [(layout[names[row[1]], row[0]], "layout") for row in rows]
+
+
+@pytest.mark.parametrize("layout_first", [True, False])
+@pytest.mark.parametrize("row", ["unity_gain_frequency", "phase_margin"])
+def test_after_fails_on_report_figure_found_on_layout_row_alone(tmp_path, row, layout_first):
+    values, layout = values_with_layout(tmp_path, layout_first)
+    key = f"spec.{row}.schematic"
+    report = edited_report(tmp_path, lambda report: report["figures"].update({key: layout[row, "fs_hot_high"]}))
+    with pytest.raises(PredictionError, match=rf"{re.escape(key)} = \S+ is on no schematic row"):
+        after(tmp_path, report=report, values=values)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf], ids=["nan", "inf"])
+def test_report_with_non_finite_figure_fails(tmp_path, value):
+    path = edited_report(tmp_path, lambda report: report["figures"].update({"spec.phase_margin.schematic": value}))
+    with pytest.raises(PredictionError, match="no figure spec.phase_margin.schematic"):
+        read_report(path)
+
+
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_after_fails_on_non_finite_layout_row(tmp_path, value):
+    path = tmp_path / "values.csv"
+    path.write_text((FIXTURES / "values.csv").read_text() + f"phase_margin,ss_hot_low,{value},deg,layout\n")
+    with pytest.raises(PredictionError, match="not a finite number"):
+        after(tmp_path, values=path)
+
+
 def test_after_fails_without_values(tmp_path):
     with pytest.raises(PredictionError, match="no sign-off values"):
         after(tmp_path, values=tmp_path / "values.csv")
@@ -105,6 +154,8 @@ def test_after_fails_without_corner_row(tmp_path):
     ("row;where;value;unit;netlist\n", "the header is not"),
     ("row,where,value,unit,netlist\nphase_margin,tt,n/a,deg,schematic\n", "not a number"),
     ("row,where,value,unit,netlist\nphase_margin,tt,85.7,rad,schematic\n", "not deg"),
+    ("row,where,value,unit,netlist\nphase_margin,tt,nan,deg,layout\n", "not a finite number"),
+    ("row,where,value,unit,netlist\nunity_gain_frequency,tt,-inf,MHz,schematic\n", "not a finite number"),
 ])
 def test_after_fails_on_garbled_values(tmp_path, line, says):
     path = tmp_path / "values.csv"
@@ -136,6 +187,15 @@ def test_miss_just_past_fifteen_percent(table, missed):
     assert bool(loop_misses(loop)) == missed
 
 
+@pytest.mark.parametrize("table, percent", [(115.0, 15.0), (85.0, -15.0)])
+def test_miss_at_exactly_fifteen_percent(table, percent):
+    assert difference(table, 100.0) == percent
+    device = [("M1", "tt", "gm", "uS", table, 100.0, percent)]
+    loop = [("tt", "pm_deg", "deg", table, 100.0, "schematic", percent)]
+    assert device_misses(device) == [] and loop_misses(loop) == []
+    assert is_miss(math.nextafter(percent, math.copysign(math.inf, percent)))
+
+
 def test_miss_lines():
     device = [("M1", "ss_hot_low", "gm", "uS", 240.0, 290.0, difference(240.0, 290.0))]
     loop = [("fs_hot_high", "pm_deg", "deg", 78.4, 95.0, "schematic", difference(78.4, 95.0))]
@@ -146,6 +206,14 @@ def test_miss_lines():
 def test_difference_from_zero_fails():
     with pytest.raises(PredictionError):
         difference(1.0, 0.0)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf], ids=["nan", "inf", "minus_inf"])
+def test_difference_of_non_finite_figure_fails(value):
+    with pytest.raises(PredictionError, match="no difference can be taken"):
+        difference(value, 100.0)
+    with pytest.raises(PredictionError, match="no difference can be taken"):
+        difference(100.0, value)
 
 
 # figures worked out by hand
@@ -222,6 +290,10 @@ def fake_ngspice(folder, text, status=0):
     ("id_m1 = 2.0e-05\ngm_m1 = 3.2e-04", 1, "exited with 1"),
     ("Note: Transient op started\nid_m1 = 2.0e-05\ngm_m1 = 3.2e-04", 0, "transient operating point"),
     ("id_m1 = 2.0e-05", 0, "printed no gm for M1"),
+    ("id_m1 = 2.0e-05\ngm_m1 = nan", 0, "printed no gm for M1"),
+    ("id_m1 = -nan\ngm_m1 = 3.2e-04", 0, "printed no id for M1"),
+    ("id_m1 = 2.0e-05\ngm_m1 = inf", 0, "printed no gm for M1"),
+    ("id_m1 = 2.0e-05\ngm_m1 = 3.2e-O4", 0, "printed gm_m1 = 3.2e-O4"),
 ])
 def test_failed_run_fails(tmp_path, text, status, says):
     program = fake_ngspice(tmp_path, text, status)

@@ -112,6 +112,26 @@ def test_error_pair_check():
         check.require()
 
 
+@pytest.mark.parametrize("build", [
+    lambda value: relations.error_pair_check("ff_cold_high", value),
+    lambda value: relations.cm_crossover_check("fs_hot_high", value * 1e7, 2.2e8),
+], ids=["error_pair", "cm_crossover"])
+def test_relation_at_its_limit_is_met(build):
+    edge = build(11.0)
+    assert edge.margin == 0.0
+    assert edge.require() is edge
+    check = build(math.nextafter(11.0, math.inf))
+    assert check.margin < 0
+    with pytest.raises(RelationError, match="fails at"):
+        check.require()
+
+
+@pytest.mark.parametrize("margin, met", [(0.0, True), (-0.0, True), (-1e-15, False), (math.nan, False)],
+                         ids=["zero", "minus_zero", "just_short", "nan"])
+def test_bare_check_at_zero_margin(margin, met):
+    assert Check("headroom M9", "tt", margin, "V").met is met
+
+
 def test_relation_error_carries_its_fields():
     with pytest.raises(RelationError) as raised:
         Check("error pair gm/ID", "tt", -0.5, "1/V").require()

@@ -187,7 +187,7 @@ def test_pmos_whose_well_reaches_one_side_of_the_ring_fails(tmp_path):
     assert "PMOS gate" in report.text() and "closed n+ tap ring" in report.text()
 
 
-def nmos_by_tap(path, taps):
+def nmos_cell(taps=()):
     cell = gdstk.Cell("nmos")
     cell.add(gdstk.rectangle((0, 0), (2, 1), layer=65, datatype=20))
     cell.add(gdstk.rectangle((0.8, -0.3), (1.2, 1.3), layer=66, datatype=20))
@@ -197,8 +197,12 @@ def nmos_by_tap(path, taps):
             shape = tap.copy()
             shape.layer, shape.datatype = layer
             cell.add(shape)
+    return cell
+
+
+def nmos_by_tap(path, taps):
     library = gdstk.Library()
-    library.add(cell)
+    library.add(nmos_cell(taps))
     library.write_gds(str(path))
     return path
 
@@ -221,4 +225,43 @@ def test_nmos_inside_the_box_of_a_tap_but_not_its_hole_fails(tmp_path, taps):
     # each tap merges into one polygon whose bounding box holds the device
     report = check_file(nmos_by_tap(tmp_path / "nmos.gds", taps))
     assert not report.passed
+    assert "NMOS gate" in report.text() and "outside a closed p+ tap ring" in report.text()
+
+
+def placed_pair(pair_gds, path, edit=None):
+    cell = gdstk.read_gds(str(pair_gds)).top_level()[0]
+    if edit:
+        edit(cell)
+    library = gdstk.Library()
+    library.add(cell)
+    library.new_cell("top").add(gdstk.Reference(cell, (3.0, -2.0)))
+    library.write_gds(str(path))
+    return path
+
+
+def test_cell_placed_in_a_new_top_cell_passes(pair_gds, tmp_path):
+    report = check_file(placed_pair(pair_gds, tmp_path / "placed.gds"))
+    assert report.passed, report.text()
+    assert (report.cell, report.checked) == ("top", 20)
+
+
+def test_placed_cell_without_its_ring_fails(pair_gds, tmp_path):
+    report = check_file(placed_pair(pair_gds, tmp_path / "placed.gds", lambda cell: replace_layer(cell, layers.TAP, [])))
+    assert not report.passed
+    assert len(report.failures) == 20
+    assert "outside a closed p+ tap ring" in report.text()
+
+
+def test_device_placed_beside_the_ring_fails(pair_gds, tmp_path):
+    library = gdstk.read_gds(str(pair_gds))
+    top = library.top_level()[0]
+    device = nmos_cell()
+    library.add(device)
+    top.add(gdstk.Reference(device, (ring_box(top)[2] + 5.0, 0.0)))
+    path = tmp_path / "beside.gds"
+    library.write_gds(str(path))
+
+    report = check_file(path)
+    assert not report.passed
+    assert (report.checked, len(report.failures)) == (21, 1)
     assert "NMOS gate" in report.text() and "outside a closed p+ tap ring" in report.text()
