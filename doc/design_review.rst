@@ -166,7 +166,7 @@ The landed tables, lookup, netlist writer and checks were probed in three ways. 
      - Off the grid, gds differed from ngspice by a median of 5.4 % and at worst a factor of 2, nearly always high, where V_DS lay between two coarse steps near the edge of saturation. gm was off by up to 5 % there.
      - High
      - V_DS points of 0.15, 0.25, 0.4, 0.575, 0.65 and 1.0 V are added, and every quantity is interpolated across V_DS and V_SB through the three nearest points, currents and conductances as logarithms.
-     - The off-grid test ``tests/test_lookup_offgrid.py``, whose 54 cases all pass. Its worst gds is 2.0 % and its worst gm 0.8 % (``make bench-lookup``). A wider probe of 2,085 points found gds past 5 % at 9 of them, all a PMOS at large overdrive with V_SD between 0.75 and 1.0 V. The two worst are listed misses in ``test_lookup_at_the_worst_points_of_the_probe``, at +7.2 % and -5.9 %.
+     - The off-grid test ``tests/test_lookup_offgrid.py``, whose 54 cases all passed, with a worst gds of 2.0 % and a worst gm of 0.8 % (``make bench-lookup``). A wider probe of 2,085 points found gds past 5 % at 9 of them, all a PMOS at large overdrive with V_SD between 0.75 and 1.0 V. The two worst, at +7.2 % and -5.9 %, were listed misses until R52 and now pass in ``test_lookup_at_the_worst_points_of_the_probes``.
    * - R22
      - Below 0.15 V of overdrive the current read high by a median of 10 % and up to 17 % between V_SB grid points, and the V_GS that the gm/ID key returned gave a gm/ID up to 19 % above the request.
      - High
@@ -315,8 +315,38 @@ These findings come from a review of the amplifier's benches against its circuit
    * - R50
      - Two of six conditions inside the ranges gave no figures from the decks as committed. At fs, 27 C and 2.97 V the op, open-loop and step benches stopped with too many iterations, and 25 of 40 op samples did the same. At tt, -40 C and 3.63 V the step bench started from ``outp`` at 5.0 V and ``avg`` at -295 V, and 12 of 40 op samples stopped with an argument out of range for ``^``. Two causes were found. First, in the buffer the input common mode follows the outputs, and below the supply range the amplifier then has a second operating point with both outputs at ``vss``, the input pair off and the fold outputs high. There the error amplifier's M21 leaves saturation (0.31 V of V_SD against 0.66 V of V_dsat at fs, -40 C and 2.78 V), M20 gets 19.4 uA, and M9 and M10 sink no more than the 38.8 uA that M3 and M4 source. Source stepping followed that branch and stopped at 78 to 84 % of the supplies, and gmin stepping failed as well. Newton reached the wanted point only from node sets within about 0.1 V of it. The node sets were fitted in ``vdd`` over the five corners and missed by up to 0.63 V at other temperatures, and even a fit over all 45 conditions left 0.38 V on ``gcp``, which spans 0.42 to 1.76 V. With the committed node sets the op bench failed at 7 of the 45 conditions, and with the 45-condition fit at 4. Second, the kit's ``res_xhigh_po`` multiplies its body resistance by 1.1228 - 0.1228 sqrt(1 + (1.304 V / L_eff)^2), which turns negative above about 190 V across the 27 um detector resistor. That gives the model false roots, and Newton found them with ``avg`` at -295 V and, once the node sets were gone, at -9e14 V with -2758 uA from ``vdd`` at fs, -40 C and 2.97 V.
      - High
-     - RS1, RS2 and RP are ``res_high_po``, whose body is linear, at 200.05 um, 200.05 um and 96.085 um. The sizing chose RP again for the same 50 mV beyond the headroom of M3. Every awake bench except the wake bench feeds back the outputs' difference around ``vocm``, as the common-mode loop bench already did, so the input common mode is held at ``vocm`` while the differential loop is the buffer's, and no deck carries node sets. The wake bench keeps the plain buffer. After its power-down release it runs a second transient, awake, with both outputs held at ``vss`` until 2 us, and its run is void unless the outputs then reach the settled output of the first transient. At the 45 conditions in range the outputs leave that state in 0.10 to 0.15 us. It holds below range, at 2.6 and 2.7 V at fs at -40 C and 27 C and at ss at -40 C, and at 2.6 V at ss at 27 C and at tt at -40 C.
+     - RS1, RS2 and RP are ``res_high_po``, whose body is linear, at 200.05 um, 200.05 um and 96.085 um, and 96.09 um since R51 and R52 moved the lookup. The sizing chose RP again for the same 50 mV beyond the headroom of M3. Every awake bench except the wake bench feeds back the outputs' difference around ``vocm``, as the common-mode loop bench already did, so the input common mode is held at ``vocm`` while the differential loop is the buffer's, and no deck carries node sets. The wake bench keeps the plain buffer. After its power-down release it runs a second transient, awake, with both outputs held at ``vss`` until 2 us, and its run is void unless the outputs then reach the settled output of the first transient. At the 45 conditions in range the outputs leave that state in 0.10 to 0.15 us. It holds below range, at 2.6 and 2.7 V at fs at -40 C and 27 C and at ss at -40 C, and at 2.6 V at ss at 27 C and at tt at -40 C.
      - ``signoff sim`` of the ten benches at the five corners at -40, 27 and 125 C and 2.97, 3.3 and 3.63 V gave every figure at all 45 conditions, on 2026-12-25 with the changed circuit and benches. The op bench over 40 samples at each of the 45 conditions converged in all 1800 runs, with a worst output common-mode error of -19.46 mV at fs, 125 C and 2.97 V in sample 34 and an offset sigma of 2.38 to 2.51 mV. The wake bench at the 45 conditions gave every figure. ``signoff sim signoff/amplifier.toml wake --corner fs_hot_high,ss_hot_low,tt --at temp=-40,27 --at vdd=2.6,2.7,2.97`` gave the state's exit times and the void runs below range. ``test_no_bench_carries_node_sets``, ``test_awake_buffers_feed_back_the_difference_around_vocm`` and ``test_wake_keeps_the_buffer_and_holds_both_outputs_at_vss_while_asleep`` in ``tests/test_benches.py``.
+
+Findings of the second lookup probe
+-----------------------------------
+
+These findings come from a probe of the lookup at 200 random off-grid points, 80 of them with V_DS from 2.5 to 3.6 V, and from 68 small changes planted one at a time in copies of the project's checks and benches at a230fb2. The figures of the repairs come from runs on 2026-12-25 at 2e989df and 2fd06cb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R51
+     - A PMOS of 5 um fingers at sf, 27 C, L = 2.31 um, V_SD = 3.11 V, V_SB = 0.72 V and V_SG = 1.41 V read a substrate current of 0.025 uA against 0.099 uA, so its terminal current read 8.6 % low. A PMOS of 2 um fingers at ff, 27 C and L = 0.56 um read it 36 times too high. The kit's impact ionisation law is I_sub = A x exp(-B / x) I_D with x = V_DS - V_dsat and the exponent held at 34. A and B are binned in 1/L, and in the PMOS they pass through zero near 2 um and, for 2 um fingers at ff, at 0.5 um, where I_sub rises to half of I_D and then falls to zero. Its logarithm carried across L missed by decades, and across V_DS it missed where the clamp bends the law.
+     - Medium
+     - The lookup finds B on each plane from the two highest drain voltages and A on each plane at its own drain voltage, carries both across the axes and evaluates the law at the gate voltage. A length with no substrate current at any bias drops out of the weights. The drain voltage 2.6 V and the lengths 1.75, 1.9, 2.1 and 2.5 um are added. Within about 0.07 um of 2 um a PMOS of 5 um fingers at ss and ff still misses, and two such points are listed misses.
+     - ``test_substrate_current_follows_the_ionisation_law_inside_a_bin`` and four more cases in ``tests/test_lookup.py``. The off-grid test judges the substrate current from 2.5 V of V_DS with a limit of 10 %, worst 1.06 % over its 64 judged cases, where the former lookup missed 32 of them by up to 925 %. ``almar:misses:lookup_isub_pmos_ss_edge`` and ``almar:misses:lookup_isub_pmos_ff_edge`` in ``tests/test_lookup_accuracy.py``.
+   * - R52
+     - Six points at overdrives from 0.99 to 1.28 V read gds 5.6 to 13.8 % off, five of them in saturation with V_DS from 1.31 to 2.07 V, where the device leaves the triode region between the drain voltages 1.2, 1.65 and 2.2 V. A PMOS at ss, 125 C, V_SD = 3.57 V and L = 0.575 um read gds 6.9 % high, because gds·L has a minimum inside the shortest bin. The README placed the gds misses at V_SD between 0.75 and 1.0 V only.
+     - Medium
+     - The drain voltages 0.9, 1.4 and 1.9 V and the lengths 0.525 and 0.575 um are added. The off-grid draw reaches an overdrive of 1.3 V. The two former listed gds misses now pass, and the README's claim is replaced by the probe's figures.
+     - The off-grid test, worst gds 2.56 % over 100 cases, and the eleven former misses in ``test_lookup_at_the_worst_points_of_the_probes``. A probe of 800 further points gave gds within 3.9 % wherever it is judged.
+   * - R53
+     - 19 of the 68 planted changes passed the whole suite, among them an inductor check of the open-loop bench without its magnitudes, a zero noise power printed as a figure, the smaller common-mode kick, the power-down current of the wrong sign, a GDS reader that takes two top cells or skips subcells, a Monte Carlo deck at the wrong temperature, runs killed by a signal counted as finished, a NaN from ngspice taken as a prediction, relations and misses exactly at their limits, a zero mismatch factor and a repeated axis value. A twentieth, the removed ``nodesets`` command, no longer exists.
+     - High
+     - A test with a case just past each limit, or a stimulus of known sense, was written for each. The prediction values now refuse a non-finite figure when read, and a killed ``signoff validate`` gives its exit status.
+     - Each change was applied again to a clean clone of 2fd06cb and failed the tests written for it.
 
 Cell checks
 -----------

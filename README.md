@@ -17,7 +17,7 @@ The first block is the two-stage fully differential amplifier of the reference d
 | `make predictions-after` | puts the relations' unity-gain frequency and phase margin beside sign-off's figures at the five corners |
 | `make tables` | sweeps the 30 gm/ID tables in ngspice, at most `JOBS` (default `nproc`) at once |
 | `make accuracy` | compares table lookups with single devices simulated in ngspice at a fixed gate voltage |
-| `make bench-lookup` | compares the lookup with ngspice at the 54 off-grid cases and prints the median, 90th percentile and worst error of each quantity |
+| `make bench-lookup` | compares the lookup with ngspice at the 100 off-grid cases and prints the median, 90th percentile and worst error of each quantity |
 | `make bench-tables` | times one table, all 30 tables and the lookup, and gives the size of the tables |
 | `make ring-check` | checks that every MOS gate in the built GDS lies inside a closed tap ring of its type |
 | `make extracted-currents` | simulates the input pair's schematic and Magic's extraction of it side by side at the five corners |
@@ -142,7 +142,7 @@ Each bench of the amplifier is one ngspice run. The table gives the wall time of
 | step | 4.9 | wake | 8.2 |
 | cmstep | 4.9 | powerdown | 1.4 |
 
-On 2026-12-25 `.ci/run` on a clean clone of 13e629a pinned to 2 cores with `taskset -c 0,1` took 16 min 58 s with the amplifier's sizing, ten benches, 40 samples of three benches, predictions and five faults. The 30 tables took 339 s, the unit tests 326 s, the spec check of sign-off 164 s and its five faults 123 s. The machine ran slower that afternoon than in the morning, when the same op bench took 1.5 s against 2.6 s on an idle core, and a clean clone of f684af3 had taken 11 min 5 s with tables of 176 s. `make` followed by `make check` on a fresh clone with no virtual environment, pinned to 6 cores, took 3 min 34 s at f684af3.
+On 2026-12-25 `.ci/run` on a clean clone of 2fd06cb pinned to 2 cores with `taskset -c 0,1` took 22 min 24 s with the amplifier's sizing, ten benches, 40 samples of three benches, predictions and five faults. The 30 tables took about 320 s, the unit tests 468 s, the spec check of sign-off 191 s and its five faults 282 s. A clean clone of 13e629a had taken 16 min 58 s earlier the same day, with tables of 339 s and unit tests of 326 s. The unit tests grew by the planted cases of the benches, the 46 extra off-grid cases and the slower lookup. `make` followed by `make check` on a fresh clone with no virtual environment, pinned to 6 cores, took 3 min 34 s at f684af3.
 
 ## Amplifier
 
@@ -198,7 +198,7 @@ Each sized device is then evaluated at the 15 table points (at 3.3 V and nominal
 | CS1, CS2 | cap_mim_m3_1 | 11.03 x 11.03 um | 250 fF |
 | RZ1, RZ2 | res_high_po_0p35 | L 1.625 um | 2.58 kOhm |
 | RS1, RS2 | res_high_po_0p35 | L 200.05 um | 200 kOhm |
-| RP | res_high_po_0p35 | L 96.085 um | 96.6 kOhm |
+| RP | res_high_po_0p35 | L 96.09 um | 96.6 kOhm |
 
 RZ puts the nulling zero on the output pole at tt. The gcn diode is the one, of fingers of 2 and 5 um and L from 1 to 8 um, that leaves M9 the most headroom while M7 stays 50 mV clear of saturation at all 20 points. RP is the shortest resistor that leaves M3 50 mV beyond its headroom rule at all 20 points. The least margins of the relations were these.
 
