@@ -336,7 +336,7 @@ These findings come from a probe of the lookup at 200 random off-grid points, 80
      - A PMOS of 5 um fingers at sf, 27 C, L = 2.31 um, V_SD = 3.11 V, V_SB = 0.72 V and V_SG = 1.41 V read a substrate current of 0.025 uA against 0.099 uA, so its terminal current read 8.6 % low. A PMOS of 2 um fingers at ff, 27 C and L = 0.56 um read it 36 times too high. The kit's impact ionisation law is I_sub = A x exp(-B / x) I_D with x = V_DS - V_dsat and the exponent held at 34. A and B are binned in 1/L, and in the PMOS they pass through zero near 2 um and, for 2 um fingers at ff, at 0.5 um, where I_sub rises to half of I_D and then falls to zero. Its logarithm carried across L missed by decades, and across V_DS it missed where the clamp bends the law.
      - Medium
      - The lookup finds B on each plane from the two highest drain voltages and A on each plane at its own drain voltage, carries both across the axes and evaluates the law at the gate voltage. A length with no substrate current at any bias drops out of the weights. The drain voltage 2.6 V and the lengths 1.75, 1.9, 2.1 and 2.5 um are added. Within about 0.07 um of 2 um a PMOS of 5 um fingers at ss and ff still misses, and two such points are listed misses.
-     - ``test_substrate_current_follows_the_ionisation_law_inside_a_bin`` and four more cases in ``tests/test_lookup.py``. The off-grid test judges the substrate current from 2.5 V of V_DS with a limit of 10 %, worst 1.06 % over its 64 judged cases, where the former lookup missed 32 of them by up to 925 %. ``almar:misses:lookup_isub_pmos_ss_edge`` and ``almar:misses:lookup_isub_pmos_ff_edge`` in ``tests/test_lookup_accuracy.py``.
+     - ``test_substrate_current_follows_the_ionisation_law_inside_a_bin`` and four more cases in ``tests/test_lookup.py``. The off-grid test judges the substrate current from 2.5 V of V_DS with a limit of 10 %, worst 1.06 % over its 64 judged cases, where the former lookup missed 29 of them by up to 925 %. ``almar:misses:lookup_isub_pmos_ss_edge`` and ``almar:misses:lookup_isub_pmos_ff_edge`` in ``tests/test_lookup_accuracy.py``.
    * - R52
      - Six points at overdrives from 0.99 to 1.28 V read gds 5.6 to 13.8 % off, five of them in saturation with V_DS from 1.31 to 2.07 V, where the device leaves the triode region between the drain voltages 1.2, 1.65 and 2.2 V. A PMOS at ss, 125 C, V_SD = 3.57 V and L = 0.575 um read gds 6.9 % high, because gds·L has a minimum inside the shortest bin. The README placed the gds misses at V_SD between 0.75 and 1.0 V only.
      - Medium

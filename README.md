@@ -101,7 +101,7 @@ The off-grid test draws 100 cases with seed 7 over both devices, all five proces
 | substrate current | 64 | 0.08 % | 0.36 % | 1.06 % | 10 % |
 | gm/ID key | 100 | 0.10 % | 0.25 % | 0.45 % | 3 % |
 
-The same draw on the former lookup and grid (commit d625bec, 16 drain voltages and 21 lengths, with the logarithm of the substrate current carried across L) missed the substrate current's limit at 32 of its 64 judged cases, by up to 925 %, and gds at 3 cases, by up to 12.0 %.
+The same draw on the former lookup and grid (commit d625bec, 16 drain voltages and 21 lengths, with the logarithm of the substrate current carried across L) missed the substrate current's limit at 29 of its 64 judged cases, by up to 925 %, and gds at 2 of its 100, by up to 9.5 %.
 
 The fixed-gate test looks up each device at L = 1.2 um and V_DS = 1.65 V at tt 27 C and ss 125 C, and a PMOS at L = 0.55 um and V_SG = 1.0 V at ff -40 C. All five quantities lie within 0.3 % of ngspice. At V_GS of 1.0 V the NMOS current at ss 125 C is 27 % above that at tt 27 C, so a lookup of the wrong corner fails the test.
 
