@@ -130,7 +130,8 @@ def evaluate(cases, folder, root="build/tables", jobs=None):
         for name in QUANTITIES:
             result.errors[name] = relative(getattr(by_gate, name), getattr(at_gate, name))
         result.errors["gm_id_key"] = relative(case.gm_id, at_ratio.gm_id)
-        saturated = case.vds >= at_gate.vdsat + SATURATION_MARGIN_V
+        kept = judged(case, at_gate.vdsat)
+        saturated = {"gm", "gds"} <= kept
         result.lines.append(
             f"{case.name}: {case.device} W {case.w:g} um, L {case.l:g} um at {case.process} {case.temperature} C, "
             f"V_GS {case.vgs:g} V, V_DS {case.vds:g} V, V_SB {case.vsb:g} V, ngspice V_th {at_gate.vth:.3f} V, "
@@ -141,8 +142,7 @@ def evaluate(cases, folder, root="build/tables", jobs=None):
         result.lines.append(f"  gm/ID key: asked {case.gm_id:g}, V_GS {by_ratio.vgs:.4f} V gives {at_ratio.gm_id:.3f} "
                             f"in ngspice, {100 * result.errors['gm_id_key']:+.2f} % "
                             f"(limit {100 * LIMITS['gm_id_key']:g} %)")
-        kept = judged(case, at_gate.vdsat)
-        if not {"gm", "gds"} <= kept:
+        if not saturated:
             result.lines.append("  gm and gds are not judged within 50 mV of V_dsat")
         if "isub" not in kept:
             result.lines.append(f"  isub is judged only from {HIGH_DRAIN_RANGE[0]:g} V of V_DS")
