@@ -1,6 +1,7 @@
 import pytest
 
 from almar.gmid import grid
+from almar.gmid.accuracy import relative
 from almar.gmid.lookup import GridError, lookup, open_table
 from almar.gmid.reference import Bias, simulate
 
@@ -22,7 +23,7 @@ def compare(folder, biases):
         limits = dict(LIMITS, isub=SUBSTRATE_LIMIT) if bias.vds >= HIGH_DRAIN_V else LIMITS
         for name, limit in limits.items():
             looked_up, simulated = getattr(point, name), getattr(reference, name)
-            error = looked_up / simulated - 1
+            error = relative(looked_up, simulated)
             line = (f"{bias.device} W = {bias.w:g} um, L = {bias.l:g} um at {bias.process} {bias.temperature} C: "
                     f"{name} from the table {looked_up:.5e}, from ngspice {simulated:.5e}, {100 * error:+.2f} %")
             print(line)
