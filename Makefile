@@ -5,19 +5,22 @@ PYTHON = $(VENV)/bin/python
 SETUP = $(PYTHON)
 endif
 ALMAR = $(PYTHON) -m almar
-CELLS = input_pair amplifier
-LAID_OUT = input_pair
+PASSIVES = miller_cap sense_cap nulling_resistor sense_resistor
+GROUPS = input_pair fold_sources
+LAID_OUT = $(GROUPS) $(PASSIVES)
+CELLS = $(LAID_OUT) amplifier
 SOURCES = $(wildcard almar/*.py almar/*/*.py)
 
 NETLISTS = $(CELLS:%=build/spice/%.spice)
 LAYOUTS = $(LAID_OUT:%=build/gds/%.gds)
+GROUP_LAYOUTS = $(GROUPS:%=build/gds/%.gds)
 
 JOBS ?= $(shell nproc)
 TABLES = build/tables/tables.done
 TABLE_SOURCES = almar/gmid/grid.py almar/gmid/sweep.py almar/gmid/build.py almar/gmid/lookup.py
 
 .PHONY: all sizing netlists layout tables ring-check accuracy bench-tables bench-lookup test predictions signoff \
-	predictions-after check extracted-currents crossings montecarlo wake-study switch-noise clean
+	predictions-after passive-values second-sizes check extracted-currents crossings montecarlo wake-study switch-noise clean
 
 all: sizing netlists layout tables predictions
 
@@ -58,8 +61,8 @@ bench-tables: | $(SETUP)
 bench-lookup: $(TABLES)
 	$(ALMAR) bench-lookup --jobs $(JOBS)
 
-ring-check: $(LAYOUTS)
-	$(ALMAR) ring-check $(LAYOUTS)
+ring-check: $(GROUP_LAYOUTS)
+	$(ALMAR) ring-check $(GROUP_LAYOUTS)
 
 test: $(TABLES)
 	$(PYTHON) -m pytest -q tests
@@ -75,6 +78,10 @@ extracted-currents: netlists layout
 # the tables' I_D and gm of every sized device beside ngspice's operating point at the five corners
 predictions: sizing netlists
 	$(ALMAR) predictions
+
+# reads sign-off's extracted netlists of the passives, so it rebuilds nothing
+passive-values:
+	$(ALMAR) passive-values $(PASSIVES)
 
 # reads sign-off's report and values only, so it rebuilds nothing
 predictions-after:
@@ -94,11 +101,15 @@ montecarlo: netlists
 wake-study: netlists
 	$(ALMAR) wake-study --jobs $(JOBS)
 
+# a second size of each layout primitive through sign-off's drc, lvs and pex, and the passives' values, outside CI
+second-sizes: | $(SETUP)
+	PYTHONPATH=. $(PYTHON) tests/second_sizes.py
+
 # the series switch's noise at tt, on the schematic only, because sign-off renumbers an extracted netlist's devices
 switch-noise: netlists
 	PYTHONPATH=. $(PYTHON) tests/switch_noise.py build/spice/amplifier.spice build/switch_noise
 
-check: test ring-check predictions signoff predictions-after
+check: test ring-check predictions signoff predictions-after passive-values
 
 clean:
 	rm -rf build

@@ -1,13 +1,15 @@
 import argparse
 import shlex
 import sys
+from pathlib import Path
 
 from almar import spice
+from almar.blocks import amplifier_cells
 from almar.blocks.amplifier_schematic import amplifier
 from almar.blocks.input_pair import input_pair
 from almar.devices import DescriptionError
 
-CELLS = {"input_pair": input_pair, "amplifier": amplifier}
+CELLS = {"input_pair": input_pair, "amplifier": amplifier, **amplifier_cells.CELLS}
 
 
 def build_cell(name):
@@ -37,6 +39,27 @@ def run_ring_check(arguments):
         print(report.text())
         failures += not report.passed
     return 1 if failures else 0
+
+
+def run_passive_values(arguments):
+    from almar.blocks.amplifier import signoff_corners
+    from almar.layout.values import PassiveValueError, compare
+
+    corner = next((corner for corner in signoff_corners(arguments.limits) if corner.name == "tt"), None)
+    if corner is None:
+        raise DescriptionError(f"{arguments.limits} holds no tt corner")
+    failed = 0
+    for name in arguments.cells:
+        try:
+            comparison = compare(build_cell(name), Path(arguments.netlists) / f"{name}.spice",
+                                 Path(arguments.folder) / name, corner)
+        except PassiveValueError as error:
+            print(f"FAIL {error}")
+            failed += 1
+            continue
+        print(comparison.text())
+        failed += not comparison.passed
+    return 1 if failed else 0
 
 
 def run_tables(arguments):
@@ -126,6 +149,14 @@ def main(argv=None):
     rings = steps.add_parser("ring-check", help="check that every MOS device lies in a closed tap ring of its type")
     rings.add_argument("gds", nargs="+")
     rings.set_defaults(run=run_ring_check)
+
+    values = steps.add_parser("passive-values", help="compare each passive cell's extracted value at tt with "
+                                                     "the value that its description asks")
+    values.add_argument("cells", nargs="+")
+    values.add_argument("--netlists", default="build/signoff/amplifier/netlists")
+    values.add_argument("--limits", default="signoff/amplifier.limits.toml")
+    values.add_argument("--folder", default="build/passive-values")
+    values.set_defaults(run=run_passive_values)
 
     tables = steps.add_parser("tables", help="sweep the gm/ID tables in ngspice")
     tables.add_argument("--root", default="build/tables")

@@ -23,8 +23,9 @@ RESISTOR_MODELS = {
     "sky130_fd_pr__res_xhigh_po_5p73": {"w": 5.73},
 }
 
+# the largest side is that of Magic's device generator, which the kit's layout tools keep to
 CAPACITOR_MODELS = {
-    "sky130_fd_pr__cap_mim_m3_1": {"min_side": 1.0},
+    "sky130_fd_pr__cap_mim_m3_1": {"min_side": 1.0, "max_side": 30.0},
 }
 
 
@@ -139,6 +140,7 @@ class Resistor:
     plus: str
     minus: str
     bulk: str
+    segments: int = 1
     multiplier: int = 1
 
     terminals = ("plus", "minus", "bulk")
@@ -149,8 +151,22 @@ class Resistor:
         _snap_sizes(self, ("l",))
         if self.l <= 0:
             _fail(self, "l", f"= {self.l:g} um must be positive")
+        _check_count(self, "segments")
         _check_count(self, "multiplier")
         _check_nets(self, self.terminals)
+
+    @property
+    def segment_names(self):
+        """The name of each segment's own kit instance, in series from plus to minus: the device's name alone
+        for one segment."""
+        if self.segments == 1:
+            return [self.name]
+        return [f"{self.name}_s{index + 1}" for index in range(self.segments)]
+
+    @property
+    def joints(self):
+        """The nets between segments, which the netlist names after the device."""
+        return [f"{self.name}_j{index + 1}" for index in range(self.segments - 1)]
 
     @property
     def w(self):
@@ -165,6 +181,7 @@ class Capacitor:
     l: float
     top: str
     bottom: str
+    units: int = 1
     multiplier: int = 1
 
     terminals = ("top", "bottom")
@@ -173,14 +190,30 @@ class Capacitor:
         _check_name(self)
         _check_model(self, CAPACITOR_MODELS)
         _snap_sizes(self, ("w", "l"))
-        side = CAPACITOR_MODELS[self.model]["min_side"]
+        limits = CAPACITOR_MODELS[self.model]
         for name in ("w", "l"):
-            if getattr(self, name) < side:
-                _fail(self, name, f"= {getattr(self, name):g} um is below the minimum {side:g} um of {self.model}")
+            value = getattr(self, name)
+            if value < limits["min_side"]:
+                _fail(self, name, f"= {value:g} um is below the minimum {limits['min_side']:g} um of {self.model}")
+            if value > limits["max_side"]:
+                _fail(self, name, f"= {value:g} um is above the largest unit side {limits['max_side']:g} um of "
+                                  f"{self.model}; take more units")
+        _check_count(self, "units")
         _check_count(self, "multiplier")
         _check_nets(self, self.terminals)
+
+    @property
+    def unit_names(self):
+        """The name of each unit's own kit instance: the device's name alone for one unit."""
+        if self.units == 1:
+            return [self.name]
+        return [f"{self.name}_u{index + 1}" for index in range(self.units)]
 
 
 def spice_names(device):
     """The names under which a device's kit instances are written, without the leading X."""
-    return device.finger_names if isinstance(device, Mos) else [device.name]
+    if isinstance(device, Mos):
+        return device.finger_names
+    if isinstance(device, Capacitor):
+        return device.unit_names
+    return device.segment_names

@@ -1,9 +1,12 @@
+import math
 from dataclasses import dataclass
+
+from almar.devices import GRID_UM
 
 # Resistance of a straight body is per_um * L + ends, and a MIM capacitor is area * W * L + edge * 2 (W + L).
 # The figures were read from ngspice operating points of the kit's models at each resistor and capacitor
 # corner and temperature of sign-off, and of the crossing cases at 27 C; tests/test_passives.py simulates
-# them again.
+# them again. Those of xhigh_po are for the nominal corner at 27 C alone.
 RESISTOR_FIGURES = {
     "sky130_fd_pr__res_high_po_0p35": {
         ("nominal", 27): (994.93, 963.4),
@@ -13,6 +16,10 @@ RESISTOR_FIGURES = {
         ("low", 125): (900.13, 850.2),
         ("low", 27): (848.00, 837.3),
         ("high", 27): (1132.70, 1087.0),
+    },
+    "sky130_fd_pr__res_xhigh_po_0p35": {
+        # The ends are negative because the model takes 0.0592 um off the drawn length, more than its two heads add.
+        ("nominal", 27): (7376.15, -251.8),
     },
 }
 CAPACITOR_FIGURES = {
@@ -41,6 +48,18 @@ class Passives:
     def resistor_length(self, model, resistance):
         per_um, ends = resistor_figures(model, self.res, self.temperature)
         return (resistance - ends) / per_um
+
+    def series(self, model, resistance, pitch_um, round_up=False):
+        """Segments in series, each of its own body and ends, that give a resistance with a footprint near
+        square at a segment pitch: the count and each body's length, to the 5 nm grid."""
+        body = max(self.resistor_length(model, resistance), 0.0)
+        count = max(1, round((body / pitch_um) ** 0.5))
+        length = self.resistor_length(model, resistance / count)
+        steps = length / GRID_UM
+        steps = math.ceil(steps - 1e-9) if round_up else round(steps)
+        if steps < 1:
+            raise PassiveError(f"{resistance:g} ohm of {model} leaves no body in {count} segments")
+        return count, round(steps * GRID_UM, 3)
 
     def capacitance(self, model, w, l):
         area, edge = capacitor_figures(model, self.cap)

@@ -23,9 +23,12 @@ def device_lines(device):
     if isinstance(device, Mos):
         lines = finger_lines(device)
     elif isinstance(device, Resistor):
-        lines = [f"X{device.name} {device.plus} {device.minus} {device.bulk} {device.model} L={number(device.l)}"]
+        nets = [device.plus] + device.joints + [device.minus]
+        lines = [f"X{name} {low} {high} {device.bulk} {device.model} L={number(device.l)}"
+                 for name, low, high in zip(device.segment_names, nets, nets[1:])]
     elif isinstance(device, Capacitor):
-        lines = [f"X{device.name} {device.top} {device.bottom} {device.model} W={number(device.w)} L={number(device.l)}"]
+        lines = [f"X{name} {device.top} {device.bottom} {device.model} W={number(device.w)} L={number(device.l)}"
+                 for name in device.unit_names]
     else:
         raise TypeError(f"no SPICE line for {device!r}")
     # the kit devices are subcircuits of the kit, where m= is honoured

@@ -1,6 +1,7 @@
 import gdstk
 import pytest
 
+from almar.blocks.amplifier_cells import fold_sources
 from almar.blocks.input_pair import input_pair
 from almar.layout import draw
 from almar.layout.gds import write
@@ -9,6 +10,11 @@ from almar.layout.gds import write
 @pytest.fixture(scope="session")
 def pair_gds(tmp_path_factory):
     return write(draw(input_pair()), tmp_path_factory.mktemp("pair") / "input_pair.gds")
+
+
+@pytest.fixture(scope="session")
+def fold_gds(tmp_path_factory):
+    return write(draw(fold_sources()), tmp_path_factory.mktemp("fold") / "fold_sources.gds")
 
 
 def edited_copy(source, target, edit):

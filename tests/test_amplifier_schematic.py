@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from almar.blocks.amplifier_schematic import amplifier, load_design
-from almar.devices import DescriptionError, Mos
+from almar.devices import DescriptionError, Mos, spice_names
 from almar.spice import netlist
 
 DESIGN = Path(__file__).resolve().parents[1] / "design" / "amplifier.json"
@@ -80,9 +80,9 @@ def test_one_kit_line_per_finger(text, cell, cell_name):
     lines = element_lines(text, cell_name)
     expected = len(target.instances)
     for device in target.devices:
-        pattern = re.compile(rf"X{re.escape(device.name)}(_f\d+)? ")
+        pattern = re.compile(rf"X{re.escape(device.name)}(_[fus]\d+)? ")
         mine = [line for line in lines if pattern.match(line)]
-        fingers = device.fingers if isinstance(device, Mos) else 1
+        fingers = len(spice_names(device))
         assert len(mine) == fingers, device.name
         expected += fingers
         if isinstance(device, Mos):

@@ -453,7 +453,7 @@ def test_slew_matches_the_tail_current_over_the_compensation_capacitance(netlist
     design = json.loads(Path("design/amplifier.json").read_text())
     hot = corner("ss_hot_low")
     capacitor = design["capacitors"]["CC1"]
-    capacitance = hot.passives.capacitance(capacitor["model"], capacitor["w"], capacitor["l"])
+    capacitance = capacitor["units"] * hot.passives.capacitance(capacitor["model"], capacitor["w"], capacitor["l"])
     hand = design["devices"]["MT"]["current_ua"] * 1e-6 / capacitance / 1e6
     result = run(deck("step"), "ss_hot_low", netlist, tmp_path)
     assert not result.voided, result.errors

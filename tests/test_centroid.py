@@ -137,13 +137,20 @@ def test_generator_draws_a_row_at_the_bus_limit(tmp_path):
         assert (buses.bottom - row.bbox().bottom, row.bbox().top - buses.top) == (200, 200)
 
 
-@pytest.mark.parametrize("w", [1.5, 2.195])
+@pytest.mark.parametrize("w", [1.5, 1.795])
 def test_generator_refuses_a_row_too_narrow_for_its_buses(w):
     from almar.blocks.input_pair import input_pair
     from almar.layout import draw
 
-    with pytest.raises(ValueError, match=rf"field w = {w:g} um of M1 .* \(at least 2\.2 um\)"):
+    with pytest.raises(ValueError, match=rf"field w = {w:g} um of M1 .* \(at least 1\.8 um\)"):
         draw(input_pair(w=w))
+
+
+def test_generator_takes_the_narrower_buses_on_a_row_of_1_8_um():
+    from almar.blocks.input_pair import input_pair
+    from almar.layout import draw
+
+    assert draw(input_pair(w=1.8)).top_level()[0].name == "input_pair"
 
 
 def test_area_centroid_against_a_hand_calculation():

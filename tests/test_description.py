@@ -270,3 +270,33 @@ def test_failed_write_leaves_no_partial_file(tmp_path):
     with pytest.raises(OSError, match="disk full"):
         write_atomically(tmp_path / "cell.spice", broken)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_segments_of_a_resistor_run_in_series_from_plus_to_minus():
+    resistor = Resistor("R1", "sky130_fd_pr__res_high_po_0p35", l=2.0, plus="a", minus="b", bulk="vss", segments=3)
+    lines = spice.device_lines(resistor)
+    assert [line.split()[:4] for line in lines] == [["XR1_s1", "a", "R1_j1", "vss"], ["XR1_s2", "R1_j1", "R1_j2", "vss"],
+                                                    ["XR1_s3", "R1_j2", "b", "vss"]]
+    single = Resistor("R1", "sky130_fd_pr__res_high_po_0p35", l=2.0, plus="a", minus="b", bulk="vss")
+    assert spice.device_lines(single) == ["XR1 a b vss sky130_fd_pr__res_high_po_0p35 L=2"]
+
+
+def test_units_of_a_capacitor_are_parallel_kit_instances():
+    capacitor = Capacitor("C1", "sky130_fd_pr__cap_mim_m3_1", w=30.0, l=30.0, top="t", bottom="b", units=2)
+    assert spice.device_lines(capacitor) == ["XC1_u1 t b sky130_fd_pr__cap_mim_m3_1 W=30 L=30",
+                                             "XC1_u2 t b sky130_fd_pr__cap_mim_m3_1 W=30 L=30"]
+
+
+@pytest.mark.parametrize("field", ["w", "l"])
+def test_capacitor_unit_above_the_largest_side_is_refused(field):
+    with pytest.raises(DescriptionError, match=f"field {field} = 30.005 um is above the largest unit side 30 um"):
+        Capacitor("C1", "sky130_fd_pr__cap_mim_m3_1", **{"w": 30.0, "l": 30.0, field: 30.005}, top="a", bottom="b")
+
+
+@pytest.mark.parametrize("device", ["resistor", "capacitor"])
+def test_count_of_segments_or_units_below_one_is_refused(device):
+    with pytest.raises(DescriptionError, match="must be a whole number of at least 1"):
+        if device == "resistor":
+            Resistor("R1", "sky130_fd_pr__res_high_po_0p35", l=2.0, plus="a", minus="b", bulk="vss", segments=0)
+        else:
+            Capacitor("C1", "sky130_fd_pr__cap_mim_m3_1", w=2.0, l=2.0, top="a", bottom="b", units=0)

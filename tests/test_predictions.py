@@ -232,7 +232,7 @@ def test_input_pair_gm_at_tt(found):
 def test_unity_gain_frequency_at_tt(found, tmp_path):
     side = load_design(DESIGN)["capacitors"]["CC1"]
     # MIM area about 2 fF/um2 and perimeter about 0.15 fF/um
-    cc = 2.0e-15 * side["w"] * side["l"] + 0.15e-15 * 2 * (side["w"] + side["l"])
+    cc = side["units"] * (2.0e-15 * side["w"] * side["l"] + 0.15e-15 * 2 * (side["w"] + side["l"]))
     assert 1.9e-12 < cc < 2.1e-12
     gm1 = found["tt"][2]["M1"].gm
     assert 300e-6 < gm1 < 350e-6

@@ -265,3 +265,60 @@ def test_device_placed_beside_the_ring_fails(pair_gds, tmp_path):
     assert not report.passed
     assert (report.checked, len(report.failures)) == (21, 1)
     assert "NMOS gate" in report.text() and "outside a closed p+ tap ring" in report.text()
+
+
+# the fold sources, a PMOS group in an n+ ring on its n-well
+
+def test_built_pmos_group_passes(fold_gds):
+    report = check_file(fold_gds)
+    assert report.passed, report.text()
+    assert report.checked == 20
+
+
+def test_pmos_group_with_a_gap_of_one_grid_step_fails(fold_gds, tmp_path):
+    report = check_file(edited_copy(fold_gds, tmp_path / "gap.gds", cut_left_side(0.005)))
+    assert not report.passed
+    assert len(report.failures) == 20
+    assert "PMOS gate" in report.text() and "outside a closed n+ tap ring" in report.text()
+
+
+def split_well(gap):
+    def split(cell):
+        left, bottom, right, top = ring_box(cell)
+        inner = (left + 0.5, bottom + 0.5, right - 0.5, top - 0.5)
+        device_well = gdstk.rectangle((inner[0] + 0.1, inner[1] + 0.1), (inner[2] - 0.1, inner[3] - 0.1))
+        ring_well = band(((left - 0.4, bottom - 0.4), (right + 0.4, top + 0.4)),
+                         ((inner[0] + 0.1 - gap, inner[1] + 0.1 - gap), (inner[2] - 0.1 + gap, inner[3] - 0.1 + gap)),
+                         layers.NWELL)
+        replace_layer(cell, layers.NWELL, [device_well, ring_well])
+    return split
+
+
+def test_pmos_group_whose_ring_sits_on_a_well_one_grid_step_away_fails(fold_gds, tmp_path):
+    report = check_file(edited_copy(fold_gds, tmp_path / "two_wells.gds", split_well(0.005)))
+    assert not report.passed
+    assert len(report.failures) == 20
+    assert "outside a closed n+ tap ring" in report.text()
+
+
+def test_pmos_group_whose_two_wells_touch_passes(fold_gds, tmp_path):
+    report = check_file(edited_copy(fold_gds, tmp_path / "touching_wells.gds", split_well(0.0)))
+    assert report.passed, report.text()
+
+
+def test_pmos_group_in_a_p_ring_fails(fold_gds, tmp_path):
+    def swap_ring_implant(cell):
+        for polygon in on_layer(cell, layers.NSDM):
+            polygon.layer, polygon.datatype = layers.PSDM
+
+    report = check_file(edited_copy(fold_gds, tmp_path / "p_ring.gds", swap_ring_implant))
+    assert not report.passed
+    assert len(report.failures) == 20
+    assert "PMOS gate" in report.text() and "closed n+ tap ring" in report.text()
+
+
+def test_pmos_group_well_without_a_ring_fails(fold_gds, tmp_path):
+    report = check_file(edited_copy(fold_gds, tmp_path / "no_ring.gds", lambda cell: replace_layer(cell, layers.TAP, [])))
+    assert not report.passed
+    assert len(report.failures) == 20
+    assert "PMOS gate" in report.text() and "outside a closed n+ tap ring" in report.text()

@@ -79,7 +79,7 @@ def test_sizing_meets_every_relation(sizing):
 
 @pytest.mark.parametrize("corner", SIGNOFF)
 def test_short_gcp_resistor_starves_m3(sizing, tables, corner):
-    resistors = dict(sizing.resistors, RP={"model": amplifier.HIGH_PO, "l": 29.0})
+    resistors = dict(sizing.resistors, RP={"model": amplifier.HIGH_PO, "l": 29.0, "segments": 1})
     settings = corner_of(corner)
     nodes, points, found = checks_at(tables, settings, sizing.sizes, resistors, sizing.capacitors)
     failing = check_of(found, "headroom M3")
@@ -97,7 +97,7 @@ def test_short_gcp_resistor_starves_m3(sizing, tables, corner):
 
 @pytest.mark.parametrize("corner", SIGNOFF)
 def test_a_far_too_short_gcp_resistor_names_m3_rather_than_a_table_axis(sizing, tables, corner):
-    resistors = dict(sizing.resistors, RP={"model": amplifier.HIGH_PO, "l": 14.0})
+    resistors = dict(sizing.resistors, RP={"model": amplifier.HIGH_PO, "l": 14.0, "segments": 1})
     with pytest.raises(RelationError, match=f"relation headroom M3 fails at {corner}: margin -"):
         checks_at(tables, corner_of(corner), sizing.sizes, resistors, sizing.capacitors)
 

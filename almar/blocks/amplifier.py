@@ -6,11 +6,12 @@ from pathlib import Path
 
 from almar import relations
 from almar.blocks.amplifier_schematic import TRANSISTORS
-from almar.devices import snap
+from almar.devices import CAPACITOR_MODELS, snap
 from almar.files import write_atomically
 from almar.gmid import grid
 from almar.gmid.headroom import diode_point
 from almar.gmid.lookup import TableError, lookup, open_table
+from almar.layout.resistor import PITCH as SEGMENT_PITCH
 from almar.passives import NOMINAL, Passives
 
 GENERATOR = "make sizing (python -m almar sizing amplifier); do not edit by hand"
@@ -82,6 +83,7 @@ GCN_LENGTHS = tuple(round(1.0 + 0.25 * step, 2) for step in range(29))
 GCN_FINGERS = (2.0, 5.0)
 GCP_MARGIN_V = 0.05
 GCP_RANGE_UM = (8.0, 110.0)
+GCP_STEP_OHMS = 1.0
 
 
 # a node that the estimate brings this close to a rail leaves its device out of saturation and off the tables
@@ -209,7 +211,7 @@ def operating_point(tables, corner, sizes, resistors):
 
     points["MB3"] = diode(tables, corner, sizes, "MB3")
     nodes["g3"] = vdd - points["MB3"].vgs
-    nodes["gcp"] = nodes["g3"] - IB * corner.passives.resistance(resistors["RP"]["model"], resistors["RP"]["l"])
+    nodes["gcp"] = nodes["g3"] - IB * resistance(corner.passives, resistors["RP"])
 
     points["M11"] = mos(tables, corner, sizes, "M11", VOCM, 0.0)
     nodes["o1"] = points["M11"].vgs
@@ -289,7 +291,7 @@ def checks_at(tables, corner, sizes, resistors, capacitors):
                                         margin=relations.SATURATION_MARGIN_V))
     found.append(relations.replica_tracking(corner.name, vdd - nodes["rd"], vdd - nodes["f1"]))
 
-    cc = corner.passives.capacitance(MIM, capacitors["CC1"]["w"], capacitors["CC1"]["l"])
+    cc = capacitance(corner.passives, capacitors["CC1"])
     omega_u = relations.unity_gain_frequency(points["M1"].gm, cc)
     omega_cm = relations.cm_crossover(points["M15"].gm, cc)
     found.append(relations.cm_crossover_check(corner.name, omega_cm, omega_u))
@@ -300,10 +302,10 @@ def checks_at(tables, corner, sizes, resistors, capacitors):
 def loop_figures(corner, points, resistors, capacitors, rz_short=False, cc_scale=1.0):
     """omega_u, DC gain and phase margin of the differential loop from the relations."""
     passives = corner.passives
-    cc = cc_scale * passives.capacitance(MIM, capacitors["CC1"]["w"], capacitors["CC1"]["l"])
-    cs = passives.capacitance(MIM, capacitors["CS1"]["w"], capacitors["CS1"]["l"])
-    rz = 1e-3 if rz_short else passives.resistance(resistors["RZ1"]["model"], resistors["RZ1"]["l"])
-    rs = passives.resistance(resistors["RS1"]["model"], resistors["RS1"]["l"])
+    cc = cc_scale * capacitance(passives, capacitors["CC1"])
+    cs = capacitance(passives, capacitors["CS1"])
+    rz = 1e-3 if rz_short else resistance(passives, resistors["RZ1"])
+    rs = resistance(passives, resistors["RS1"])
     m1, m3, m5, m7, m9, m11, m13 = (points[name] for name in ("M1", "M3", "M5", "M7", "M9", "M11", "M13"))
     r_o1 = relations.first_stage_resistance(m7.gm, 1 / m7.gds, 1 / m9.gds, m5.gm, 1 / m5.gds, 1 / m3.gds,
                                             1 / m1.gds)
@@ -374,47 +376,70 @@ def fold_headroom(tables, corner, sizes, resistors):
     vdd = corner.vdd
     o1 = mos(tables, corner, sizes, "M11", VOCM, 0.0).vgs
     g3 = vdd - diode(tables, corner, sizes, "MB3").vgs
-    gcp = g3 - IB * corner.passives.resistance(resistors["RP"]["model"], resistors["RP"]["l"])
+    gcp = g3 - IB * resistance(corner.passives, resistors["RP"])
     f1 = fold_node(tables, corner, sizes, gcp, o1)
     m3 = mos(tables, corner, sizes, "M3", vdd - f1, 0.0)
     return relations.headroom(corner.name, "M3", vdd - f1, m3.vdsat).margin
 
 
 def choose_gcp_resistor(tables, corners, sizes, resistors):
-    """The shortest RP, to the 5 nm grid, that leaves M3 GCP_MARGIN_V beyond its headroom at every corner."""
-    def least(length):
-        trial = dict(resistors, RP={"model": HIGH_PO, "l": snap(length)})
+    """The least RP, in segments to the 5 nm grid, that leaves M3 GCP_MARGIN_V beyond its headroom at every
+    corner."""
+    def least(value):
+        trial = dict(resistors, RP=series_resistor(value, round_up=True))
         try:
             return min(fold_headroom(tables, corner, sizes, trial) for corner in corners)
         except (TableError, SizingError, relations.RelationError):
             return -math.inf
 
-    low, high = GCP_RANGE_UM
+    low, high = (NOMINAL.resistance(HIGH_PO, length) for length in GCP_RANGE_UM)
     if least(high) < GCP_MARGIN_V:
-        raise SizingError(f"no gcp resistor up to {high:g} um gives M3 its headroom at every corner")
-    while high - low > 0.005:
+        raise SizingError(f"no gcp resistor up to {GCP_RANGE_UM[1]:g} um gives M3 its headroom at every corner")
+    while high - low > GCP_STEP_OHMS:
         middle = (low + high) / 2
         if least(middle) >= GCP_MARGIN_V:
             high = middle
         else:
             low = middle
-    return {"model": HIGH_PO, "l": snap(high + 0.0049)}
+    return series_resistor(high, round_up=True)
+
+
+def resistance(passives, entry):
+    return entry["segments"] * passives.resistance(entry["model"], entry["l"])
+
+
+def series_resistor(value, round_up=False):
+    count, length = NOMINAL.series(HIGH_PO, value, SEGMENT_PITCH / 1000, round_up)
+    return {"model": HIGH_PO, "l": length, "segments": count}
+
+
+def capacitance(passives, entry):
+    return entry["units"] * passives.capacitance(entry["model"], entry["w"], entry["l"])
+
+
+def mim_array(value):
+    """The fewest square units, in a square array, whose side stays within the kit's largest unit."""
+    largest = CAPACITOR_MODELS[MIM]["max_side"]
+    across = 1
+    while NOMINAL.square_side(MIM, value / across ** 2) > largest:
+        across += 1
+    side = snap(NOMINAL.square_side(MIM, value / across ** 2))
+    return {"model": MIM, "w": side, "l": side, "units": across ** 2}
 
 
 def passive_sizes(tables, sizes):
     corner = Corner("tt", "tt", NOMINAL_VDD, 27.0, NOMINAL)
     m11 = mos(tables, corner, sizes, "M11", VOCM, 0.0)
-    side_cc = snap(NOMINAL.square_side(MIM, MILLER_F))
-    side_cs = snap(NOMINAL.square_side(MIM, DETECTOR_F))
-    cs = NOMINAL.capacitance(MIM, side_cs, side_cs)
-    cc = NOMINAL.capacitance(MIM, side_cc, side_cc)
+    miller = mim_array(MILLER_F)
+    detector = mim_array(DETECTOR_F)
+    cs = capacitance(NOMINAL, detector)
+    cc = capacitance(NOMINAL, miller)
     rz = relations.nulling_resistor(m11.gm, cc, LOAD_F, cs, m11.cgd)
-    rs_length = snap(NOMINAL.resistor_length(HIGH_PO, DETECTOR_OHMS))
-    rz_length = snap(NOMINAL.resistor_length(HIGH_PO, rz))
-    resistors = {"RZ1": {"model": HIGH_PO, "l": rz_length}, "RZ2": {"model": HIGH_PO, "l": rz_length},
-                 "RS1": {"model": HIGH_PO, "l": rs_length}, "RS2": {"model": HIGH_PO, "l": rs_length}}
-    capacitors = {"CC1": {"model": MIM, "w": side_cc, "l": side_cc}, "CC2": {"model": MIM, "w": side_cc, "l": side_cc},
-                  "CS1": {"model": MIM, "w": side_cs, "l": side_cs}, "CS2": {"model": MIM, "w": side_cs, "l": side_cs}}
+    nulling = series_resistor(rz)
+    detector_resistor = series_resistor(DETECTOR_OHMS)
+    resistors = {"RZ1": dict(nulling), "RZ2": dict(nulling), "RS1": dict(detector_resistor),
+                 "RS2": dict(detector_resistor)}
+    capacitors = {"CC1": dict(miller), "CC2": dict(miller), "CS1": dict(detector), "CS2": dict(detector)}
     return resistors, capacitors
 
 
@@ -506,9 +531,9 @@ def report(sizing):
     diode_size = sizing.sizes["MB8"]
     lines.append(f"gcn diode MB8: {diode_size['w']:g}/{diode_size['l']:g} um at {IB * 1e6:g} uA")
     for name, entry in sizing.resistors.items():
-        lines.append(f"{name}: {entry['model']} L {entry['l']:g} um")
+        lines.append(f"{name}: {entry['model']} {entry['segments']} of L {entry['l']:g} um")
     for name, entry in sizing.capacitors.items():
-        lines.append(f"{name}: {entry['model']} {entry['w']:g} x {entry['l']:g} um")
+        lines.append(f"{name}: {entry['model']} {entry['units']} of {entry['w']:g} x {entry['l']:g} um")
     least = {}
     for check in sizing.checks():
         if check.relation not in least or check.margin < least[check.relation].margin:

@@ -129,11 +129,13 @@ def amplifier(design=None):
         size = size_of(design, "devices", name, ("w", "l", "fingers"))
         devices.append(transistor(name, polarity, drain, gate, source, size))
     for name, (plus, minus) in RESISTORS.items():
-        size = size_of(design, "resistors", name, ("model", "l"))
-        devices.append(Resistor(name, size["model"], l=size["l"], plus=plus, minus=minus, bulk="vss"))
+        size = size_of(design, "resistors", name, ("model", "l", "segments"))
+        devices.append(Resistor(name, size["model"], l=size["l"], plus=plus, minus=minus, bulk="vss",
+                                segments=size["segments"]))
     for name, (top, bottom) in CAPACITORS.items():
-        size = size_of(design, "capacitors", name, ("model", "w", "l"))
-        devices.append(Capacitor(name, size["model"], w=size["w"], l=size["l"], top=top, bottom=bottom))
+        size = size_of(design, "capacitors", name, ("model", "w", "l", "units"))
+        devices.append(Capacitor(name, size["model"], w=size["w"], l=size["l"], top=top, bottom=bottom,
+                                 units=size["units"]))
     for name, (polarity, drain, gate, source) in POWER_DOWN.items():
         devices.append(transistor(name, polarity, drain, gate, source, SWITCH))
 

@@ -1,9 +1,21 @@
+from almar.devices import Capacitor, Mos, Resistor
 from almar.layout import gds
 
 
-def draw(cell):
+def generator(cell):
+    kinds = {type(device) for device in cell.devices}
     if cell.name == "input_pair":
-        from almar.layout.input_pair import draw as draw_input_pair
+        from almar.layout.input_pair import draw
+    elif kinds == {Mos}:
+        from almar.layout.mos_group import draw
+    elif kinds == {Capacitor}:
+        from almar.layout.capacitor import draw
+    elif kinds == {Resistor}:
+        from almar.layout.resistor import draw
+    else:
+        raise ValueError(f"no layout generator for cell {cell.name}")
+    return draw
 
-        return gds.library(draw_input_pair(cell))
-    raise ValueError(f"no layout generator for cell {cell.name}")
+
+def draw(cell):
+    return gds.library(generator(cell)(cell))
