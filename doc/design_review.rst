@@ -348,10 +348,43 @@ These findings come from a probe of the lookup at 200 random off-grid points, 80
      - A test with a case just past each limit, or a stimulus of known sense, was written for each. The prediction values now refuse a non-finite figure when read, and a killed ``signoff validate`` gives its exit status.
      - Each change was applied again to a clean clone of 2fd06cb and failed the tests written for it.
 
+Findings of the layout primitives
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R54
+     - The sense resistor RS1 of 200.05 um drawn as 16 segments of 11.595 um failed LVS against the schematic's single resistor, with L = 185.52 um in the layout against 200.05 um. Sign-off sums the lengths of series segments, while each segment must be shorter than L / 16 for the 16 ends to keep 200 kOhm.
+     - High
+     - A resistor's description carries its segments, each of the segment's L, and the netlist writes them in series. Sizing chooses the count for a near-square footprint and the length for the value at tt, RP by the same search for 50 mV beyond the headroom of M3.
+     - ``sense_resistor`` in ``signoff run``, 16 devices matched, and ``tests/test_resistor_layout.py``.
+   * - R55
+     - CC1 of 31.475 um a side was larger than the 30 um unit that Magic's device generator draws.
+     - Medium
+     - A capacitor's description carries square units in parallel. Sizing takes the fewest units in a square array that keep the side within 30 um, four of 15.66 um for CC1, and the description refuses a larger unit.
+     - ``test_capacitor_unit_above_the_largest_side_is_refused`` and ``miller_cap`` in ``signoff run``.
+   * - R56
+     - With a full met4 pad over each MIM unit, Magic's extraction added 91.2 fF between the plates of the Miller capacitor and 11.1 fF across the sense capacitor, 4.6 % and 4.4 % over their values.
+     - Medium
+     - Each top plate is reached by one bar of via3 along its upper edge, and the rows are joined beyond the bottom plate. The extracted values are 0.54 % and 0.58 % over.
+     - ``make passive-values``, with a limit of 2 %, and ``tests/test_passive_values.py``.
+   * - R57
+     - The fault ``rz_short`` removes RZ1 and RZ2, and its build ``make netlists`` then stopped on the nulling resistor's cell, which sign-off counts as no catch.
+     - High
+     - The fault builds only the amplifier's netlist, which is all that its phase margin row reads.
+     - ``[[fault]] rz_short`` in ``signoff run``.
+
 Cell checks
 -----------
 
-The input pair is held to two measurements of ALMAR's own. The ring check reads the GDS and fails when a MOS gate lies outside a closed tap ring of its type. The centroid measurement traces each gate's poly to its labelled net and requires the area-weighted gate centroids of M1 and M2 to coincide within 5 nm.
+The input pair and the fold sources are held to measurements of ALMAR's own. The ring check reads the GDS and fails when a MOS gate lies outside a closed tap ring of its type. The centroid measurement traces each gate's poly to its labelled net and requires the area-weighted gate centroids of M1 and M2 to coincide within 5 nm.
 
 .. list-table::
    :header-rows: 1
@@ -383,6 +416,12 @@ The input pair is held to two measurements of ALMAR's own. The ring check reads 
    * - Gates left floating, an input net in two labelled pieces, both input labels on one net, a garbled GDS
      - the centroid measurement fails
      - ``tests/test_centroid.py``
-   * - The ring left out of the generator
-     - ``make ring-check`` fails
+   * - The fold sources as built, and with their n-well split where the two wells touch
+     - ring check passes
+     - ``tests/test_rings.py``
+   * - The fold sources with a one-grid-step gap in their n+ ring, the ring on a well one grid step away from the devices' well, the ring's implant made p+, the ring removed from the well
+     - ring check fails
+     - ``tests/test_rings.py``
+   * - The NMOS groups' ring left out of the generator
+     - ``make ring-check`` fails on the input pair
      - ``[[fault]] ring_removed`` in ``signoff run``

@@ -11,7 +11,7 @@ The first block is the two-stage fully differential amplifier of the reference d
 | Command | Does |
 |---|---|
 | `make` | builds the gm/ID tables, the sizing result `build/design/amplifier.json`, every netlist `build/spice/<cell>.spice`, every layout `build/gds/<cell>.gds`, and the device predictions |
-| `make check` | builds the tables, runs the unit tests, the ring check, the device predictions, `signoff run signoff/amplifier.toml` and the block predictions, in that order |
+| `make check` | builds the tables, runs the unit tests, the ring check, the device predictions, `signoff run signoff/amplifier.toml`, the block predictions and the passive values, in that order |
 | `make sizing` | sizes the amplifier from the tables and writes `build/design/amplifier.json` |
 | `make predictions` | puts the tables' I_D and gm of every sized device beside ngspice's operating point at the five corners |
 | `make predictions-after` | puts the relations' unity-gain frequency and phase margin beside sign-off's figures at the five corners |
@@ -19,7 +19,9 @@ The first block is the two-stage fully differential amplifier of the reference d
 | `make accuracy` | compares table lookups with single devices simulated in ngspice at a fixed gate voltage |
 | `make bench-lookup` | compares the lookup with ngspice at the 100 off-grid cases and prints the median, 90th percentile and worst error of each quantity |
 | `make bench-tables` | times one table, all 30 tables and the lookup, and gives the size of the tables |
-| `make ring-check` | checks that every MOS gate in the built GDS lies inside a closed tap ring of its type |
+| `make ring-check` | checks that every MOS gate in the built GDS of the MOS groups lies inside a closed tap ring of its type |
+| `make passive-values` | compares each passive cell's value in sign-off's extraction at tt with the value that its description asks |
+| `make second-sizes` | builds a second size of each layout primitive and runs sign-off's drc, lvs and pex on them and the value comparison, outside CI |
 | `make extracted-currents` | simulates the input pair's schematic and Magic's extraction of it side by side at the five corners |
 | `make crossings` | runs sign-off's ten benches with `signoff sim` at the five corners over temperature and supply and at twelve crossings of the corner ranges, outside CI, and writes the document Corner crossings |
 | `make montecarlo` | runs the op bench over 500 mismatch samples at tt and 40 at ss_hot_low and fs_hot_high, and the psrr and cmrr benches over 40 at those two corners, outside CI, and writes the document Mismatch samples |
@@ -43,6 +45,8 @@ Each finger carries the drain and source areas and perimeters of the diffusion s
 | ff, -40 C | 74.0133 | 74.0133 | 0.000 pA | 78.0233 |
 | sf, -40 C | 112.1978 | 112.1978 | 0.000 pA | 117.4001 |
 | fs, 125 C | 79.3229 | 79.3229 | 0.000 pA | 86.8075 |
+
+A capacitor of several units is written as `XCC1_u1` to `XCC1_uN` in parallel, each of the unit's W and L, and a resistor of several segments as `XRS1_s1` to `XRS1_sN` in series from `plus` to `minus` through the nets `RS1_j1` to `RS1_jN-1`, each of the segment's L. The layout draws the same units and segments, so LVS compares like with like, and each segment carries its own end resistance in simulation as in Magic's extraction. A MIM unit is at most 30 um a side, the largest that Magic's device generator draws.
 
 Names that SPICE would misread are refused: a name that is not a letter or underscore followed by letters, digits or underscores, two ports, nets or devices that differ only in case, a cell named in the kit's `sky130_fd_` namespace, and two different cells of one name. A netlist or GDS written to a folder is refused, and a failed write leaves no file.
 
@@ -194,13 +198,13 @@ Each sized device is then evaluated at the 15 table points (at 3.3 V and nominal
 
 | Part | Model | Size | Value at tt |
 |---|---|---|---|
-| CC1, CC2 | cap_mim_m3_1 | 31.475 x 31.475 um | 2.0 pF |
-| CS1, CS2 | cap_mim_m3_1 | 11.03 x 11.03 um | 250 fF |
-| RZ1, RZ2 | res_high_po_0p35 | L 1.625 um | 2.58 kOhm |
-| RS1, RS2 | res_high_po_0p35 | L 200.05 um | 200 kOhm |
-| RP | res_high_po_0p35 | L 96.09 um | 96.6 kOhm |
+| CC1, CC2 | cap_mim_m3_1 | 4 units of 15.66 x 15.66 um | 2.0 pF |
+| CS1, CS2 | cap_mim_m3_1 | 1 unit of 11.03 x 11.03 um | 250 fF |
+| RZ1, RZ2 | res_high_po_0p35 | 1 segment of L 1.625 um | 2.58 kOhm |
+| RS1, RS2 | res_high_po_0p35 | 16 segments of L 11.595 um | 200 kOhm |
+| RP | res_high_po_0p35 | 11 segments of L 7.88 um | 96.8 kOhm |
 
-RZ puts the nulling zero on the output pole at tt. The gcn diode is the one, of fingers of 2 and 5 um and L from 1 to 8 um, that leaves M9 the most headroom while M7 stays 50 mV clear of saturation at all 20 points. RP is the shortest resistor that leaves M3 50 mV beyond its headroom rule at all 20 points. The least margins of the relations were these.
+A capacitor takes the fewest units, in a square array, whose side stays within 30 um, and the unit side that gives the value at tt. A resistor takes about the square root of its length over the 0.83 um segment pitch as its count of segments, for a near-square footprint, and the segment length that gives the value at tt with every segment's ends counted. RZ puts the nulling zero on the output pole at tt. The gcn diode is the one, of fingers of 2 and 5 um and L from 1 to 8 um, that leaves M9 the most headroom while M7 stays 50 mV clear of saturation at all 20 points. RP is the least resistor, in segments, that leaves M3 50 mV beyond its headroom rule at all 20 points. The least margins of the relations were these.
 
 | Relation | Least margin | Where |
 |---|---|---|
@@ -269,7 +273,7 @@ A voltage-only break of the common-mode loop at tt, driving `cmg` through 1 F wi
 
 ### Results on the schematic
 
-`make signoff` on 2026-12-25 at commit 2cbff14, pinned to 2 cores, ran the ten benches at the five corners, and the op, psrr and cmrr benches over 40 mismatch samples at tt, on the schematic. Every binding row was met, and the stretch row psrr_common_mode missed at ss_hot_low and fs_hot_high. The table gives each row's worst figure, its corner and its margin.
+`make signoff` on 2026-12-25, on the tree of the commit that split CC1 and CC2 into units and the resistors into segments, pinned to 4 cores, ran the ten benches at the five corners, and the op, psrr and cmrr benches over 40 mismatch samples at tt, on the schematic. Every binding row was met, and the stretch row psrr_common_mode missed at ss_hot_low and fs_hot_high. The table gives each row's worst figure, its corner and its margin.
 
 | Row | Kind | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|---|
@@ -277,40 +281,40 @@ A voltage-only break of the common-mode loop at tt, driving `cmg` through 1 F wi
 | output_cm_error | binding | -20 to 20 mV | -5.76 mV | ss_hot_low | 14.2 mV |
 | output_cm_error_mismatch | binding | -20 to 20 mV, every sample | -15.09 mV | tt, sample 34 | 4.9 mV |
 | dc_gain | binding | at least 60 dB | 107.9 dB | ss_hot_low | 47.9 dB |
-| unity_gain_frequency | binding | at least 10 MHz | 16.36 MHz | fs_hot_high | 6.36 MHz |
-| phase_margin | binding | at least 55 deg | 77.0 deg | fs_hot_high | 22.0 deg |
-| cm_phase_margin | binding | at least 45 deg | 60.5 deg | ff_cold_high | 15.5 deg |
+| unity_gain_frequency | binding | at least 10 MHz | 16.28 MHz | fs_hot_high | 6.28 MHz |
+| phase_margin | binding | at least 55 deg | 77.2 deg | fs_hot_high | 22.2 deg |
+| cm_phase_margin | binding | at least 45 deg | 60.3 deg | ff_cold_high | 15.3 deg |
 | wake_settling | binding | at most 3 us | 0.342 us | ss_hot_low | 2.66 us |
 | powerdown_current | stretch | at most 50 nA | 1.32 nA | fs_hot_high | 48.7 nA |
-| step_settling | stretch | at most 200 ns | 46.3 ns | ss_hot_low | 153.7 ns |
+| step_settling | stretch | at most 200 ns | 46.7 ns | ss_hot_low | 153.3 ns |
 | psrr_differential | stretch | at least 50 dB, every sample | 74.6 dB | tt, sample 29 | 24.6 dB |
 | cmrr | stretch | at least 50 dB, every sample | 72.3 dB | tt, sample 29 | 22.3 dB |
-| offset_sigma | stretch | sigma at most 3 mV | 2.43 mV | tt, 40 samples | 0.57 mV |
-| cm_step_settling | stretch | at most 200 ns | 190.8 ns | ss_hot_low | 9.2 ns |
-| slew_rate | stretch | at least 10 V/us | 16.10 V/us | fs_hot_high | 6.10 V/us |
+| offset_sigma | stretch | sigma at most 3 mV | 2.24 mV | tt, 40 samples | 0.76 mV |
+| cm_step_settling | stretch | at most 200 ns | 191.3 ns | ss_hot_low | 8.7 ns |
+| slew_rate | stretch | at least 10 V/us | 16.02 V/us | fs_hot_high | 6.02 V/us |
 | psrr_common_mode | stretch | at least 35 dB | 32.53 dB | fs_hot_high | -2.47 dB, missed |
 | noise_1khz | stretch | printed | 233.2 to 297.9 nV/rtHz | | |
 | noise_total | stretch | printed | 31.0 to 41.7 uVrms | | |
 
-Every binding row stays open in `signoff/pending` until the layout is extracted. The figures moved little when RS1, RS2 and RP changed to `res_high_po` and the benches' input common mode was tied to `vocm`. The common-mode step slowed most, from 174.5 to 190.8 ns at ss_hot_low, because the detector resistors are now 200 um long and load `avg` with their body capacitance. A copy of the common-mode step bench with the plain buffer and the old node sets gave 189.4 ns on the new netlist, so the bench's input common mode is not the cause. This is the narrowest stretch margin.
+Every binding row stays open in `signoff/pending` until the layout is extracted. The figures moved little when RS1, RS2 and RP changed to `res_high_po` and the benches' input common mode was tied to `vocm`. The common-mode step slowed most, from 174.5 to 190.8 ns at ss_hot_low, because the detector resistors are now 200 um long and load `avg` with their body capacitance. A copy of the common-mode step bench with the plain buffer and the old node sets gave 189.4 ns on the new netlist, so the bench's input common mode is not the cause. This is the narrowest stretch margin. Splitting CC1 and CC2 into four units and RS1, RS2 and RP into segments moved the figures by less than 1 %, apart from offset_sigma, which fell from 2.43 to 2.24 mV. The netlist now holds more kit instances, each drawing its own mismatch, so the 40 samples are not the former draws. This was not traced further.
 
 In power-down the feeding mirror's output sits a few mV under `vdd` in triode and carries 3 pA to 0.23 nA of `idd_na`, the leakage of the open switch MS. The rest is the leakage of the block's own devices, and the total grows to 1.23 nA at ss_hot_low and 1.32 nA at fs_hot_high. The noise at 1 kHz lies far above the input pair's thermal noise, about 12 nV/rtHz by hand at tt, and is flicker noise of the thick-oxide devices. `make switch-noise` on 2026-12-25 on a230fb2 printed 5.0e-14 nV/rtHz and 2.6e-14 uVrms for the series switch at tt. The switch sits in series with the mirror's high output resistance, so its noise current circulates through its own channel and hardly reaches `gbn`.
 
 | Corner | Supply (uA) | Output common mode (mV) | Gain (dB) | Unity gain (MHz) | Phase margin (deg) | Common-mode margin (deg) |
 |---|---|---|---|---|---|---|
 | tt | 327.4 | -2.55 | 114.8 | 25.09 | 85.7 | 63.9 |
-| ss_hot_low | 328.2 | -5.76 | 107.9 | 16.85 | 83.7 | 66.7 |
-| ff_cold_high | 332.2 | -0.93 | 118.1 | 36.74 | 86.3 | 60.5 |
-| sf_cold_low | 322.4 | -2.93 | 117.5 | 40.93 | 94.3 | 65.1 |
-| fs_hot_high | 333.2 | -2.42 | 109.0 | 16.36 | 77.0 | 62.9 |
+| ss_hot_low | 328.2 | -5.76 | 107.9 | 16.77 | 83.9 | 66.8 |
+| ff_cold_high | 332.2 | -0.93 | 118.1 | 36.93 | 86.1 | 60.3 |
+| sf_cold_low | 322.4 | -2.93 | 117.5 | 41.11 | 94.1 | 64.9 |
+| fs_hot_high | 333.2 | -2.42 | 109.0 | 16.28 | 77.2 | 63.0 |
 
 | Corner | Wake-up (us) | Power-down (nA) | Step settling (ns) | Slew (V/us) | Common-mode step (ns) | Supply rejection, common mode (dB) | Noise at 1 kHz (nV/rtHz) | Noise, 1 Hz to 1 MHz (uVrms) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.329 | 0.21 | 36.1 | 19.77 | 141.6 | 38.3 | 261.7 | 35.5 |
-| ss_hot_low | 0.342 | 1.23 | 46.3 | 16.37 | 190.8 | 32.6 | 293.1 | 41.3 |
-| ff_cold_high | 0.312 | 0.21 | 28.1 | 23.62 | 106.4 | 42.6 | 236.9 | 31.4 |
-| sf_cold_low | 0.331 | 0.17 | 31.7 | 29.18 | 135.3 | 42.1 | 233.2 | 31.0 |
-| fs_hot_high | 0.330 | 1.32 | 40.7 | 16.10 | 148.0 | 32.5 | 297.9 | 41.7 |
+| tt | 0.329 | 0.21 | 36.1 | 19.78 | 141.8 | 38.3 | 261.7 | 35.5 |
+| ss_hot_low | 0.343 | 1.23 | 46.7 | 16.29 | 191.3 | 32.6 | 293.1 | 41.3 |
+| ff_cold_high | 0.311 | 0.21 | 27.8 | 23.68 | 106.6 | 42.6 | 236.9 | 31.4 |
+| sf_cold_low | 0.331 | 0.17 | 31.5 | 29.23 | 135.3 | 42.1 | 233.2 | 31.0 |
+| fs_hot_high | 0.331 | 1.32 | 41.1 | 16.02 | 148.9 | 32.5 | 297.9 | 41.7 |
 
 The supply rejection is the worse rail's. The reference branch carried 10.0 uA at every corner, awake and asleep. The table below comes from the `signoff sim` runs of a230fb2 with the repaired benches, before the resistors changed.
 
@@ -394,6 +398,56 @@ The compensation faults are planted in both halves, because the differential loo
 
 The device currents run up to 5 % above the design current where a copy works at a larger V_DS than its reference, such as M13 at V_SD = 1.98 V against MB2 at 0.68 V at fs_hot_high.
 
+## Layout primitives
+
+Every device of the amplifier is drawn by one of three generators in `almar/layout/`, from the same description that writes its netlist. Each primitive is signed off alone as a `[[cell]]` of `signoff/amplifier.toml` at the size that the amplifier uses, against a schematic written by `python -m almar netlist CELL`.
+
+| Generator | Draws |
+|---|---|
+| `mos_group.py` | two matched thick-oxide devices of one size, interleaved ABBA over BAAB in two rows with one dummy finger at each end of each row, drains and shared source on met1 strips joined by met2 buses, gates on poly and li bands, and pins on met3 straps. An NMOS group sits in a p+ ring with hvntm over its diffusion, a PMOS group in an n-well under an n+ ring. Dummies are tied to the bulk on li. A shared gate takes one band between the rows |
+| `capacitor.py` | the units of a `cap_mim_m3_1` in a square array, on one met3 bottom plate that encloses each unit by 0.2 um, 1.2 um apart. Each top plate is reached by one row of via3 under a 0.5 um met4 bar along its upper edge, the bars of a row are joined on met4 and the rows by a met4 spine beyond the plate. The top plate is labelled on met4 and the bottom plate on met3 |
+| `resistor.py` | the segments of a `res_high_po_0p35` or `res_xhigh_po_0p35` as straight poly bodies of 0.35 um at a pitch of 0.83 um, each with a 0.19 x 2.0 um licon head at each end, joined in series on met1 alternately at the top and the bottom, under rpm or urpm, inside a p+ ring on the bulk net |
+
+A MIM unit is covered by a bar rather than a full met4 pad because Magic's extraction adds a capacitance between the plates wherever met4 lies over the capacitor. With full pads it added 91.2 fF across the Miller capacitor, 4.6 % of its value, and with the bars 10.8 fF.
+
+### Signed-off cells
+
+`make signoff` on 2026-12-25, on the working tree that became the commit adding these cells, passed drc, lvs and pex on each cell. The step times come from `signoff run --only drc,lvs,pex` on each cell alone, pinned to 2 cores. LVS and extraction share one Magic run, which sign-off reports under both.
+
+| Cell | Devices | Area (um2) | DRC (s) | LVS (s) | Extraction (s) | Wiring (fF) |
+|---|---|---|---|---|---|---|
+| `input_pair` | M1, M2, 8 fingers of 5/1 um each, 4 dummies | 292.0 | 4.7 | 1.2 | 1.2 | 34.8 |
+| `fold_sources` | M3, M4, 8 fingers of 5/4 um each, 4 dummies | 842.2 | 5.1 | 1.2 | 1.2 | 152.0 |
+| `miller_cap` | CC1, 4 units of 15.66 um | 1149.6 | 4.7 | 0.6 | 0.6 | 33.9 |
+| `sense_cap` | CS1, 1 unit of 11.03 um | 142.1 | 4.2 | 1.0 | 1.0 | 5.7 |
+| `nulling_resistor` | RZ1, 1 segment of 1.625 um | 17.2 | 4.3 | 1.0 | 1.0 | 1.5 |
+| `sense_resistor` | RS1, 16 segments of 11.595 um | 259.2 | 4.7 | 1.0 | 1.0 | 12.4 |
+
+### Passive values
+
+`make passive-values` simulates, at tt and 27 C, the netlist that sign-off extracted from each passive cell, with 1 V across a resistor or 1 V at 1 MHz across a capacitor, and compares the result with the value that the description asks by the kit figures of `almar/passives.py`. A difference beyond 2 % fails. `make check` runs it after sign-off. Its run on the same tree gave these values.
+
+| Cell | Drawn | Extracted | Difference |
+|---|---|---|---|
+| `miller_cap` | 1999.7 fF | 2010.5 fF | +0.54 % |
+| `sense_cap` | 249.99 fF | 251.43 fF | +0.58 % |
+| `nulling_resistor` | 2.5802 kOhm | 2.5801 kOhm | -0.00 % |
+| `sense_resistor` | 199.99 kOhm | 199.99 kOhm | +0.00 % |
+
+### Second sizes
+
+`make second-sizes`, outside CI, builds a second size of each primitive, runs `signoff run --only drc,lvs,pex` on them, and compares the passives' values in the same way. Its run on 2026-12-25 passed every item in 6.0 s of sign-off, pinned to 2 cores.
+
+| Cell | Devices | Area (um2) | Drawn | Extracted | Difference |
+|---|---|---|---|---|---|
+| `pmos_group_2um` | two devices of 16 fingers of 2/1 um, 4 dummies | 344.4 | | | |
+| `cap_half_pf` | 1 unit of 15.66 um | 274.0 | 499.93 fF | 501.96 fF | +0.41 % |
+| `cap_nine_units` | 9 units of 20 um | 4069.4 | 7308.6 fF | 7340.6 fF | +0.44 % |
+| `res_high_10k` | 3 segments of 2.38 um of res_high_po_0p35 | 32.9 | 9.994 kOhm | 9.9938 kOhm | -0.00 % |
+| `res_xhigh_10k` | 1 segment of 1.39 um of res_xhigh_po_0p35 | 16.7 | 10.001 kOhm | 9.9794 kOhm | -0.22 % |
+
+The xhigh figures of `almar/passives.py` hold for the nominal corner at 27 C alone. Their ends come out at -251.8 ohm, because the kit's model takes 0.0592 um off the drawn length, which outweighs the two heads.
+
 ## Tools
 
 | Tool | Used for |
@@ -414,12 +468,12 @@ Every package named in the customer request is served by the registries here. Th
 |---|---|
 | `almar/devices.py`, `almar/circuit.py` | the device and cell dataclasses with their checks |
 | `almar/spice.py`, `almar/files.py` | the SPICE writer and the file writer that leaves nothing behind on a failure |
-| `almar/blocks/` | cell descriptions (`input_pair`, the amplifier's schematic) and the amplifier's sizing |
+| `almar/blocks/` | cell descriptions (`input_pair`, the amplifier's schematic and the cells of its devices) and the amplifier's sizing |
 | `almar/relations.py`, `almar/passives.py` | the amplifier's design relations, and the kit's resistor and MIM figures at the sign-off corners |
 | `almar/predictions.py`, `almar/crossings.py`, `almar/ngspice.py` | the device and block predictions beside ngspice and sign-off, the corner-crossing runs, and the kit header and batch run that they share |
 | `benches/amplifier/` | the amplifier's ngspice benches |
 | `design/` | the committed sizing result, written by `make sizing` |
-| `almar/layout/` | primitives, the input pair generator, the GDS writer, the ring check and the centroid measurement |
+| `almar/layout/` | primitives, the MOS group, capacitor and resistor generators, the GDS writer, the ring check, the centroid measurement and the passive value check |
 | `almar/gmid/` | the table sweep, the table build, the lookup, the headroom evaluation, the single-device reference runs and the off-grid accuracy cases |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, the sign-off report and values that the prediction tests read in `tests/fixtures/`, `tests/compare_extracted.py` for `make extracted-currents`, and planted faults in `tests/faults/` |
