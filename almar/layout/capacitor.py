@@ -2,7 +2,7 @@ import math
 
 from almar.devices import Capacitor
 from almar.layout import layers
-from almar.layout.geometry import Box, Canvas, bounding, centered
+from almar.layout.geometry import Box, Canvas, bounding, centered, nm
 from almar.layout.primitives import cut_positions, grid
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -16,10 +16,6 @@ PAD_INSET = 100
 BAR_WIDTH = 500
 SPINE_SPACE = 500
 PIN_SIZE = 1000
-
-
-def nm(value_um):
-    return int(round(value_um * 1000))
 
 
 def the_capacitor(cell):

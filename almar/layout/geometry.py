@@ -5,6 +5,10 @@ import gdstk
 NM = 1e-3
 
 
+def nm(value_um):
+    return int(round(value_um * 1000))
+
+
 @dataclass(frozen=True)
 class Box:
     left: int

@@ -1,5 +1,5 @@
 from almar.layout import layers
-from almar.layout.geometry import Box, Canvas, bounding
+from almar.layout.geometry import Box, Canvas, bounding, nm
 from almar.layout.primitives import (END_STRIP, ENDCAP, HVI_ENCLOSURE, HVNTM_ENCLOSURE, IMPLANT_ENCLOSURE,
                                      LI_ENCLOSURE, LICON, NPC_ENCLOSURE, POLY_ENCLOSURE, contact_column,
                                      gate_contacts, mos_island, tap_ring, via_stack)
@@ -19,10 +19,6 @@ STRAP_PITCH = 1500
 PIN_REACH = 1000
 # the kit asks 0.33 um of n-well round a thick-oxide n+ tap; 0.4 um leaves room for the grid
 WELL_ENCLOSURE = 400
-
-
-def nm(value_um):
-    return int(round(value_um * 1000))
 
 
 def band_side(row, letter, shared_gate):

@@ -1,6 +1,6 @@
 from almar.devices import Resistor
 from almar.layout import layers
-from almar.layout.geometry import Box, Canvas
+from almar.layout.geometry import Box, Canvas, nm
 from almar.layout.primitives import IMPLANT_ENCLOSURE, LI_ENCLOSURE, MCON, MET1_ENCLOSURE, cut_positions, tap_ring
 
 MARKERS = {
@@ -22,10 +22,6 @@ RING_CLEARANCE = 480
 RING_WIDTH = 340
 # the shortest body that Magic's generator draws
 MIN_SEGMENT = 0.5
-
-
-def nm(value_um):
-    return int(round(value_um * 1000))
 
 
 def resistor_of(cell):

@@ -3,13 +3,13 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from almar.crossings import FIGURE_LINE
 from almar.devices import Capacitor, Resistor
 from almar.ngspice import RunError, corner_header, run_deck
 from almar.passives import NOMINAL, PassiveError
 
 LIMIT_PERCENT = 2.0
 FREQUENCY_HZ = 1e6
-FIGURE = re.compile(r"^value\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 class PassiveValueError(ValueError):
@@ -86,7 +86,7 @@ def extracted_value(cell, device, netlist, folder, corner):
         raise PassiveValueError(f"{cell.name}: {error}") from None
     if returncode != 0:
         raise PassiveValueError(f"{cell.name}: ngspice exited with {returncode}, see {log}")
-    found = FIGURE.findall(output)
+    found = [value for name, value in FIGURE_LINE.findall(output) if name == "value"]
     if len(found) != 1:
         raise PassiveValueError(f"{cell.name}: ngspice printed {len(found)} values, see {log}")
     try:
