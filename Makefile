@@ -42,7 +42,7 @@ layout: $(LAYOUTS)
 build/spice/%.spice: $(SOURCES) design/amplifier.json | $(SETUP)
 	$(ALMAR) netlist $* $@
 
-build/gds/%.gds: $(SOURCES) | $(SETUP)
+build/gds/%.gds: $(SOURCES) design/amplifier.json | $(SETUP)
 	$(ALMAR) layout $* $@
 
 tables: $(TABLES)
