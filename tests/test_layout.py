@@ -109,3 +109,21 @@ def test_fingers_that_split_a_letter_are_refused():
     assert draw_group(pmos_pair(fingers=16)).name == "group"
     with pytest.raises(ValueError, match="a multiple of 8"):
         draw_group(pmos_pair(fingers=12))
+
+
+def test_cell_of_mixed_devices_has_no_generator():
+    from almar.devices import Resistor
+    from almar.layout import draw
+
+    pair = pmos_pair()
+    mixed = Cell("mixed", pair.ports, pair.devices + [
+        Resistor("R1", "sky130_fd_pr__res_high_po_0p35", l=2.0, plus="da", minus="db", bulk="s")])
+    with pytest.raises(ValueError, match="no layout generator for cell mixed"):
+        draw(mixed)
+
+
+def test_group_of_three_devices_is_refused():
+    pair = pmos_pair()
+    third = Mos("MC", PMOS, w=2.0, l=1.0, fingers=8, drain="da", gate="g", source="s", bulk="s")
+    with pytest.raises(ValueError, match="holds two devices of several fingers, found 3"):
+        draw_group(Cell("three", pair.ports, pair.devices + [third]))

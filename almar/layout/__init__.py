@@ -4,9 +4,7 @@ from almar.layout import gds
 
 def generator(cell):
     kinds = {type(device) for device in cell.devices}
-    if cell.name == "input_pair":
-        from almar.layout.input_pair import draw
-    elif kinds == {Mos}:
+    if kinds == {Mos}:
         from almar.layout.mos_group import draw
     elif kinds == {Capacitor}:
         from almar.layout.capacitor import draw

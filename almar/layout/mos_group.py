@@ -1,3 +1,4 @@
+from almar.devices import Mos
 from almar.layout import layers
 from almar.layout.geometry import Box, Canvas, bounding, nm
 from almar.layout.primitives import (END_STRIP, ENDCAP, HVI_ENCLOSURE, HVNTM_ENCLOSURE, IMPLANT_ENCLOSURE,
@@ -218,7 +219,8 @@ def draw_pair(cell, first, second):
 
 
 def draw(cell):
-    mos = [device for device in cell.devices if hasattr(device, "fingers") and device.fingers > 1]
+    # single fingers are the dummies that the description may name, and the generator draws its own
+    mos = [device for device in cell.devices if isinstance(device, Mos) and device.fingers > 1]
     if len(mos) != 2:
         raise ValueError(f"{cell.name} layout: a MOS group holds two devices of several fingers, "
                          f"found {len(mos)}")
