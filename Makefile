@@ -70,10 +70,12 @@ test: $(TABLES)
 signoff: sizing netlists layout
 	signoff run signoff/amplifier.toml
 
-# schematic against Magic's extraction of the input pair: drain currents at the five corners
+# schematic against Magic's extraction of the MOS groups: drain currents at the five corners
 extracted-currents: netlists layout
-	signoff extract signoff/amplifier.toml input_pair
-	$(PYTHON) tests/compare_extracted.py build/spice/input_pair.spice build/extracted/input_pair.spice
+	signoff extract signoff/amplifier.toml $(GROUPS)
+	for cell in $(GROUPS); do \
+		$(PYTHON) tests/compare_extracted.py $$cell build/spice/$$cell.spice build/extracted/$$cell.spice || exit 1; \
+	done
 
 # the tables' I_D and gm of every sized device beside ngspice's operating point at the five corners
 predictions: sizing netlists

@@ -22,7 +22,7 @@ The first block is the two-stage fully differential amplifier of the reference d
 | `make ring-check` | checks that every MOS gate in the built GDS of the MOS groups lies inside a closed tap ring of its type |
 | `make passive-values` | compares each passive cell's value in sign-off's extraction at tt with the value that its description asks |
 | `make second-sizes` | builds a second size of each layout primitive and runs sign-off's drc, lvs and pex on them and the value comparison, outside CI |
-| `make extracted-currents` | simulates the input pair's schematic and Magic's extraction of it side by side at the five corners |
+| `make extracted-currents` | simulates the schematic of each MOS group, the input pair and the fold sources, and Magic's extraction of it side by side at the five corners |
 | `make crossings` | runs sign-off's ten benches with `signoff sim` at the five corners over temperature and supply and at twelve crossings of the corner ranges, outside CI, and writes the document Corner crossings |
 | `make montecarlo` | runs the op bench over 500 mismatch samples at tt and 40 at ss_hot_low and fs_hot_high, and the psrr and cmrr benches over 40 at those two corners, outside CI, and writes the document Mismatch samples |
 | `make wake-study` | runs the wake bench at the five corners, outside CI, and prints when each bias node arrives and which current moves it |
@@ -36,7 +36,7 @@ The SPICE writer writes one kit instance for each finger of a `Mos`, with W the 
 
 Each finger carries the drain and source areas and perimeters of the diffusion strips that the layout draws. An end strip is 0.42 um wide and belongs to its finger alone. An inner strip is 0.47 um wide and each of its two fingers takes half. Every perimeter runs round its strip, gate edges included, because every bin of the kit's g5v0d10v5 models has perMod = 1. Magic extracts the same figures for every finger of the input pair. Its dummies differ only in how Magic shares the vss diffusion among them.
 
-`make extracted-currents` on 2026-12-25 biased both gates at 1.0 V with the tail at vss and both drains at 1.65 V, and gave these drain currents of each side. The last column is the former `W=32 nf=8` form.
+`make extracted-currents` on 2026-12-25 biased both gates of the input pair at 1.0 V with the tail at vss and both drains at 1.65 V, and gave these drain currents of each side. The last column is the former `W=32 nf=8` form.
 
 | Corner | Schematic (uA) | Magic's extraction (uA) | Difference | `W=32 nf=8` (uA) |
 |---|---|---|---|---|
@@ -45,6 +45,8 @@ Each finger carries the drain and source areas and perimeters of the diffusion s
 | ff, -40 C | 74.0133 | 74.0133 | 0.000 pA | 78.0233 |
 | sf, -40 C | 112.1978 | 112.1978 | 0.000 pA | 117.4001 |
 | fs, 125 C | 79.3229 | 79.3229 | 0.000 pA | 86.8075 |
+
+The same run biased the fold sources with `gbp` at 1.8 V, `vdd` at 3.3 V and both drains at 1.65 V, and gave the same current from each side in the schematic and in Magic's extraction, to 1 fA: 43.260 uA at tt 27 C, 47.818 uA at ss 125 C, 42.980 uA at ff -40 C, 21.478 uA at sf -40 C and 68.956 uA at fs 125 C.
 
 A capacitor of several units is written as `XCC1_u1` to `XCC1_uN` in parallel, each of the unit's W and L, and a resistor of several segments as `XRS1_s1` to `XRS1_sN` in series from `plus` to `minus` through the nets `RS1_j1` to `RS1_jN-1`, each of the segment's L. The layout draws the same units and segments, so LVS compares like with like, and each segment carries its own end resistance in simulation as in Magic's extraction. A MIM unit is at most 30 um a side, the largest that Magic's device generator draws.
 
