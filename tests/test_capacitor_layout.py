@@ -4,7 +4,7 @@ import pytest
 from almar.circuit import Cell
 from almar.devices import Capacitor, DescriptionError, Resistor
 from almar.layout import layers
-from almar.layout.capacitor import MODEL, draw
+from almar.layout.capacitor import BAR_WIDTH, MODEL, PAD_INSET, draw
 from almar.layout.gds import library, write
 from almar.layout.reader import load, region
 
@@ -89,3 +89,14 @@ def other_cells():
 def test_other_cells_are_refused(cell):
     with pytest.raises(ValueError, match="cell sense_cap must hold one Capacitor"):
         draw(cell)
+
+
+@pytest.mark.parametrize("units, w, l", SIZES)
+def test_met4_over_each_unit_is_one_bar_along_its_upper_edge(tmp_path, units, w, l):
+    layout, top = drawn(tmp_path, capacitor_cell(units, w, l))
+    capm = region(layout, top, layers.CAPM)
+    covered = region(layout, top, layers.MET4) & capm
+    assert covered.area() <= units * BAR_WIDTH * round(w * 1000)
+    for unit in capm.each():
+        box = unit.bbox()
+        assert (covered & db.Region(box)).bbox().bottom >= box.top - PAD_INSET - BAR_WIDTH
