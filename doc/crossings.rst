@@ -148,7 +148,7 @@ Each figure and each verdict is sign-off's, from its values file and from what `
 Run
 ---
 
-The figures were made by ``python -m almar.crossings --jobs 2`` at commit 2cbff14 on 2026-12-25, with at most 2 ``signoff sim`` calls at once. Its 114 calls took 30 min 40 s. It covered all 45 conditions of the locked corners and all 12 crossings. The calls at one condition were these.
+The figures were made by ``python -m almar.crossings --jobs 4`` at commit 0fede03 on 2026-12-25, with at most 4 ``signoff sim`` calls at once. Its 114 calls took 14 min 21 s. It covered all 45 conditions of the locked corners and all 12 crossings. The calls at one condition were these.
 
 ::
 
@@ -188,9 +188,9 @@ The table gives, for each row with a limit, the figure of least margin over all 
    * - output_cm_error_mismatch
      - binding
      - -20 to 20 mV, every sample
-     - -19.46 mV
+     - -19.45 mV
      - fs_hot_high, 125 C, 2.97 V, sample 34
-     - 0.54 mV
+     - 0.549 mV
      - met
    * - dc_gain
      - binding
@@ -202,28 +202,28 @@ The table gives, for each row with a limit, the figure of least margin over all 
    * - unity_gain_frequency
      - binding
      - at least 10 MHz
-     - 16.11 MHz
+     - 16.03 MHz
      - fs_hot_high, 125 C, 2.97 V
-     - 6.11 MHz
+     - 6.03 MHz
      - met
    * - phase_margin
      - binding
      - at least 55 deg
-     - 70.57 deg
+     - 70.43 deg
      - ss_hot_low_res_low
-     - 15.6 deg
+     - 15.4 deg
      - met
    * - cm_phase_margin
      - binding
      - at least 45 deg
-     - 55.45 deg
+     - 55.24 deg
      - ss_hot_low_res_low
-     - 10.5 deg
+     - 10.2 deg
      - met
    * - wake_settling
      - binding
      - at most 3 us
-     - 0.3554 us
+     - 0.356 us
      - ss_hot_low, -40 C, 2.97 V
      - 2.64 us
      - met
@@ -237,30 +237,30 @@ The table gives, for each row with a limit, the figure of least margin over all 
    * - step_settling
      - stretch
      - at most 200 ns
-     - 48.98 ns
+     - 49.36 ns
      - ff_hot_low
      - 151 ns
      - met
    * - offset_sigma
      - stretch
      - sigma at most 3 mV
-     - 2.511 mV
+     - 2.31 mV
      - fs_hot_high, 125 C, 2.97 V, 40 samples
-     - 0.489 mV
+     - 0.69 mV
      - met
    * - cm_step_settling
      - stretch
      - at most 200 ns
-     - 199.3 ns
+     - 199.6 ns
      - ff_hot_low
-     - 0.721 ns
+     - 0.374 ns
      - met
    * - slew_rate
      - stretch
      - at least 10 V/us
-     - 15.81 V/us
+     - 15.73 V/us
      - sf_hot_low
-     - 5.81 V/us
+     - 5.73 V/us
      - met
    * - psrr_common_mode
      - stretch
@@ -282,7 +282,7 @@ The printed rows have no limit. Their least and greatest figures were these.
      - Greatest
      - Condition
    * - noise_1khz
-     - 232.8 nV/rtHz
+     - 232.7 nV/rtHz
      - fs_cold_low
      - 297.9 nV/rtHz
      - ff_cold_high, 125 C, 3.63 V
@@ -336,7 +336,7 @@ Sign-off judged these figures past their row's limit. For a row over samples the
      - stretch
      - 34.18 dB
      - at least 35 dB
-     - -0.823 dB
+     - -0.824 dB
    * - fs_hot_high, 125 C, 2.97 V
      - psrr_common_mode
      - stretch

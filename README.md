@@ -373,7 +373,7 @@ The output common-mode error is the weak figure. Its worst sample at ss_hot_low 
 
 The runner reads each call's values file and what `signoff sim` printed, and writes the document Corner crossings with the least margin of each row and every condition and bench that gave no figure, with sign-off's reason. Such a condition is a miss, and the runner then exits non-zero. A figure past its limit is listed and does not stop the run. `--corners`, `--temperatures`, `--supplies`, `--cases` and `--samples` narrow a run.
 
-The document holds the run of 2026-12-25 at commit 2cbff14, `make crossings JOBS=2` pinned to 2 cores with `taskset -c 6,7`, whose 114 calls took 30 min 40 s while other runs held the remaining cores. Every bench gave its figures at all 57 conditions, and every op sample converged. Every binding row was met. Their least margins were 0.54 mV for output_cm_error_mismatch (-19.46 mV at fs_hot_high at 125 C on 2.97 V, sample 34), 15.6 deg for phase_margin and 10.5 deg for cm_phase_margin, both at the crossing ss_hot_low_res_low, and 6.11 MHz for unity_gain_frequency at fs_hot_high at 125 C on 2.97 V. The stretch row cm_step_settling held by 0.72 ns, at 199.3 ns at the crossing ff_hot_low, and psrr_common_mode missed at nine conditions, down to 31.23 dB at fs_hot_high at 125 C on 2.97 V.
+The document holds the run of 2026-12-25 at commit 0fede03, `make crossings JOBS=4` pinned to 4 cores with `taskset -c 4,5,6,7`, whose 114 calls took 14 min 21 s while CI held two other cores. Every bench gave its figures at all 57 conditions, and every op sample converged. Every binding row was met. Their least margins were 0.55 mV for output_cm_error_mismatch (-19.45 mV at fs_hot_high at 125 C on 2.97 V, sample 34), 15.4 deg for phase_margin and 10.2 deg for cm_phase_margin, both at the crossing ss_hot_low_res_low, and 6.03 MHz for unity_gain_frequency at fs_hot_high at 125 C on 2.97 V. The stretch row cm_step_settling held by 0.37 ns, at 199.6 ns at the crossing ff_hot_low, and psrr_common_mode missed at nine conditions, down to 31.23 dB at fs_hot_high at 125 C on 2.97 V. The run at commit 2cbff14, before CC1 and CC2 became units and the resistors segments, had given the same misses, with least margins within 0.4 deg and 0.35 ns of these.
 
 ### Faults
 
