@@ -8,7 +8,7 @@ Sign-off draws the mismatch samples of a row at the typical corner only. Here th
 Run
 ---
 
-The figures were made by ``python -m almar montecarlo --jobs 4`` at commit 2cbff14 on 2026-12-25. It ran signoff sim once for each corner, one after the other, with seed 0, and each sample drew its mismatch with an ngspice seed of its own.
+The figures were made by ``python -m almar montecarlo --jobs 4`` at commit 508be5e on 2026-12-25. It ran signoff sim once for each corner, one after the other, with seed 0, and each sample drew its mismatch with an ngspice seed of its own.
 
 ::
 
@@ -38,10 +38,10 @@ Process tt, 3.3 V, 27 C, resistors nominal and capacitors nominal, 500 samples o
      - Verdict
    * - ``op.offset_mv``
      - mV
-     - -0.05
-     - 2.24
-     - -9.45
-     - 6.13
+     - -0.06
+     - 2.27
+     - -6.89
+     - 6.86
      - offset_sigma
      - met
    * - ``op.vocm_error_mv``
@@ -53,7 +53,7 @@ Process tt, 3.3 V, 27 C, resistors nominal and capacitors nominal, 500 samples o
      - output_cm_error_mismatch
      - met
 
-Every sample met output_cm_error_mismatch. The nearest to a limit was sample 195 at -18.50 mV, 1.50 mV inside it. The sigma of offset_mv, 2.24 mV, met offset_sigma (sigma at most 3 mV).
+Every sample met output_cm_error_mismatch. The nearest to a limit was sample 195 at -18.50 mV, 1.50 mV inside it. The sigma of offset_mv, 2.27 mV, met offset_sigma (sigma at most 3 mV).
 
 ss_hot_low
 ~~~~~~~~~~
@@ -74,38 +74,38 @@ Process ss, 2.97 V, 125 C, resistors high and capacitors high, 40 samples of op 
      - Verdict
    * - ``op.offset_mv``
      - mV
-     - -0.94
-     - 2.50
-     - -9.64
-     - 3.80
+     - -0.96
+     - 2.30
+     - -6.96
+     - 3.57
      - offset_sigma
      - met
    * - ``op.vocm_error_mv``
      - mV
-     - -5.64
-     - 5.92
-     - -19.13
-     - 8.18
+     - -5.65
+     - 5.91
+     - -19.12
+     - 8.16
      - output_cm_error_mismatch
      - met
    * - ``psrr.diff_db``
      - dB
-     - 84.81
-     - 8.78
-     - 73.63
-     - 111.86
+     - 84.96
+     - 9.39
+     - 73.58
+     - 120.21
      - psrr_differential
      - met
    * - ``cmrr.cmrr_db``
      - dB
-     - 84.48
-     - 9.39
-     - 72.62
-     - 112.69
+     - 84.44
+     - 9.29
+     - 72.64
+     - 111.09
      - cmrr
      - met
 
-Every sample met output_cm_error_mismatch. The nearest to a limit was sample 34 at -19.13 mV, 0.87 mV inside it. The sigma of offset_mv, 2.50 mV, met offset_sigma (sigma at most 3 mV). Every sample met psrr_differential. The nearest to a limit was sample 29 at 73.63 dB, 23.63 dB inside it. Every sample met cmrr. The nearest to a limit was sample 29 at 72.62 dB, 22.62 dB inside it.
+Every sample met output_cm_error_mismatch. The nearest to a limit was sample 34 at -19.12 mV, 0.88 mV inside it. The sigma of offset_mv, 2.30 mV, met offset_sigma (sigma at most 3 mV). Every sample met psrr_differential. The nearest to a limit was sample 29 at 73.58 dB, 23.58 dB inside it. Every sample met cmrr. The nearest to a limit was sample 29 at 72.64 dB, 22.64 dB inside it.
 
 fs_hot_high
 ~~~~~~~~~~~
@@ -126,38 +126,38 @@ Process fs, 3.63 V, 125 C, resistors low and capacitors high, 40 samples of op a
      - Verdict
    * - ``op.offset_mv``
      - mV
-     - -0.94
-     - 2.51
-     - -9.67
-     - 3.80
+     - -0.96
+     - 2.31
+     - -6.97
+     - 3.58
      - offset_sigma
      - met
    * - ``op.vocm_error_mv``
      - mV
      - -2.28
      - 5.88
-     - -15.49
-     - 11.66
+     - -15.48
+     - 11.64
      - output_cm_error_mismatch
      - met
    * - ``psrr.diff_db``
      - dB
-     - 85.93
-     - 9.02
-     - 74.62
-     - 110.32
+     - 86.26
+     - 10.26
+     - 74.61
+     - 127.30
      - psrr_differential
      - met
    * - ``cmrr.cmrr_db``
      - dB
-     - 84.26
-     - 11.41
-     - 71.66
-     - 125.73
+     - 84.08
+     - 10.80
+     - 71.69
+     - 119.81
      - cmrr
      - met
 
-Every sample met output_cm_error_mismatch. The nearest to a limit was sample 34 at -15.49 mV, 4.51 mV inside it. The sigma of offset_mv, 2.51 mV, met offset_sigma (sigma at most 3 mV). Every sample met psrr_differential. The nearest to a limit was sample 29 at 74.62 dB, 24.62 dB inside it. Every sample met cmrr. The nearest to a limit was sample 29 at 71.66 dB, 21.66 dB inside it.
+Every sample met output_cm_error_mismatch. The nearest to a limit was sample 34 at -15.48 mV, 4.52 mV inside it. The sigma of offset_mv, 2.31 mV, met offset_sigma (sigma at most 3 mV). Every sample met psrr_differential. The nearest to a limit was sample 29 at 74.61 dB, 24.61 dB inside it. Every sample met cmrr. The nearest to a limit was sample 29 at 71.69 dB, 21.69 dB inside it.
 
 Distributions
 -------------

@@ -350,20 +350,20 @@ After the release the wake bench runs a second transient, awake, with both outpu
 
 ### Mismatch and Monte Carlo
 
-Sign-off runs the rows with samples at tt only. `make montecarlo` runs, with `signoff sim` on the schematic and outside CI, the op bench over 500 samples at tt and 40 at each of ss_hot_low and fs_hot_high, and the psrr and cmrr benches over 40 samples at each of ss_hot_low and fs_hot_high. It judges the four rows with samples at each corner where their bench ran, and writes the document Mismatch samples, its table `doc/montecarlo.csv` and two histograms of the op figures. A row that misses at an extreme corner is printed, and would be listed in `signoff/pending`. Its run of 2026-12-25 at commit 2cbff14, `make montecarlo JOBS=4` pinned to 4 cores, took 4 min 4 s and missed no row.
+Sign-off runs the rows with samples at tt only. `make montecarlo` runs, with `signoff sim` on the schematic and outside CI, the op bench over 500 samples at tt and 40 at each of ss_hot_low and fs_hot_high, and the psrr and cmrr benches over 40 samples at each of ss_hot_low and fs_hot_high. It judges the four rows with samples at each corner where their bench ran, and writes the document Mismatch samples, its table `doc/montecarlo.csv` and two histograms of the op figures. A row that misses at an extreme corner is printed, and would be listed in `signoff/pending`. Its run of 2026-12-25 at commit 508be5e, `make montecarlo JOBS=4` pinned to 4 cores, took 2 min 48 s and missed no row.
 
 | Corner | Samples | Offset sigma (mV) | Output common mode, mean (mV) | Sigma (mV) | Worst sample (mV) |
 |---|---|---|---|---|---|
-| tt | 500 | 2.24 | -3.20 | 5.16 | -18.50 |
-| ss_hot_low | 40 | 2.50 | -5.64 | 5.92 | -19.13 |
-| fs_hot_high | 40 | 2.51 | -2.28 | 5.88 | -15.49 |
+| tt | 500 | 2.27 | -3.20 | 5.16 | -18.50 |
+| ss_hot_low | 40 | 2.30 | -5.65 | 5.91 | -19.12 |
+| fs_hot_high | 40 | 2.31 | -2.28 | 5.88 | -15.48 |
 
 | Corner | Samples | Supply rejection, differential, least (dB) | Common-mode rejection, least (dB) |
 |---|---|---|---|
 | ss_hot_low | 40 | 73.6 | 72.6 |
 | fs_hot_high | 40 | 74.6 | 71.7 |
 
-The output common-mode error is the weak figure. Its worst sample at ss_hot_low is 0.87 mV inside the row, and at tt the limit lies 3.3 sigma from the mean. The mirror ratios that reach the output common mode through the error pair are listed in the design review (R35). Both rejections are least in sample 29 at both corners, at least 21.7 dB inside their rows.
+The output common-mode error is the weak figure. Its worst sample at ss_hot_low is 0.88 mV inside the row, and at tt the limit lies 3.3 sigma from the mean. The mirror ratios that reach the output common mode through the error pair are listed in the design review (R35). Both rejections are least in sample 29 at both corners, at least 21.7 dB inside their rows.
 
 `almar/mismatch.py` works the input offset sigma out by hand from the kit's threshold mismatch, A_VT of 8.2 mV um for the nfet_g5v0d10v5 and 12.0 mV um for the pfet_g5v0d10v5, over each device's gate area. The input pair gives 1.83 mV, the sinks M9 and M10 referred to the input 1.03 mV and the fold sources M3 and M4 0.64 mV, 2.20 mV in all. The kit models no current-factor mismatch for these devices. A test holds the measured sigma of `doc/montecarlo.csv` at tt within 0.75 to 1.33 times the hand figure.
 
