@@ -334,17 +334,17 @@ On the symmetric schematic the differential rejections lie at the floor, 199.96 
 
 ### Wake-up
 
-With `pd` high the bias gates sit at the rails, and the wake bench holds both outputs at `vss` through two bench switches. When `pd` falls the switches open, the bias chain wakes one node after the other, and the differential output cannot settle before the cascode gate `gcn` has arrived. `make wake-study` runs the wake bench at the five corners, follows the bias nodes and the drain current of the device that moves each one, and takes the node's capacitance as that current times its 10 % to 90 % time over 80 % of its swing. Its run of 2026-12-25 at commit 2cbff14 gave these figures.
+With `pd` high the bias gates sit at the rails, and the wake bench holds both outputs at `vss` through two bench switches. When `pd` falls the switches open, the bias chain wakes one node after the other, and the differential output cannot settle before the cascode gate `gcn` has arrived. `make wake-study` runs the wake bench at the five corners, follows the bias nodes and the drain current of the device that moves each one, and takes the node's capacitance as that current times its 10 % to 90 % time over 80 % of its swing. Its run of 2026-12-25 at commit 04ddd7b gave these figures.
 
 | Corner | gbn at 90 % (ns) | gbp at 90 % (ns) | gcn at 90 % (ns) | Differential output within 1 % (us) | Common-mode loop at 90 % (ns) |
 |---|---|---|---|---|---|
 | tt | 86 | 194 | 219 | 0.329 | 274 |
-| ss_hot_low | 86 | 200 | 220 | 0.342 | 275 |
-| ff_cold_high | 81 | 184 | 214 | 0.312 | 264 |
-| sf_cold_low | 81 | 194 | 219 | 0.331 | 284 |
-| fs_hot_high | 90 | 200 | 220 | 0.330 | 265 |
+| ss_hot_low | 86 | 200 | 220 | 0.343 | 275 |
+| ff_cold_high | 81 | 184 | 214 | 0.311 | 264 |
+| sf_cold_low | 81 | 194 | 219 | 0.331 | 279 |
+| fs_hot_high | 90 | 200 | 220 | 0.331 | 265 |
 
-The wake time is set by the PMOS bias gate `gbp`. First `ib`, 10.4 to 11.2 uA through MS, charges `gbn` in 81 to 90 ns, into an effective 0.84 to 1.04 pF on the gates of MB, MT, MTC, MB1 and MB6. Only then does MB1 pull `gbp` from `vdd` through MR, at 18.8 to 19.6 uA into 1.35 to 1.88 pF on the gates of M3, M4, M13, M14, MB2 and MB7, which takes a further 103 to 114 ns. `gbp` carries the largest charge of the chain. MB7 then lifts `gcn` at about 5.5 uA in 20 to 30 ns, and the differential output is within 1 % 92 to 123 ns later. A test compares the capacitance of `gbn` and `gbp` at tt with two thirds of the kit's oxide capacitance over their gate area, within a factor of 1.6. The error amplifier's node `ea` is the last bias node to arrive, at 264 to 284 ns, because the outputs start at `vss` and the common-mode loop has to lift them to `vocm`. The output common mode does not enter the wake row. A shorter wake-up would need more current into `gbp`, and the row leaves a margin of 2.66 us.
+The wake time is set by the PMOS bias gate `gbp`. First `ib`, 10.4 to 11.2 uA through MS, charges `gbn` in 81 to 90 ns, into an effective 0.84 to 1.04 pF on the gates of MB, MT, MTC, MB1 and MB6. Only then does MB1 pull `gbp` from `vdd` through MR, at 18.8 to 19.6 uA into 1.35 to 1.88 pF on the gates of M3, M4, M13, M14, MB2 and MB7, which takes a further 103 to 114 ns. `gbp` carries the largest charge of the chain. MB7 then lifts `gcn` at about 5.5 uA in 20 to 30 ns, and the differential output is within 1 % 97 to 123 ns later. A test compares the capacitance of `gbn` and `gbp` at tt with two thirds of the kit's oxide capacitance over their gate area, within a factor of 1.6. The error amplifier's node `ea` is the last bias node to arrive, at 264 to 279 ns, because the outputs start at `vss` and the common-mode loop has to lift them to `vocm`. The output common mode does not enter the wake row. A shorter wake-up would need more current into `gbp`, and the row leaves a margin of 2.66 us.
 
 After the release the wake bench runs a second transient, awake, with both outputs held at `vss` until 2 us. The input pair is then off and the fold outputs are high, the state in which the plain buffer has a second operating point below the supply range (design review R50). The run is void unless the differential output, once let go, reaches the settled value of the first transient. In the run of the wake bench at the 45 conditions of the corner study the outputs left that state in 0.10 to 0.15 us. `signoff sim signoff/amplifier.toml wake --corner fs_hot_high,ss_hot_low,tt --at temp=-40,27 --at vdd=2.6,2.7,2.97` on 2026-12-25 voided the runs at 2.6 and 2.7 V at fs at -40 and 27 C and at ss at -40 C, and at 2.6 V at ss at 27 C and at tt at -40 C, where the state holds. At 2.97 V every run left it, so the margin to the supply range is about 0.2 V at the slow PMOS corners.
 
