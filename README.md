@@ -286,7 +286,7 @@ A voltage-only break of the common-mode loop at tt, driving `cmg` through 1 F wi
 | unity_gain_frequency | binding | at least 10 MHz | 16.28 MHz | fs_hot_high | 6.28 MHz |
 | phase_margin | binding | at least 55 deg | 77.2 deg | fs_hot_high | 22.2 deg |
 | cm_phase_margin | binding | at least 45 deg | 60.3 deg | ff_cold_high | 15.3 deg |
-| wake_settling | binding | at most 3 us | 0.342 us | ss_hot_low | 2.66 us |
+| wake_settling | binding | at most 3 us | 0.343 us | ss_hot_low | 2.66 us |
 | powerdown_current | stretch | at most 50 nA | 1.32 nA | fs_hot_high | 48.7 nA |
 | step_settling | stretch | at most 200 ns | 46.7 ns | ss_hot_low | 153.3 ns |
 | psrr_differential | stretch | at least 50 dB, every sample | 74.6 dB | tt, sample 29 | 24.6 dB |
@@ -389,7 +389,7 @@ The compensation faults are planted in both halves, because the differential loo
 
 ### Predictions
 
-`make predictions` puts the tables' I_D and gm of the 34 sized transistors beside ngspice's operating point of the buffer at the five corners, in `build/predictions/devices.csv`. The switches, the pull-downs and pull-ups, the `pd_b` inverter and the input pair's dummies have no gm/ID target and are listed as not predicted. `make predictions-after` puts the relations' unity-gain frequency and phase margin beside sign-off's figures of each corner, in `build/predictions/amplifier.csv`, and fails when the report, its spec section or a figure is missing. A difference of more than 15 % is printed as a miss. In the run of 2026-12-25 at commit 2cbff14, after the sign-off run of that commit, none of the 350 figures missed.
+`make predictions` puts the tables' I_D and gm of the 34 sized transistors beside ngspice's operating point of the buffer at the five corners, in `build/predictions/devices.csv`. The switches, the pull-downs and pull-ups, the `pd_b` inverter and the input pair's dummies have no gm/ID target and are listed as not predicted. `make predictions-after` puts the relations' unity-gain frequency and phase margin beside sign-off's figures of each corner, in `build/predictions/amplifier.csv`, and fails when the report, its spec section or a figure is missing. A difference of more than 15 % is printed as a miss. In the CI run of 2026-12-25 on a clean clone of 26a430a, after the sign-off run of that commit, none of the 350 figures missed.
 
 | Prediction | Largest difference | Where |
 |---|---|---|
