@@ -148,7 +148,7 @@ Each bench of the amplifier is one ngspice run. The table gives the wall time of
 | step | 4.9 | wake | 8.2 |
 | cmstep | 4.9 | powerdown | 1.4 |
 
-On 2026-12-25 `.ci/run` on a clean clone of 2fd06cb pinned to 2 cores with `taskset -c 0,1` took 22 min 24 s with the amplifier's sizing, ten benches, 40 samples of three benches, predictions and five faults. The 30 tables took about 320 s, the unit tests 468 s, the spec check of sign-off 191 s and its five faults 282 s. A clean clone of 13e629a had taken 16 min 58 s earlier the same day, with tables of 339 s and unit tests of 326 s. The unit tests grew by the planted cases of the benches, the 46 extra off-grid cases and the slower lookup. `make` followed by `make check` on a fresh clone with no virtual environment, pinned to 6 cores, took 3 min 34 s at f684af3.
+On 2026-12-25 `.ci/run` on a clean clone of 35c0444 pinned to 2 cores with `taskset -c 0,1` took 19 min 7 s with the amplifier's sizing, ten benches, 40 samples of three benches, predictions, six cells through drc, lvs and extraction, the passive values and five faults. The 30 tables took about 242 s, the unit tests 408 s, the spec check of sign-off 136 s and its five faults 278 s. A clean clone of 2fd06cb had taken 22 min 24 s earlier the same day, with tables of about 320 s and unit tests of 468 s. `make` followed by `make check` on a fresh clone with no virtual environment, pinned to 6 cores, took 3 min 34 s at f684af3.
 
 ## Amplifier
 
@@ -414,7 +414,7 @@ A MIM unit is covered by a bar rather than a full met4 pad because Magic's extra
 
 ### Signed-off cells
 
-`make signoff` on 2026-12-25, on the working tree that became the commit adding these cells, passed drc, lvs and pex on each cell. The step times come from `signoff run --only drc,lvs,pex` on each cell alone, pinned to 2 cores. LVS and extraction share one Magic run, which sign-off reports under both.
+The CI run of 2026-12-25 on a clean clone of 35c0444 passed drc, lvs and pex on each cell, with the areas and wiring below. The step times come from `signoff run --only drc,lvs,pex` on each cell alone, pinned to 2 cores. LVS and extraction share one Magic run, which sign-off reports under both.
 
 | Cell | Devices | Area (um2) | DRC (s) | LVS (s) | Extraction (s) | Wiring (fF) |
 |---|---|---|---|---|---|---|
@@ -427,7 +427,7 @@ A MIM unit is covered by a bar rather than a full met4 pad because Magic's extra
 
 ### Passive values
 
-`make passive-values` simulates, at tt and 27 C, the netlist that sign-off extracted from each passive cell, with 1 V across a resistor or 1 V at 1 MHz across a capacitor, and compares the result with the value that the description asks by the kit figures of `almar/passives.py`. A difference beyond 2 % fails. `make check` runs it after sign-off. Its run on the same tree gave these values.
+`make passive-values` simulates, at tt and 27 C, the netlist that sign-off extracted from each passive cell, with 1 V across a resistor or 1 V at 1 MHz across a capacitor, and compares the result with the value that the description asks by the kit figures of `almar/passives.py`. A difference beyond 2 % fails. `make check` runs it after sign-off. The same CI run gave these values.
 
 | Cell | Drawn | Extracted | Difference |
 |---|---|---|---|
