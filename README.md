@@ -414,7 +414,7 @@ A MIM unit is covered by a bar rather than a full met4 pad because Magic's extra
 
 ### Signed-off cells
 
-The CI run of 2026-12-25 on a clean clone of 35c0444 passed drc, lvs and pex on each cell, with the areas and wiring below. The step times come from `signoff run --only drc,lvs,pex` on each cell alone, pinned to 2 cores. LVS and extraction share one Magic run, which sign-off reports under both.
+The CI run of 2026-12-25 on a clean clone of 35c0444 passed drc, lvs and pex on each cell, with the areas and wiring below. The step times come from `signoff run --only drc,lvs,pex` on each cell alone on 2026-12-25, on the layouts of that commit, pinned to 2 cores. LVS and extraction share one Magic run, which sign-off reports under both.
 
 | Cell | Devices | Area (um2) | DRC (s) | LVS (s) | Extraction (s) | Wiring (fF) |
 |---|---|---|---|---|---|---|
