@@ -2,16 +2,9 @@ from almar.blocks.amplifier_schematic import amplifier
 from almar.circuit import Cell
 
 
-def device_of(block, name):
-    for device in block.devices:
-        if device.name == name:
-            return device
-    raise KeyError(f"{block.name} has no device {name}")
-
-
 def part(cell_name, names, description, design=None):
     block = amplifier(design)
-    devices = [device_of(block, name) for name in names]
+    devices = [block.device(name) for name in names]
     ports = []
     for index in range(max(len(device.terminals) for device in devices)):
         for device in devices:
