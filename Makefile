@@ -94,10 +94,11 @@ predictions-after:
 crossings: netlists
 	$(PYTHON) -m almar.crossings --jobs $(JOBS)
 
-# op over mismatch samples at tt and the two extreme corners, psrr and cmrr at the extreme corners, outside CI;
-# a miss does not stop make
+# op over 500 mismatch samples at tt, the two extreme corners and fs_hot_3v1, psrr and cmrr over 40 at the extreme
+# corners, outside CI; SEED=n draws other samples than sign-off's seed 0, and a miss does not stop make
+montecarlo: SEED ?= 1
 montecarlo: netlists
-	$(ALMAR) montecarlo --jobs $(JOBS)
+	$(ALMAR) montecarlo --seed $(SEED) --jobs $(JOBS)
 
 # the bias nodes through the wake bench at the five corners, outside CI
 wake-study: netlists

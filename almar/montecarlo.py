@@ -4,6 +4,7 @@ import math
 import os
 import re
 import shlex
+import shutil
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -12,9 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from almar.blocks.amplifier import LIMITS, signoff_corners
+from almar.blocks.amplifier import LIMITS, SizingError, signoff_corners
 from almar.blocks.amplifier_schematic import DESIGN, load_design
-from almar.crossings import CrossingError, Row, list_table, read_log, revision, spoken
+from almar.crossings import CrossingError, Row, list_table, read_log, revision, spoken, write_config
 from almar.crossings import read_rows as rows_of
 from almar.files import write_atomically
 from almar.predictions import NETLIST, current_netlist
@@ -22,15 +23,23 @@ from almar.predictions import NETLIST, current_netlist
 GENERATOR = "python -m almar montecarlo"
 CONFIG = Path("signoff/amplifier.toml")
 FOLDER = Path("build/montecarlo")
+GENERATED = "amplifier.toml"
 DOC = Path("doc")
 BENCH = "op"
 REJECTION = ("psrr", "cmrr")
 
-# corner, samples, benches
-RUNS = (("tt", 500, (BENCH,)), ("ss_hot_low", 40, (BENCH, *REJECTION)), ("fs_hot_high", 40, (BENCH, *REJECTION)))
+# name, process, vdd, temperature, res, cap, as in crossings.CASES
+ADDED = (("fs_hot_3v1", "fs", 3.1, 125, "high", "high"),)
+
+# condition, samples, benches, one signoff sim call each
+RUNS = (("tt", 500, (BENCH,)),
+        ("ss_hot_low", 500, (BENCH,)), ("ss_hot_low", 40, REJECTION),
+        ("fs_hot_high", 500, (BENCH,)), ("fs_hot_high", 40, REJECTION),
+        ("fs_hot_3v1", 500, (BENCH,)))
 FIGURES = {"op": ("offset_mv", "vocm_error_mv"), "psrr": ("diff_db",), "cmrr": ("cmrr_db",)}
-ROWS = ("output_cm_error_mismatch", "offset_sigma", "psrr_differential", "cmrr")
-COLUMNS = ("corner", "bench", "figure", "unit", "samples", "mean", "sigma", "least", "greatest", "row", "verdict")
+ROWS = ("output_cm_error_mismatch", "output_cm_error_sigma", "offset_sigma", "psrr_differential", "cmrr")
+COLUMNS = ("corner", "bench", "figure", "unit", "samples", "mean", "sigma", "least", "greatest", "judged", "value",
+           "verdict")
 PLOTS = {"offset_mv": "montecarlo_offset.svg", "vocm_error_mv": "montecarlo_cm_error.svg"}
 
 # signoff sim numbers sample k of seed s as 10000 s + k
@@ -47,6 +56,31 @@ DECK_LINES = {
 
 class MonteCarloError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Aim:
+    name: str
+    mean: bool
+    sigmas: int
+    limit: float
+
+    def value(self, values):
+        return (abs(values.mean) if self.mean else 0.0) + self.sigmas * values.sigma
+
+    @property
+    def words(self):
+        terms = ["|mean|"] if self.mean else []
+        if self.sigmas:
+            terms.append("sigma" if self.sigmas == 1 else f"{self.sigmas} sigma")
+        return " + ".join(terms)
+
+
+# The project's own aims on the op samples of vocm_error_mv, in mV. cm_error_reach keeps the limit of
+# output_cm_error_mismatch four sigma from the mean, so that the row holds on any redraw of the samples.
+AIM_FIGURE = "vocm_error_mv"
+AIM_UNIT = "mV"
+AIMS = (Aim("cm_error_reach", True, 4, 20.0), Aim("cm_error_mean", True, 0, 3.0), Aim("cm_error_sigma", False, 1, 3.4))
 
 
 @dataclass(frozen=True)
@@ -74,8 +108,39 @@ class Verdict:
     past: int = 0
 
     @property
+    def name(self):
+        return self.row.name
+
+    @property
+    def figure(self):
+        return self.row.figure
+
+    @property
     def margin(self):
         return self.row.margin(self.value)
+
+    @property
+    def status(self):
+        return "met" if self.margin >= 0 else "missed"
+
+
+@dataclass(frozen=True)
+class AimVerdict:
+    corner: str
+    aim: Aim
+    value: float
+
+    @property
+    def name(self):
+        return self.aim.name
+
+    @property
+    def figure(self):
+        return AIM_FIGURE
+
+    @property
+    def margin(self):
+        return self.aim.limit - self.value
 
     @property
     def status(self):
@@ -96,28 +161,53 @@ AXES = {
     "vocm_error_mv": Axis("Output common-mode error over mismatch samples",
                           "vocm_error_mv, output common mode less vocm (mV)", 2.0, 30.0, 10.0),
 }
-COLOURS = {"tt": "#4f81bd", "ss_hot_low": "#d9822b", "fs_hot_high": "#2e8b57"}
+COLOURS = {"tt": "#4f81bd", "ss_hot_low": "#d9822b", "fs_hot_high": "#2e8b57", "fs_hot_3v1": "#8e44ad"}
 LIMIT_COLOUR = "#c0392b"
 
 
-def read_rows(path=LIMITS, names=ROWS):
-    path = Path(path)
-    try:
-        entries = {entry.get("name"): entry for entry in tomllib.loads(path.read_text()).get("spec", [])}
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MonteCarloError(f"{path}: cannot read the rows ({error})") from None
-    try:
-        found = {row.name: row for row in rows_of(path, tuple(FIGURES))}
-    except CrossingError as error:
-        raise MonteCarloError(str(error)) from None
-    rows = []
+def configuration_files(config):
+    """The configuration and every file it includes, each with its entries. As in signoff, an included path is
+    taken from the project's root and not from the including file."""
+    found, pending = {}, [Path(config)]
+    while pending:
+        path = pending.pop(0)
+        if path in found:
+            raise MonteCarloError(f"{config}: {path} is included twice")
+        try:
+            found[path] = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise MonteCarloError(f"{path}: cannot read the rows ({error})") from None
+        include = found[path].get("include", [])
+        include = [include] if isinstance(include, str) else include
+        if not isinstance(include, list) or not all(isinstance(name, str) and name for name in include):
+            raise MonteCarloError(f"{path}: include = {include!r} names no file")
+        pending += [Path(name) for name in include]
+    return found
+
+
+def read_rows(config=CONFIG, names=ROWS):
+    entries = {}
+    for path, data in configuration_files(config).items():
+        for entry in data.get("spec", []):
+            name = entry.get("name")
+            if name in entries:
+                raise MonteCarloError(f"{path}: row {name} stands in {entries[name][0]} as well")
+            entries[name] = (path, entry)
+
+    parsed, rows = {}, []
     for name in names:
-        row = found.get(name)
-        if row is None:
-            figure = entries[name].get("figure") if name in entries else None
-            raise MonteCarloError(f"{path}: no row {name}" if figure is None else
-                                  f"{path}: row {name} judges {figure!r}, not a figure of "
+        if name not in entries:
+            raise MonteCarloError(f"{config}: no row {name}, neither in it nor in a file it includes")
+        path, entry = entries[name]
+        if str(entry.get("figure", "")).partition(".")[0] not in FIGURES:
+            raise MonteCarloError(f"{path}: row {name} judges {entry.get('figure')!r}, not a figure of "
                                   f"{', '.join(FIGURES)}")
+        if path not in parsed:
+            try:
+                parsed[path] = {row.name: row for row in rows_of(path, tuple(FIGURES))}
+            except CrossingError as error:
+                raise MonteCarloError(str(error)) from None
+        row = parsed[path][name]
         if row.figure not in FIGURES[row.bench]:
             raise MonteCarloError(f"{path}: row {name} judges {row.bench}.{row.figure}, not one of "
                                   f"{', '.join(FIGURES[row.bench])}")
@@ -130,6 +220,51 @@ def read_rows(path=LIMITS, names=ROWS):
             raise MonteCarloError(f"{path}: row {name} has neither min nor max")
         rows.append(row)
     return rows
+
+
+def added_corners(path, cases=ADDED):
+    """The added conditions as the generated configuration holds them, each checked against its case."""
+    try:
+        found = {corner.name: corner for corner in signoff_corners(path)}
+    except SizingError as error:
+        raise MonteCarloError(str(error)) from None
+    corners = {}
+    for name, process, vdd, temperature, res, cap in cases:
+        corner = found.get(name)
+        if corner is None:
+            raise MonteCarloError(f"{path}: no corner {name}")
+        held = (corner.process, corner.vdd, corner.temperature, corner.passives.res, corner.passives.cap)
+        if held != (process, vdd, temperature, res, cap):
+            raise MonteCarloError(f"{path}: corner {name} is {described(*held)}, not "
+                                  f"{described(process, vdd, temperature, res, cap)}")
+        corners[name] = corner
+    return corners
+
+
+def described(process, vdd, temperature, res, cap):
+    return f"{process}, {vdd:g} V, {temperature:g} C, resistors {res} and capacitors {cap}"
+
+
+def add_conditions(folder, config, locked, cases=ADDED, program="signoff"):
+    try:
+        generated = write_config(Path(folder) / GENERATED, config, locked, cases, program)
+    except CrossingError as error:
+        raise MonteCarloError(str(error)) from None
+    return generated, added_corners(generated, cases)
+
+
+def check_runs(runs):
+    seen = set()
+    for name, count, benches in runs:
+        unknown = [bench for bench in benches if bench not in FIGURES]
+        if unknown:
+            raise MonteCarloError(f"{name}: no figures are read from {', '.join(unknown)}")
+        if count < 2:
+            raise MonteCarloError(f"{name}: {count} samples of {', '.join(benches)} give no spread")
+        twice = seen & {(name, bench) for bench in benches}
+        if twice:
+            raise MonteCarloError(f"{name}: {', '.join(bench for _, bench in sorted(twice))} is run twice")
+        seen |= {(name, bench) for bench in benches}
 
 
 def spread(values):
@@ -208,11 +343,16 @@ def simulate(config, corner, count, folder, jobs, seed=0, program="signoff", ben
     command = [program, "sim", str(config), *benches, "--schematic", "--corner", corner, "--samples", str(count),
                "--seed", str(seed), "--out", str(folder), "-j", str(jobs)]
     print(shlex.join(command), flush=True)
+
+    # signoff sim empties its folder only once it starts, and a run it refused must not leave older samples behind
+    shutil.rmtree(folder, ignore_errors=True)
     try:
         result = subprocess.run(command)
     except OSError as error:
         raise MonteCarloError(f"{corner}: {program} cannot be run ({error})") from None
-    if result.returncode != 0:
+
+    # signoff sim exits with 1 when a row misses, which is judged here from the samples and does not stop the run
+    if result.returncode not in (0, 1):
         raise MonteCarloError(f"{corner}: signoff sim exited with {result.returncode}; its runs are in {folder}")
     return command
 
@@ -231,24 +371,40 @@ def verdicts_of(found, rows):
             if row.bench in benches]
 
 
+def aims_of(spreads, aims=AIMS):
+    return [AimVerdict(corner, aim, aim.value(values)) for (corner, bench, figure), values in spreads.items()
+            if (bench, figure) == (BENCH, AIM_FIGURE) for aim in aims]
+
+
+def nearest(verdicts):
+    """The verdict of least margin of each aim; the first of equal margins stands."""
+    found = {}
+    for verdict in verdicts:
+        held = found.get(verdict.name)
+        if held is None or verdict.margin < held.margin:
+            found[verdict.name] = verdict
+    return found
+
+
 def unit_of(figure, rows):
     return next((row.unit for row in rows if row.figure == figure), "")
 
 
 def judged_by(verdicts, corner, figure):
-    return [verdict for verdict in verdicts if verdict.corner == corner and verdict.row.figure == figure]
+    return [verdict for verdict in verdicts if verdict.corner == corner and verdict.figure == figure]
 
 
-def csv_text(spreads, verdicts, rows):
+def csv_text(spreads, verdicts, rows, seed):
     buffer = io.StringIO()
-    buffer.write(f"# written by {GENERATOR}\n")
+    buffer.write(f"# written by {GENERATOR}\n# seed {seed}\n")
     writer = csv.writer(buffer, lineterminator="\n")
     writer.writerow(COLUMNS)
     for (corner, bench, figure), values in spreads.items():
         for verdict in judged_by(verdicts, corner, figure) or [None]:
             writer.writerow((corner, bench, figure, unit_of(figure, rows), values.count, number(values.mean),
                              number(values.sigma), number(values.least), number(values.greatest),
-                             verdict.row.name if verdict else "", verdict.status if verdict else ""))
+                             verdict.name if verdict else "", number(verdict.value) if verdict else "",
+                             verdict.status if verdict else ""))
     return buffer.getvalue()
 
 
@@ -268,9 +424,9 @@ def percent_step(top):
     return 100
 
 
-def histogram_svg(figure, distributions, rows):
-    """An SVG histogram of one figure: the first corner filled, the others as outlines, as percent of each
-    corner's samples so that 500 and 40 samples compare."""
+def histogram_svg(figure, distributions, rows, seed):
+    """An SVG histogram of one figure: the first condition filled, the others as outlines, as percent of each
+    condition's samples so that counts of their own compare."""
     axis = AXES[figure]
     edges = bin_edges(axis, [value for _, values in distributions for value in values])
     shares = [(corner, values, 100 * np.histogram(values, bins=edges)[0] / len(values))
@@ -291,7 +447,8 @@ def histogram_svg(figure, distributions, rows):
            f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
            f'viewBox="0 0 {width} {height}" font-family="sans-serif" font-size="12">',
            f'<rect width="{width}" height="{height}" fill="white"/>',
-           f'<text x="{(left + right) / 2:.1f}" y="22" text-anchor="middle" font-size="14">{axis.title}</text>']
+           f'<text x="{(left + right) / 2:.1f}" y="22" text-anchor="middle" font-size="14">{axis.title}, '
+           f'seed {seed}</text>']
 
     # grid and axes
     for index in range(0, top // step + 1):
@@ -305,7 +462,7 @@ def histogram_svg(figure, distributions, rows):
     out.append(f'<path d="M{left},{upper} V{lower} H{right}" fill="none" stroke="black"/>')
     out.append(f'<text x="{(left + right) / 2:.1f}" y="{lower + 42}" text-anchor="middle">{axis.label}</text>')
     out.append(f'<text transform="translate(22,{(upper + lower) / 2:.1f}) rotate(-90)" text-anchor="middle">'
-               f"samples in the bin (% of the corner)</text>")
+               f"samples in the bin (% of the condition)</text>")
 
     # histograms
     for index, (corner, _, share) in enumerate(shares):
@@ -362,63 +519,126 @@ def row_sentence(verdict, count):
 
 
 def counted(runs):
-    """Sample counts in words: 500 samples at tt and 40 samples at each of ss_hot_low and fs_hot_high."""
+    """Sample counts in words: 500 samples at each of tt and fs_hot_3v1 and 40 samples at ss_hot_low."""
     groups = {}
     for name, count in runs:
         groups.setdefault(count, []).append(name)
-    return " and ".join(f"{count} samples at {'each of ' if len(names) > 1 else ''}{' and '.join(names)}"
+    return " and ".join(f"{count} samples at {'each of ' if len(names) > 1 else ''}{spoken(names)}"
                         for count, names in groups.items())
 
 
-def page(runs, corners, spreads, verdicts, rows, command, calls, commit, day, seed):
+def aim_lines(names, spreads, aims):
+    combined = [aim for aim in AIMS if aim.mean and aim.sigmas]
+    header = ("Condition", "Samples", f"Mean ({AIM_UNIT})", f"Sigma ({AIM_UNIT})",
+              *(f"``{aim.words}`` ({AIM_UNIT})" for aim in combined), *(aim.name for aim in AIMS))
+    lines = []
+    for name in names:
+        values = spreads.get((name, BENCH, AIM_FIGURE))
+        if values is None:
+            continue
+        status = {verdict.name: verdict.status for verdict in aims if verdict.corner == name}
+        lines.append((name, str(values.count), f"{values.mean:.2f}", f"{values.sigma:.2f}",
+                      *(f"{aim.value(values):.2f}" for aim in combined), *(status[aim.name] for aim in AIMS)))
+    return list_table(header, lines, (16, 9, 10, 10, *(16 for _ in combined), *(14 for _ in AIMS)))
+
+
+def aim_section(names, spreads, aims):
+    reach = next(aim for aim in AIMS if aim.mean and aim.sigmas)
+    out = ["Output common-mode error", "------------------------", "",
+           f"Besides the rows, the op samples of ``{AIM_FIGURE}`` at every condition are held to aims of the "
+           f"project's own, which gate nothing. The aim {reach.name} keeps the limit of output_cm_error_mismatch "
+           f"{reach.sigmas} sigma from the mean, so that the row holds on any redraw of the samples.", ""]
+    out += list_table(("Aim", "Judged", "Limit"),
+                      [(aim.name, f"``{aim.words}``", f"at most {aim.limit:g} {AIM_UNIT}") for aim in AIMS],
+                      (20, 30, 20))
+    out += ["The output common-mode error at each condition, and the verdict of each aim, were these.", ""]
+    out += aim_lines(names, spreads, aims)
+
+    sentences = []
+    for verdict in nearest(aims).values():
+        side = "inside" if verdict.status == "met" else "past"
+        sentences.append(f"{verdict.name} came nearest its limit at {verdict.corner}, "
+                         f"{abs(verdict.margin):.2f} {AIM_UNIT} {side} it.")
+    out += [" ".join(sentences), ""]
+
+    misses = [verdict for verdict in aims if verdict.status == "missed"]
+    if not misses:
+        return out + ["Every aim was met at every condition.", ""]
+    out += ["These aims were missed.", ""]
+    return out + list_table(("Condition", "Aim", "Judged", f"Figure ({AIM_UNIT})", f"Past the limit by ({AIM_UNIT})"),
+                            [(verdict.corner, verdict.name, f"``{verdict.aim.words}``", f"{verdict.value:.2f}",
+                              f"{-verdict.margin:.2f}") for verdict in misses], (16, 16, 24, 12, 20))
+
+
+def page(runs, corners, spreads, verdicts, aims, rows, command, calls, commit, day, seed, config=CONFIG,
+         generated=None, added=()):
+    names = list(dict.fromkeys(name for name, _, _ in runs))
     drawn = [(name, count) for name, count, benches in runs if BENCH in benches]
     rejection = [(name, count) for name, count, benches in runs if set(REJECTION) <= set(benches)]
     judged = spoken([f"{row.name} ({row.limit()})" for row in rows])
     out = [f".. written by {GENERATOR}", "", "Mismatch samples", "================", "",
-           f"Sign-off draws the mismatch samples of a row at the typical corner only. Here the op bench, the "
-           f"amplifier as a unity-gain differential buffer at rest, was simulated on the schematic over "
-           f"{counted(drawn)}."]
+           f"Sign-off draws the mismatch samples of a row at the typical corner, or at the corners that the row "
+           f"names. Here the op bench, the amplifier as a unity-gain differential buffer at rest, was simulated on "
+           f"the schematic over {counted(drawn)}."]
     if rejection:
         out[-1] += (f" The supply and common-mode rejection benches {' and '.join(REJECTION)} were simulated over "
                     f"{counted(rejection)}.")
-    out[-1] += (f" The samples of each corner were judged against the rows {judged}, with the limits of the "
-                f"specification. A miss is reported and does not stop the run.")
+    out[-1] += (f" The samples of each condition were judged against the rows {judged}, with the limits of the "
+                f"specification.")
+    if aims:
+        out[-1] += " The output common-mode error was also judged against aims of the project's own."
+    out[-1] += " A miss is reported and does not stop the run."
+
     out += ["", "Run", "---", "",
-            f"The figures were made by ``{command}`` at commit {commit} on {day}. It ran signoff sim once for each "
-            f"corner, one after the other, with seed {seed}, and each sample drew its mismatch with an ngspice seed "
-            f"of its own.", "", "::", ""]
+            f"The figures were made by ``{command}`` at commit {commit} on {day}. It made {len(calls)} calls of "
+            f"signoff sim, one after the other, with seed {seed}, and each sample drew its mismatch with an ngspice "
+            f"seed of its own."]
+    if seed != 0:
+        out[-1] += " Sign-off draws its own samples with seed 0, so these are other samples."
+    if added:
+        what = "a corner" if len(added) == 1 else "corners"
+        out += ["", f"The specification holds no corner {spoken(added)}. The run therefore wrote "
+                f"``{Path(generated).as_posix()}``, a configuration that includes ``{Path(config).as_posix()}`` and "
+                f"adds {spoken(added)} as {what}, and ``signoff validate`` accepted that file before the first call."]
+    out += ["", "::", ""]
     out += [f"   {shlex.join(call)}" for call in calls]
     out += ["", "Results", "-------", ""]
 
-    for name, count, benches in runs:
+    for name in names:
         corner = corners[name]
         passives = corner.passives
+        counts = spoken([f"{count} samples of {spoken(benches)}" for each, count, benches in runs if each == name])
         out += [name, "~" * len(name), "",
                 f"Process {corner.process}, {corner.vdd:g} V, {corner.temperature:g} C, resistors {passives.res} "
-                f"and capacitors {passives.cap}, {count} samples of {' and '.join(benches)}.", ""]
-        lines = []
-        for bench in benches:
-            for figure in FIGURES[bench]:
-                values = spreads[name, bench, figure]
-                for verdict in judged_by(verdicts, name, figure) or [None]:
-                    lines.append((f"``{bench}.{figure}``", unit_of(figure, rows), f"{values.mean:.2f}",
-                                  f"{values.sigma:.2f}", f"{values.least:.2f}", f"{values.greatest:.2f}",
-                                  verdict.row.name if verdict else "", verdict.status if verdict else ""))
+                f"and capacitors {passives.cap}, {counts}.", ""]
+        lines, sentences = [], []
+        for (each, bench, figure), values in spreads.items():
+            if each != name:
+                continue
+            judging = [verdict for verdict in judged_by(verdicts, name, figure) if verdict.row.bench == bench]
+            for verdict in judging or [None]:
+                lines.append((f"``{bench}.{figure}``", unit_of(figure, rows), f"{values.mean:.2f}",
+                              f"{values.sigma:.2f}", f"{values.least:.2f}", f"{values.greatest:.2f}",
+                              verdict.name if verdict else "", verdict.status if verdict else ""))
+            sentences += [row_sentence(verdict, values.count) for verdict in judging]
         out += list_table(("Figure", "Unit", "Mean", "Sigma", "Least", "Greatest", "Row", "Verdict"), lines,
                           (22, 7, 9, 9, 9, 10, 24, 9))
-        out += [" ".join(row_sentence(verdict, count) for verdict in verdicts if verdict.corner == name), ""]
+        out += [" ".join(sentences), ""]
+
+    if aims:
+        out += aim_section(names, spreads, aims)
 
     out += ["Distributions", "-------------", "",
-            f"Each histogram gives the share of a corner's op samples in each bin, so that {drawn[0][0]} with "
-            f"{drawn[0][1]} samples compares with the corners of fewer. The dashed lines are the limits of a "
-            f"row that every sample must meet.", ""]
+            "Each histogram gives the share of a condition's op samples in each bin, so that conditions of "
+            "different sample counts compare. The dashed lines are the limits of a row that every sample must "
+            "meet.", ""]
     for figure in PLOTS:
         out += [f".. image:: {PLOTS[figure]}", f"   :alt: histograms of {figure} at "
                 f"{', '.join(name for name, _ in drawn)}", ""]
     return "\n".join(out).rstrip() + "\n"
 
 
-def summary(spreads, verdicts):
+def summary(spreads, verdicts, aims):
     header = ("corner", "figure", "samples", "mean", "sigma", "least", "greatest")
     lines = [(corner, f"{bench}.{figure}", str(values.count), f"{values.mean:.3f}", f"{values.sigma:.3f}",
               f"{values.least:.3f}", f"{values.greatest:.3f}")
@@ -435,49 +655,68 @@ def summary(spreads, verdicts):
             out.append(f"missed at {verdict.corner}: {text}{past}")
         else:
             out.append(f"met at {verdict.corner}: {text}")
+    for verdict in aims:
+        aim = verdict.aim
+        out.append(f"{verdict.status} at {verdict.corner}: aim {aim.name}: {aim.words} {verdict.value:.3f} "
+                   f"{AIM_UNIT}, margin {verdict.margin:.3f} {AIM_UNIT} (at most {aim.limit:g} {AIM_UNIT})")
     return out
 
 
-def write_documents(doc, runs, corners, found, rows, command, calls, commit, day, seed):
+def write_documents(doc, runs, corners, found, rows, command, calls, commit, day, seed, config=CONFIG,
+                    generated=None, added=()):
     doc = Path(doc)
     spreads = spreads_of(found)
     verdicts = verdicts_of(found, rows)
-    text = csv_text(spreads, verdicts, rows)
+    aims = aims_of(spreads)
+    text = csv_text(spreads, verdicts + aims, rows, seed)
     written = [write_atomically(doc / "montecarlo.csv", lambda path: path.write_text(text))]
     for figure, name in PLOTS.items():
         distributions = [(corner, [sample.figures[figure] for sample in benches[BENCH]])
                          for corner, benches in found.items() if BENCH in benches]
-        plot = histogram_svg(figure, distributions, rows)
+        plot = histogram_svg(figure, distributions, rows, seed)
         written.append(write_atomically(doc / name, lambda path: path.write_text(plot)))
-    text = page(runs, corners, spreads, verdicts, rows, command, calls, commit, day, seed)
+    text = page(runs, corners, spreads, verdicts, aims, rows, command, calls, commit, day, seed, config, generated,
+                added)
     written.append(write_atomically(doc / "montecarlo.rst", lambda path: path.write_text(text)))
-    return spreads, verdicts, written
+    return spreads, verdicts, aims, written
 
 
 def montecarlo(command, jobs=None, seed=0, config=CONFIG, limits=LIMITS, design=DESIGN, netlist=NETLIST,
-               folder=FOLDER, doc=DOC, runs=RUNS, program="signoff", git="git"):
+               folder=FOLDER, doc=DOC, runs=RUNS, cases=ADDED, program="signoff", git="git"):
     current_netlist(load_design(design), netlist)
-    rows = read_rows(limits)
-    corners = {corner.name: corner for corner in signoff_corners(limits)}
-    unknown = [name for name, _, _ in runs if name not in corners]
+    check_runs(runs)
+    rows = read_rows(config)
+    locked = {corner.name: corner for corner in signoff_corners(limits)}
+    added = [name for name in dict.fromkeys(name for name, _, _ in runs) if name not in locked]
+    unknown = [name for name in added if name not in {case[0] for case in cases}]
     if unknown:
-        raise MonteCarloError(f"{limits}: no corner {', '.join(unknown)}")
+        raise MonteCarloError(f"{limits}: no corner {', '.join(unknown)}, and no case adds it")
     commit = revision(git)
     day = date.today().isoformat()
     jobs = jobs or len(os.sched_getaffinity(0))
 
-    # one corner after another, each read before the next starts
+    # added conditions
+    corners, generated = dict(locked), None
+    if added:
+        generated, written = add_conditions(folder, config, locked, [case for case in cases if case[0] in added],
+                                            program)
+        corners.update(written)
+
+    # one call after another, each read before the next starts
     calls, found = [], {}
     for name, count, benches in runs:
-        out = Path(folder) / name
-        calls.append(simulate(config, name, count, out, jobs, seed, program, benches))
-        found[name] = {bench: read_samples(out, corners[name], count, seed, bench, FIGURES[bench])
-                       for bench in benches}
+        out = Path(folder) / name / "_".join(benches)
+        calls.append(simulate(config if name in locked else generated, name, count, out, jobs, seed, program,
+                              benches))
+        for bench in benches:
+            found.setdefault(name, {})[bench] = read_samples(out, corners[name], count, seed, bench, FIGURES[bench])
 
-    spreads, verdicts, written = write_documents(doc, runs, corners, found, rows, command, calls, commit, day, seed)
-    misses = sum(verdict.status == "missed" for verdict in verdicts)
-    lines = summary(spreads, verdicts)
-    runs_count = sum(len(samples) for benches in found.values() for samples in benches.values())
-    lines.append(f"montecarlo: {runs_count} samples at {len(found)} corners, {misses} misses; "
-                 f"{', '.join(str(path) for path in written)}")
+    spreads, verdicts, aims, written = write_documents(doc, runs, corners, found, rows, command, calls, commit, day,
+                                                       seed, config, generated, added)
+    lines = summary(spreads, verdicts, aims)
+    count = sum(len(samples) for benches in found.values() for samples in benches.values())
+    rows_missed = sum(verdict.status == "missed" for verdict in verdicts)
+    aims_missed = sum(verdict.status == "missed" for verdict in aims)
+    lines.append(f"montecarlo: {count} samples at {len(found)} conditions with seed {seed}, {rows_missed} rows and "
+                 f"{aims_missed} aims missed; {', '.join(str(path) for path in written)}")
     return verdicts, lines

@@ -5,7 +5,8 @@ HEADROOM_MARGIN_V = 0.150
 SATURATION_MARGIN_V = 0.050
 REPLICA_TRACKING_V = 0.050
 CM_CROSSOVER_SHARE = 0.5
-ERROR_PAIR_GM_ID_MAX = 11.0
+COPY_FAULT_SHIFT_MIN_V = 0.025
+SPREAD_DEVICES = ("M15", "M16", "M17", "M18", "M19", "M21", "M20", "M9", "M10", "M3", "M4", "MB2", "MTC", "MB1", "MT")
 
 
 class RelationError(ValueError):
@@ -117,13 +118,48 @@ def cm_crossover_check(corner, omega_cm, omega_u, share=CM_CROSSOVER_SHARE):
                  f"omega_cm {omega_cm:.4g} against {share:g} omega_u {share * omega_u:.4g}")
 
 
-def error_pair_check(corner, gm_id, limit=ERROR_PAIR_GM_ID_MAX):
-    return Check("error pair gm/ID", corner, limit - gm_id, "1/V", f"gm/ID of M15 {gm_id:.2f} against {limit:g}")
-
-
 def copy_ratio_shift(k, gm_id15):
     """Output common-mode shift in volts when the sinks copy M20 k times instead of twice."""
     return (1 - 2 / positive("k", k)) / positive("gm/ID of M15", gm_id15)
+
+
+def copy_fault_check(corner, gm_id15, limit=COPY_FAULT_SHIFT_MIN_V):
+    shift = copy_ratio_shift(3, gm_id15)
+    return Check("copy-ratio fault", corner, shift - limit, "V",
+                 f"a copy ratio of three moves the output common mode {shift * 1e3:.1f} mV against "
+                 f"{limit * 1e3:g} mV, with gm/ID of M15 {gm_id15:.2f}")
+
+
+def cm_error_sensitivities(gm_id):
+    """Output common-mode error per unit of threshold shift of each device that sets the sink current.
+
+    The error pair's offset reaches the output one to one. Every other shift is a current error (gm/ID times the
+    shift) that the loop cancels at the error pair, so it arrives divided by the gm/ID of M15. A mirror's reference
+    is weighted by the gm/ID of its copies, and MB2 and M20 feed two copies each."""
+    missing = [name for name in SPREAD_DEVICES if name not in gm_id]
+    if missing:
+        raise ValueError(f"no gm/ID of {', '.join(missing)}")
+    g = {name: positive(f"gm/ID of {name}", gm_id[name]) for name in SPREAD_DEVICES}
+    refer = 1 / g["M15"]
+    return {
+        "M15": 1.0, "M16": 1.0,
+        "M17": refer * g["M18"] / 2, "M18": refer * g["M18"] / 2,
+        "M19": refer * g["M21"], "M21": refer * g["M21"],
+        "M20": refer * (g["M9"] + g["M10"]) / 2, "M9": refer * g["M9"] / 2, "M10": refer * g["M10"] / 2,
+        "MB2": refer * (g["M3"] + g["M4"]), "M3": refer * g["M3"], "M4": refer * g["M4"],
+        "MTC": refer * g["MTC"], "MB1": refer * 2 * g["MB1"], "MT": refer * g["MT"],
+    }
+
+
+def cm_error_spread(gm_id, sigma_vt):
+    """Sigma of the output common-mode error, in the unit of sigma_vt, as the sum in quadrature of every device's
+    threshold sigma times its sensitivity."""
+    missing = [name for name in SPREAD_DEVICES if name not in sigma_vt]
+    if missing:
+        raise ValueError(f"no threshold sigma of {', '.join(missing)}")
+    sensitivities = cm_error_sensitivities(gm_id)
+    return math.sqrt(sum((sensitivity * positive(f"threshold sigma of {name}", sigma_vt[name])) ** 2
+                         for name, sensitivity in sensitivities.items()))
 
 
 def worst(checks):

@@ -104,26 +104,83 @@ def test_cm_crossover_check():
         check.require()
 
 
-def test_error_pair_check():
-    assert relations.error_pair_check("ff_cold_high", 10.99).require().margin == pytest.approx(0.01)
-    check = relations.error_pair_check("ff_cold_high", 11.01)
-    assert check.margin == pytest.approx(-0.01)
-    with pytest.raises(RelationError, match=r"^relation error pair gm/ID fails at ff_cold_high: margin -0\.01 1/V"):
+def test_copy_fault_check():
+    # a third over gm/ID: 13.33 gives 25.006 mV and 13.34 gives 24.988 mV
+    assert relations.copy_fault_check("ff_cold_high", 13.33).require().margin == pytest.approx(1 / 39.99 - 0.025)
+    check = relations.copy_fault_check("ff_cold_high", 13.34)
+    assert check.margin == pytest.approx(1 / 40.02 - 0.025)
+    with pytest.raises(RelationError, match=r"^relation copy-ratio fault fails at ff_cold_high: margin -1\.2\d*e-05 V"):
         check.require()
 
 
-@pytest.mark.parametrize("build", [
-    lambda value: relations.error_pair_check("ff_cold_high", value),
-    lambda value: relations.cm_crossover_check("fs_hot_high", value * 1e7, 2.2e8),
-], ids=["error_pair", "cm_crossover"])
-def test_relation_at_its_limit_is_met(build):
-    edge = build(11.0)
+def test_cm_crossover_at_its_limit_is_met():
+    edge = relations.cm_crossover_check("fs_hot_high", 1.1e8, 2.2e8)
     assert edge.margin == 0.0
     assert edge.require() is edge
-    check = build(math.nextafter(11.0, math.inf))
+    check = relations.cm_crossover_check("fs_hot_high", math.nextafter(1.1e8, math.inf), 2.2e8)
     assert check.margin < 0
     with pytest.raises(RelationError, match="fails at"):
         check.require()
+
+
+SPREAD_GM_ID = {"M15": 8.0, "M16": 8.0, "M17": 3.0, "M18": 3.0, "M19": 4.0, "M21": 4.0, "M20": 9.0, "M9": 9.0,
+                "M10": 9.0, "M3": 4.0, "M4": 4.0, "MB2": 4.0, "MTC": 10.0, "MB1": 10.0, "MT": 10.0}
+
+
+def test_cm_error_sensitivities_by_hand():
+    found = relations.cm_error_sensitivities(SPREAD_GM_ID)
+    assert set(found) == set(relations.SPREAD_DEVICES)
+    expected = {"M15": 1, "M16": 1, "M17": 3 / 16, "M18": 3 / 16, "M19": 0.5, "M21": 0.5, "M20": 9 / 8,
+                "M9": 9 / 16, "M10": 9 / 16, "MB2": 1.0, "M3": 0.5, "M4": 0.5, "MTC": 1.25, "MB1": 2.5, "MT": 1.25}
+    assert found == pytest.approx(expected, rel=1e-12)
+
+
+def test_mirror_references_take_their_copies_gm_id():
+    # M20 and MB2 each feed two copies, so they take the mean and the sum of the copies' gm/ID
+    found = relations.cm_error_sensitivities(dict(SPREAD_GM_ID, M9=6.0, M10=10.0, M20=1.0, M3=2.0, M4=6.0, MB2=1.0,
+                                                  M21=5.0, M19=1.0, M18=2.0, M17=7.0))
+    assert found["M20"] == pytest.approx(8 / 8) and found["MB2"] == pytest.approx(8 / 8)
+    assert found["M19"] == found["M21"] == pytest.approx(5 / 8)
+    assert found["M17"] == found["M18"] == pytest.approx(1 / 8)
+
+
+def test_cm_error_spread_by_hand():
+    sigma = {name: 1e-3 for name in relations.SPREAD_DEVICES}
+    sensitivities = relations.cm_error_sensitivities(SPREAD_GM_ID)
+    expected = 1e-3 * math.sqrt(sum(value ** 2 for value in sensitivities.values()))
+    assert relations.cm_error_spread(SPREAD_GM_ID, sigma) == pytest.approx(expected, rel=1e-12)
+
+    # the error pair alone counts one to one, whatever gm15 is
+    only_pair = {name: (2e-3 if name in ("M15", "M16") else 1e-12) for name in relations.SPREAD_DEVICES}
+    assert relations.cm_error_spread(dict(SPREAD_GM_ID, M15=3.0), only_pair) == pytest.approx(2e-3 * math.sqrt(2),
+                                                                                            rel=1e-6)
+
+
+def test_cm_error_spread_falls_with_gm15():
+    sigma = {name: 1e-3 for name in relations.SPREAD_DEVICES}
+    low = relations.cm_error_spread(dict(SPREAD_GM_ID, M15=6.0), sigma)
+    high = relations.cm_error_spread(dict(SPREAD_GM_ID, M15=9.0), sigma)
+    assert high < low
+
+
+@pytest.mark.parametrize("table", ["gm_id", "sigma"])
+def test_cm_error_spread_names_a_missing_device(table):
+    gm_id = dict(SPREAD_GM_ID)
+    sigma = {name: 1e-3 for name in relations.SPREAD_DEVICES}
+    (gm_id if table == "gm_id" else sigma).pop("MB1")
+    with pytest.raises(ValueError, match="MB1"):
+        relations.cm_error_spread(gm_id, sigma)
+
+
+@pytest.mark.parametrize("value", GARBLED_VALUES := [0.0, -1.0, math.nan, math.inf, True],
+                         ids=["zero", "negative", "nan", "infinity", "bool"])
+@pytest.mark.parametrize("table", ["gm_id", "sigma"])
+def test_cm_error_spread_refuses_a_garbled_figure(table, value):
+    gm_id = dict(SPREAD_GM_ID)
+    sigma = {name: 1e-3 for name in relations.SPREAD_DEVICES}
+    (gm_id if table == "gm_id" else sigma)["M20"] = value
+    with pytest.raises(ValueError, match="M20"):
+        relations.cm_error_spread(gm_id, sigma)
 
 
 @pytest.mark.parametrize("margin, met", [(0.0, True), (-0.0, True), (-1e-15, False), (math.nan, False)],
@@ -134,8 +191,8 @@ def test_bare_check_at_zero_margin(margin, met):
 
 def test_relation_error_carries_its_fields():
     with pytest.raises(RelationError) as raised:
-        Check("error pair gm/ID", "tt", -0.5, "1/V").require()
-    assert (raised.value.relation, raised.value.corner, raised.value.margin) == ("error pair gm/ID", "tt", -0.5)
+        Check("copy-ratio fault", "tt", -0.5, "V").require()
+    assert (raised.value.relation, raised.value.corner, raised.value.margin) == ("copy-ratio fault", "tt", -0.5)
 
 
 def test_worst_in_both_orders():

@@ -1,3 +1,4 @@
+import csv
 from decimal import Decimal
 from pathlib import Path
 
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
 LIMITS = ROOT / "signoff" / "amplifier.limits.toml"
 DESIGN = ROOT / "design" / "amplifier.json"
+MONTE_CARLO = ROOT / "doc" / "montecarlo.csv"
 SIGNOFF = [corner.name for corner in signoff_corners(LIMITS)]
 
 
@@ -64,13 +66,11 @@ def test_signoff_covers_the_gcn_diode_extremes():
     assert {"ff_cold_high", "sf_cold_low"} <= set(SIGNOFF)
 
 
-def test_error_pair_stays_below_eleven_when_cold(sizing):
-    cold = ["ff_cold_high", "sf_cold_low"] + [point.name for point in table_points() if point.temperature == -40]
-    assert len(cold) == 7
-    for name in cold:
-        _, _, points, found = sizing.results[name]
-        assert points["M15"].gm_id <= 11.0, name
-        assert check_of(found, "error pair gm/ID").met
+def test_copy_fault_keeps_25_mv_everywhere(sizing):
+    assert len(sizing.results) == 20
+    for name, (_, _, points, found) in sizing.results.items():
+        assert points["M15"].gm_id <= 1 / (3 * 0.025), name
+        assert check_of(found, "copy-ratio fault").met, name
 
 
 def test_sizing_meets_every_relation(sizing):
@@ -184,9 +184,28 @@ def test_fault_predictions(sizing):
     for name, figures in effects.items():
         gm_id = sizing.results[name][2]["M15"].gm_id
         assert figures["sink_ratio_three_mv"] == pytest.approx(1e3 / (3 * gm_id), rel=1e-9)
-        assert figures["sink_ratio_three_mv"] > 20.0, name
+        assert figures["sink_ratio_three_mv"] >= 25.0, name
     assert min(figures["rz_short_pm_deg"] for figures in effects.values()) < 55.0
     assert min(figures["cc1_quarter_pm_deg"] for figures in effects.values()) < 55.0
+
+
+def test_spread_is_printed_and_recorded_at_each_corner(sizing):
+    record = sizing.record()["cm_error_spread_mv"]
+    assert list(record) == SIGNOFF
+    text = amplifier.report(sizing)
+    for name, value in sizing.spreads().items():
+        assert record[name] == pytest.approx(1e3 * value, abs=0.005)
+        assert f"{name}: output common-mode error spread {1e3 * value:.2f} mV" in text
+
+
+def test_spread_lies_within_15_percent_of_the_monte_carlo_sigma(sizing):
+    rows = [row for row in csv.DictReader(line for line in MONTE_CARLO.read_text().splitlines()
+                                          if not line.startswith("#"))
+            if row["corner"] == "tt" and row["figure"] == "vocm_error_mv"]
+    assert rows, f"{MONTE_CARLO} holds no output common-mode error at tt"
+    samples, sigma = int(rows[0]["samples"]), float(rows[0]["sigma"])
+    assert samples >= 500
+    assert abs(1e3 * sizing.spread("tt") / sigma - 1) <= 0.15
 
 
 def test_missing_or_garbled_limits(tmp_path):

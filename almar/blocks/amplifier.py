@@ -12,6 +12,7 @@ from almar.gmid import grid
 from almar.gmid.headroom import diode_point
 from almar.gmid.lookup import TableError, lookup, open_table
 from almar.layout.resistor import PITCH as SEGMENT_PITCH
+from almar.mismatch import MODEL_OF, kit_mismatch
 from almar.passives import NOMINAL, Passives
 
 GENERATOR = "make sizing (python -m almar sizing amplifier); do not edit by hand"
@@ -49,31 +50,34 @@ GROUPS = (
           "gm/ID high for gm1 and omega_u at the least current; L of 1 um for gain and matching; "
           "fingers a multiple of 8 for the two-row common centroid; MR replicates one side at vocm",
           fingers_multiple=8),
-    Group("NMOS bias mirror", "n", 7.0, 4.0, 5.0, IB, {"MB": 1, "MT": 4, "MB1": 2, "MTC": 2, "MB6": 1},
-          "low gm/ID and L of 4 um so MT against MB1 copies within about 1 % under mismatch"),
-    Group("PMOS mirror", "p", 4.0, 4.0, 5.0, IB, {"MB2": 2, "M3": 4, "M4": 4, "M13": 8, "M14": 8, "MB7": 1},
-          "low gm/ID and L of 4 um: the ratio of M3 and M4 to MB2 sets the sinks' demand, which the "
-          "common-mode loop turns into output common-mode error; also lower flicker noise of the fold sources"),
+    Group("NMOS bias mirror", "n", 11.0, 6.0, 5.0, IB, {"MB": 1, "MT": 4, "MB1": 2, "MTC": 2, "MB6": 1},
+          "L of 6 um and ten fingers a unit: MB1, MT and MTC set the sinks' demand against the error amplifier's "
+          "supply, so their area sets a fifth of the output common-mode spread; gm/ID of 11 keeps V_dsat low "
+          "enough that MTC, under the error pair at ct, copies MB1 in saturation and does not follow vss"),
+    Group("PMOS mirror", "p", 4.0, 8.0, 5.0, IB, {"MB2": 2, "M3": 4, "M4": 4, "M13": 8, "M14": 8, "MB7": 1},
+          "low gm/ID and L of 8 um: the ratio of M3 and M4 to MB2 sets the sinks' demand, which the "
+          "common-mode loop turns into output common-mode error, and MB2 counts twice; also lower flicker noise "
+          "of the fold sources"),
     Group("PMOS cascode", "p", 9.0, 1.0, 5.0, IB, {"M5": 2, "M6": 2, "MB5": 2, "MB3": 1},
           "moderate inversion for a small V_SG at f1; MB5 replicates M5 so MB2 sees the V_SD of M3, "
           "and the gcp diode MB3 runs at the same current density"),
     Group("NMOS cascode", "n", 12.0, 1.0, 5.0, IB, {"M7": 2, "M8": 2, "M20C": 1},
           "high gm/ID keeps V_GS small so the sinks keep headroom under gcn; M20C holds M20 at the V_DS of M9"),
-    Group("sink", "n", 9.0, 2.0, 5.0, IB, {"M9": 2, "M10": 2, "M20": 1},
-          "L of 2 um so M9 and M10 copy M20 to within 2 % under mismatch, without loading cmo so much "
-          "that the common-mode loop loses phase"),
+    Group("sink", "n", 8.6, 2.25, 5.0, IB, {"M9": 2, "M10": 2, "M20": 1},
+          "M20 carries a third of the output common-mode spread, so L is as long as the headroom of M9 under "
+          "gcn and the pole on cmo allow"),
     Group("second stage", "n", 10.0, 0.5, 5.0, 8 * IB, {"M11": 1, "M12": 1},
           "short L and moderate inversion: gm11 sets the output pole against the load"),
-    Group("error pair", "n", 7.0, 4.0, 5.0, IB, {"M15": 1, "M16": 1},
-          "gm/ID of 7 keeps omega_cm = 2 gm15 / C_c under omega_u / 2 and under 11 at -40 C, so a copy "
-          "ratio of three moves the output common mode by at least 30 mV"),
-    Group("error mirror", "p", 3.5, 3.0, 2.0, IB / 3, {"M17": 3, "M18": 1, "M19": 2, "M21": 3},
-          "strong inversion on narrow fingers matches the 3:1 and 2:3 chain at little gate capacitance on the "
-          "common-mode loop's internal nodes; L of 3 um, as 4 um cost 6 deg of common-mode margin for 0.3 mV "
-          "less common-mode error over the 40 samples"),
-    Group("level shift", "n", 12.0, 0.5, 5.0, IB, {"M22": 1},
-          "short and wide for the least V_GS under its body effect, which brings the V_SD of M21 nearest "
-          "the V_SG of M19"),
+    Group("error pair", "n", 7.8, 4.5, 5.0, IB, {"M15": 1, "M16": 1},
+          "three fingers of 5/4.5 um raise gm15, which divides every current error of the common-mode loop, "
+          "up to the crossover relation omega_cm = omega_u / 2, while a copy ratio of three still moves the "
+          "output common mode by more than 25 mV; the larger area cuts the pair's own offset"),
+    Group("error mirror", "p", 3.35, 3.25, 2.0, IB / 3, {"M17": 3, "M18": 1, "M19": 2, "M21": 3},
+          "strong inversion on narrow fingers matches the 3:1 and 2:3 chain at little gate capacitance on ea "
+          "and eb, whose poles set the common-mode phase margin; twice the area cost about 20 deg of it"),
+    Group("level shift", "n", 17.0, 0.5, 5.0, IB, {"M22": 1},
+          "short and wide, near weak inversion, for the least V_GS under its body effect, which brings the "
+          "V_SD of M21 nearest the V_SG of M19"),
 )
 
 # devices that need only to stay in saturation, by the smaller margin of the relations
@@ -295,7 +299,7 @@ def checks_at(tables, corner, sizes, resistors, capacitors):
     omega_u = relations.unity_gain_frequency(points["M1"].gm, cc)
     omega_cm = relations.cm_crossover(points["M15"].gm, cc)
     found.append(relations.cm_crossover_check(corner.name, omega_cm, omega_u))
-    found.append(relations.error_pair_check(corner.name, points["M15"].gm_id))
+    found.append(relations.copy_fault_check(corner.name, points["M15"].gm_id))
     return nodes, points, found
 
 
@@ -479,6 +483,19 @@ class Sizing:
         corner, _, points, _ = self.results[name]
         return loop_figures(corner, points, self.resistors, self.capacitors, **fault)
 
+    def spread(self, name, thresholds=None):
+        """The relation's sigma of the output common-mode error in volts at one corner."""
+        thresholds = thresholds or kit_mismatch()
+        _, _, points, _ = self.results[name]
+        gm_id = {device: points[device].gm_id for device in relations.SPREAD_DEVICES}
+        sigma = {device: 1e-3 * thresholds[MODEL_OF[device]].sigma_mv(self.sizes[device])
+                 for device in relations.SPREAD_DEVICES}
+        return relations.cm_error_spread(gm_id, sigma)
+
+    def spreads(self):
+        thresholds = kit_mismatch()
+        return {name: self.spread(name, thresholds) for name in self.signoff}
+
     def fault_effects(self):
         effects = {}
         for name in self.signoff:
@@ -506,11 +523,12 @@ class Sizing:
                         if key in ("ugf_mhz", "gain_db", "pm_deg")} for name in self.signoff}
         faults = {name: {key: fixed(value, 1) for key, value in effects.items()}
                   for name, effects in self.fault_effects().items()}
+        spread = {name: fixed(1e3 * value, 2) for name, value in self.spreads().items()}
         groups = {group.name: {"gm_id": group.gm_id, "l": group.l, "finger": group.finger, "reason": group.reason}
                   for group in GROUPS}
         return {"generator": GENERATOR, "ib_ua": fixed(IB * 1e6, 3), "groups": groups, "devices": devices,
                 "resistors": self.resistors, "capacitors": self.capacitors, "estimate": estimate,
-                "loop": loops, "margins": margins, "faults": faults}
+                "loop": loops, "margins": margins, "faults": faults, "cm_error_spread_mv": spread}
 
 
 def fixed(value, places):
@@ -544,6 +562,8 @@ def report(sizing):
         figures = sizing.loop(name)
         lines.append(f"{name}: predicted gain {figures['gain_db']:.1f} dB, omega_u {figures['ugf_mhz']:.2f} MHz, "
                      f"phase margin {figures['pm_deg']:.1f} deg")
+    for name, value in sizing.spreads().items():
+        lines.append(f"{name}: output common-mode error spread {value * 1e3:.2f} mV")
     for name, effects in sizing.fault_effects().items():
         lines.append(f"{name}: cc1_quarter leaves {effects['cc1_quarter_pm_deg']:.1f} deg, rz_short "
                      f"{effects['rz_short_pm_deg']:.1f} deg, sink_ratio_three moves the output common mode by "
