@@ -112,6 +112,21 @@ second-sizes: | $(SETUP)
 switch-noise: netlists
 	PYTHONPATH=. $(PYTHON) tests/switch_noise.py build/spice/amplifier.spice build/switch_noise
 
+.PHONY: cm-spread sample-shifts replay-sample
+
+# each sized device's share of the output common-mode spread at tt and ss_hot_low, outside CI
+cm-spread: netlists
+	$(ALMAR) cm-spread
+
+# mismatch sample 47110013 of the op bench at fs_hot_3v1 on a checkout of 1207a03 under build/replay, and each
+# device's threshold shift in it written to tests/cases, outside CI
+sample-shifts: $(TABLES)
+	$(ALMAR) sample-shifts
+
+# that sample's threshold shifts replayed on the current netlist at fs_hot_3v1, outside CI
+replay-sample: netlists
+	$(ALMAR) replay-sample
+
 check: test ring-check predictions signoff predictions-after passive-values
 
 clean:

@@ -132,6 +132,30 @@ def run_wake_study(arguments):
     return 1 if any(study.reason is not None for study in studies) else 0
 
 
+def run_cm_spread(arguments):
+    from almar.spread import common_mode_spread
+
+    conditions = [word for word in arguments.conditions.split(",") if word]
+    _, lines = common_mode_spread(conditions, arguments.design, arguments.limits, arguments.netlist, arguments.bench,
+                                  arguments.folder, arguments.jobs)
+    print("\n".join(lines))
+
+
+def run_sample_shifts(arguments):
+    from almar.replay import sample_shifts
+
+    _, lines = sample_shifts(arguments.output, arguments.tree, arguments.folder, arguments.tables)
+    print("\n".join(lines))
+
+
+def run_replay_sample(arguments):
+    from almar.replay import replay
+
+    result = replay(arguments.shifts, arguments.design, arguments.limits, arguments.netlist, arguments.bench,
+                    arguments.folder)
+    print("\n".join(result.lines(arguments.netlist)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="almar")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -203,9 +227,9 @@ def main(argv=None):
     after.add_argument("--folder", default="build/predictions")
     after.set_defaults(run=run_predictions_after)
 
-    samples = steps.add_parser("montecarlo", help="run op over mismatch samples at tt, ss_hot_low and fs_hot_high, "
-                                                  "and psrr and cmrr at the two extreme corners, and write their "
-                                                  "spread to doc/")
+    samples = steps.add_parser("montecarlo", help="run op over mismatch samples at tt, ss_hot_low, fs_hot_high "
+                                                  "and fs_hot_3v1, and psrr and cmrr at the two extreme corners, "
+                                                  "and write their spread to doc/")
     samples.add_argument("--config", default="signoff/amplifier.toml")
     samples.add_argument("--limits", default="signoff/amplifier.limits.toml")
     samples.add_argument("--design", default="design/amplifier.json")
@@ -224,6 +248,36 @@ def main(argv=None):
     wake.add_argument("--folder", default="build/wake")
     wake.add_argument("--jobs", type=int, default=None, help="runs at once (default: the core count)")
     wake.set_defaults(run=run_wake_study)
+
+    spread = steps.add_parser("cm-spread", help="each sized device's share of the output common-mode spread, from "
+                                                "its gate sensitivity and the kit's threshold sigma")
+    spread.add_argument("--conditions", default="tt,ss_hot_low",
+                        help="sign-off corners or fs_hot_3v1, with commas between them (default: tt,ss_hot_low)")
+    spread.add_argument("--design", default="design/amplifier.json")
+    spread.add_argument("--limits", default="signoff/amplifier.limits.toml")
+    spread.add_argument("--netlist", default="build/spice/amplifier.spice")
+    spread.add_argument("--bench", default="benches/amplifier/op.sp")
+    spread.add_argument("--folder", default="build/spread")
+    spread.add_argument("--jobs", type=int, default=None, help="conditions simulated at once (default: the core count)")
+    spread.set_defaults(run=run_cm_spread)
+
+    shifts = steps.add_parser("sample-shifts", help="run mismatch sample 47110013 at fs_hot_3v1 on a checkout of "
+                                                    "1207a03 and write each device's threshold shift in it")
+    shifts.add_argument("--output", default="tests/cases/sample_47110013_shifts.csv")
+    shifts.add_argument("--tree", default="build/replay/1207a03", help="the checkout, made when it is missing")
+    shifts.add_argument("--folder", default="build/replay")
+    shifts.add_argument("--tables", default="build/tables")
+    shifts.set_defaults(run=run_sample_shifts)
+
+    replayed = steps.add_parser("replay-sample", help="replay the threshold shifts of sample 47110013 on the "
+                                                      "current netlist at fs_hot_3v1")
+    replayed.add_argument("--shifts", default="tests/cases/sample_47110013_shifts.csv")
+    replayed.add_argument("--design", default="design/amplifier.json")
+    replayed.add_argument("--limits", default="signoff/amplifier.limits.toml")
+    replayed.add_argument("--netlist", default="build/spice/amplifier.spice")
+    replayed.add_argument("--bench", default="benches/amplifier/op.sp")
+    replayed.add_argument("--folder", default="build/replay/current")
+    replayed.set_defaults(run=run_replay_sample)
 
     arguments = parser.parse_args(argv)
     arguments.argv = sys.argv[1:] if argv is None else list(argv)

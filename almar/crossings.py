@@ -130,22 +130,44 @@ def read_toml(path, what):
         raise CrossingError(f"{path}: cannot read the {what} ({error})") from None
 
 
-def read_rows(path, benches):
-    rows = []
-    for entry in read_toml(path, "rows").get("spec", []):
-        name = entry.get("name", "?")
-        bench, _, figure = str(entry.get("figure", "")).partition(".")
-        if not bench or not figure:
-            raise CrossingError(f"{path}: row {name} has figure {entry.get('figure')!r}, not bench.name")
-        if bench not in benches:
-            continue
-        samples = entry.get("samples", 0)
-        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
-            raise CrossingError(f"{path}: row {name} has samples = {samples!r}, not a count")
-        rows.append(Row(name, bench, figure, limit_value(entry, "min", path), limit_value(entry, "max", path),
-                        entry.get("unit", ""), samples, entry.get("statistic"), bool(entry.get("stretch", False))))
+def configuration_files(config):
+    """The configuration and every file it includes, each with its entries. As in signoff, an included path is
+    taken from the project's root and not from the including file."""
+    found, pending = {}, [Path(config)]
+    while pending:
+        path = pending.pop(0)
+        if path in found:
+            raise CrossingError(f"{config}: {path} is included twice")
+        found[path] = read_toml(path, "rows")
+        include = found[path].get("include", [])
+        include = [include] if isinstance(include, str) else include
+        if not isinstance(include, list) or not all(isinstance(name, str) and name for name in include):
+            raise CrossingError(f"{path}: include = {include!r} names no file")
+        pending += [Path(name) for name in include]
+    return found
+
+
+def read_rows(config, benches):
+    rows, holder = [], {}
+    for path, data in configuration_files(config).items():
+        for entry in data.get("spec", []):
+            name = entry.get("name", "?")
+            if name in holder:
+                raise CrossingError(f"{path}: row {name} stands in {holder[name]} as well")
+            holder[name] = path
+            bench, _, figure = str(entry.get("figure", "")).partition(".")
+            if not bench or not figure:
+                raise CrossingError(f"{path}: row {name} has figure {entry.get('figure')!r}, not bench.name")
+            if bench not in benches:
+                continue
+            samples = entry.get("samples", 0)
+            if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
+                raise CrossingError(f"{path}: row {name} has samples = {samples!r}, not a count")
+            rows.append(Row(name, bench, figure, limit_value(entry, "min", path), limit_value(entry, "max", path),
+                            entry.get("unit", ""), samples, entry.get("statistic"),
+                            bool(entry.get("stretch", False))))
     if not rows:
-        raise CrossingError(f"{path}: no row judges a figure of {', '.join(benches)}")
+        raise CrossingError(f"{config}: no row judges a figure of {', '.join(benches)}")
     return rows
 
 
@@ -712,7 +734,7 @@ def cross(command, jobs=1, config=CONFIG, limits=LIMITS, design=DESIGN, netlist=
         raise CrossingError(f"no crossing {', '.join(unknown)}")
     current_netlist(load_design(design), netlist)
     benches = read_benches(config)
-    rows = tuple(read_rows(limits, benches))
+    rows = tuple(read_rows(config, benches))
     folder = Path(folder)
     commit = revision(git)
     day = date.today().isoformat()

@@ -6,7 +6,6 @@ import re
 import shlex
 import shutil
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from datetime import date
 from pathlib import Path
@@ -15,7 +14,8 @@ import numpy as np
 
 from almar.blocks.amplifier import LIMITS, SizingError, signoff_corners
 from almar.blocks.amplifier_schematic import DESIGN, load_design
-from almar.crossings import CrossingError, Row, list_table, read_log, revision, spoken, write_config
+from almar.crossings import (CrossingError, Row, configuration_files, list_table, read_log, revision, spoken,
+                             write_config)
 from almar.crossings import read_rows as rows_of
 from almar.files import write_atomically
 from almar.predictions import NETLIST, current_netlist
@@ -165,59 +165,32 @@ COLOURS = {"tt": "#4f81bd", "ss_hot_low": "#d9822b", "fs_hot_high": "#2e8b57", "
 LIMIT_COLOUR = "#c0392b"
 
 
-def configuration_files(config):
-    """The configuration and every file it includes, each with its entries. As in signoff, an included path is
-    taken from the project's root and not from the including file."""
-    found, pending = {}, [Path(config)]
-    while pending:
-        path = pending.pop(0)
-        if path in found:
-            raise MonteCarloError(f"{config}: {path} is included twice")
-        try:
-            found[path] = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise MonteCarloError(f"{path}: cannot read the rows ({error})") from None
-        include = found[path].get("include", [])
-        include = [include] if isinstance(include, str) else include
-        if not isinstance(include, list) or not all(isinstance(name, str) and name for name in include):
-            raise MonteCarloError(f"{path}: include = {include!r} names no file")
-        pending += [Path(name) for name in include]
-    return found
-
-
 def read_rows(config=CONFIG, names=ROWS):
-    entries = {}
-    for path, data in configuration_files(config).items():
-        for entry in data.get("spec", []):
-            name = entry.get("name")
-            if name in entries:
-                raise MonteCarloError(f"{path}: row {name} stands in {entries[name][0]} as well")
-            entries[name] = (path, entry)
+    try:
+        found = {row.name: row for row in rows_of(config, tuple(FIGURES))}
+        entries = {entry.get("name"): entry for data in configuration_files(config).values()
+                   for entry in data.get("spec", [])}
+    except CrossingError as error:
+        raise MonteCarloError(str(error)) from None
 
-    parsed, rows = {}, []
+    rows = []
     for name in names:
         if name not in entries:
             raise MonteCarloError(f"{config}: no row {name}, neither in it nor in a file it includes")
-        path, entry = entries[name]
-        if str(entry.get("figure", "")).partition(".")[0] not in FIGURES:
-            raise MonteCarloError(f"{path}: row {name} judges {entry.get('figure')!r}, not a figure of "
+        row = found.get(name)
+        if row is None:
+            raise MonteCarloError(f"{config}: row {name} judges {entries[name].get('figure')!r}, not a figure of "
                                   f"{', '.join(FIGURES)}")
-        if path not in parsed:
-            try:
-                parsed[path] = {row.name: row for row in rows_of(path, tuple(FIGURES))}
-            except CrossingError as error:
-                raise MonteCarloError(str(error)) from None
-        row = parsed[path][name]
         if row.figure not in FIGURES[row.bench]:
-            raise MonteCarloError(f"{path}: row {name} judges {row.bench}.{row.figure}, not one of "
+            raise MonteCarloError(f"{config}: row {name} judges {row.bench}.{row.figure}, not one of "
                                   f"{', '.join(FIGURES[row.bench])}")
         if not row.samples:
-            raise MonteCarloError(f"{path}: row {name} has no samples")
+            raise MonteCarloError(f"{config}: row {name} has no samples")
         if row.statistic not in (None, "sigma"):
-            raise MonteCarloError(f"{path}: row {name} takes the {row.statistic} of its samples, which is not judged "
-                                  f"here")
+            raise MonteCarloError(f"{config}: row {name} takes the {row.statistic} of its samples, which is not "
+                                  f"judged here")
         if row.minimum is None and row.maximum is None:
-            raise MonteCarloError(f"{path}: row {name} has neither min nor max")
+            raise MonteCarloError(f"{config}: row {name} has neither min nor max")
         rows.append(row)
     return rows
 

@@ -362,16 +362,48 @@ def test_signoff_killed_after_writing_its_reports_fails(tmp_path):
         run_call(call, ROWS, program=program)
 
 
+def before_the_sigma_row(tmp_path):
+    """The configuration as it stood when the fixtures were recorded, before it held output_cm_error_sigma."""
+    text = CONFIG.read_text()
+    start = text.index('[[spec]]\nname = "output_cm_error_sigma"')
+    path = tmp_path / "recorded.toml"
+    path.write_text(text[:start] + text[text.index("[[", start + 2):])
+    return path
+
+
+def test_rows_are_read_through_the_include():
+    rows = {row.name: row for row in read_rows(CONFIG, BENCHES)}
+    assert set(rows) > {row.name for row in ROWS}
+    assert rows["output_cm_error_sigma"] == Row("output_cm_error_sigma", "op", "vocm_error_mv", None, 4.0, "mV", 40,
+                                                "sigma")
+
+
+def test_row_in_two_files_fails(tmp_path):
+    path = tmp_path / "amplifier.toml"
+    path.write_text(f'include = "{LIMITS.as_posix()}"\n\n[[spec]]\nname = "dc_gain"\nfigure = "openloop.gain_db"\n'
+                    f'min = 70\n')
+    with pytest.raises(CrossingError, match="row dc_gain stands in .*amplifier.toml as well"):
+        read_rows(path, BENCHES)
+
+
+def test_missing_include_fails(tmp_path):
+    path = tmp_path / "amplifier.toml"
+    path.write_text(f'include = "{(tmp_path / "limits.toml").as_posix()}"\n')
+    with pytest.raises(CrossingError, match="limits.toml: cannot read the rows"):
+        read_rows(path, BENCHES)
+
+
 def test_runner_lists_each_condition_without_a_figure(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     netlist = spice.write(amplifier(load_design(DESIGN)), tmp_path / "amplifier.spice")
     git = fake(tmp_path, "git", "#!/bin/sh\ncase $1 in rev-parse) echo abc1234 ;; esac\n")
-    study, lines = cross("python -m almar.crossings --samples 3", 2, CONFIG, LIMITS, DESIGN, netlist,
+    config = before_the_sigma_row(tmp_path)
+    study, lines = cross("python -m almar.crossings --samples 3", 2, config, LIMITS, DESIGN, netlist,
                          tmp_path / "runs", tmp_path / "doc", ["tt"], (-40.0,), (3.63,), ["tt_res_low_cap_high"],
                          3, program=stand_in(tmp_path), git=git)
     assert [condition.name for condition in study.conditions] == ["tt_temp_-40_vdd_3.63", "tt_res_low_cap_high"]
     assert [gap.what for gap in study.gaps] == ["op, mismatch samples", "step"]
-    assert (tmp_path / "runs" / "amplifier.toml").read_text() == crossing_config(CONFIG)
+    assert (tmp_path / "runs" / "amplifier.toml").read_text() == crossing_config(config)
     assert lines[-1].startswith("crossings: 4 signoff sim calls at 2 conditions")
     assert "conditions without a figure: 1" in lines[-1]
     assert any(line.startswith("no figure: tt, -40 C, 3.63 V, step: ngspice: Error: argument out of range")

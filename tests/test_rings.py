@@ -1,6 +1,7 @@
 import gdstk
 import pytest
 
+from almar.blocks.amplifier_cells import fold_sources
 from almar.cli import main
 from almar.layout import layers
 from almar.layout.rings import check_file
@@ -269,16 +270,20 @@ def test_device_placed_beside_the_ring_fails(pair_gds, tmp_path):
 
 # the fold sources, a PMOS group in an n+ ring on its n-well
 
+# both devices' fingers and one dummy at each end of each of the two rows
+FOLD_GATES = sum(device.fingers for device in fold_sources().devices) + 4
+
+
 def test_built_pmos_group_passes(fold_gds):
     report = check_file(fold_gds)
     assert report.passed, report.text()
-    assert report.checked == 20
+    assert report.checked == FOLD_GATES == 36
 
 
 def test_pmos_group_with_a_gap_of_one_grid_step_fails(fold_gds, tmp_path):
     report = check_file(edited_copy(fold_gds, tmp_path / "gap.gds", cut_left_side(0.005)))
     assert not report.passed
-    assert len(report.failures) == 20
+    assert len(report.failures) == FOLD_GATES
     assert "PMOS gate" in report.text() and "outside a closed n+ tap ring" in report.text()
 
 
@@ -297,7 +302,7 @@ def split_well(gap):
 def test_pmos_group_whose_ring_sits_on_a_well_one_grid_step_away_fails(fold_gds, tmp_path):
     report = check_file(edited_copy(fold_gds, tmp_path / "two_wells.gds", split_well(0.005)))
     assert not report.passed
-    assert len(report.failures) == 20
+    assert len(report.failures) == FOLD_GATES
     assert "outside a closed n+ tap ring" in report.text()
 
 
@@ -313,12 +318,12 @@ def test_pmos_group_in_a_p_ring_fails(fold_gds, tmp_path):
 
     report = check_file(edited_copy(fold_gds, tmp_path / "p_ring.gds", swap_ring_implant))
     assert not report.passed
-    assert len(report.failures) == 20
+    assert len(report.failures) == FOLD_GATES
     assert "PMOS gate" in report.text() and "closed n+ tap ring" in report.text()
 
 
 def test_pmos_group_well_without_a_ring_fails(fold_gds, tmp_path):
     report = check_file(edited_copy(fold_gds, tmp_path / "no_ring.gds", lambda cell: replace_layer(cell, layers.TAP, [])))
     assert not report.passed
-    assert len(report.failures) == 20
+    assert len(report.failures) == FOLD_GATES
     assert "PMOS gate" in report.text() and "outside a closed n+ tap ring" in report.text()
