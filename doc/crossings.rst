@@ -148,7 +148,7 @@ Each figure and each verdict is sign-off's, from its values file and from what `
 Run
 ---
 
-The figures were made by ``python -m almar.crossings --jobs 4`` at commit 0fede03 on 2026-12-25, with at most 4 ``signoff sim`` calls at once. Its 114 calls took 14 min 21 s. It covered all 45 conditions of the locked corners and all 12 crossings. The calls at one condition were these.
+The figures were made by ``python -m almar.crossings --jobs 4`` at commit 3eaa1a9 on 2026-12-26, with at most 4 ``signoff sim`` calls at once. Its 114 calls took 21 min 46 s. It covered all 45 conditions of the locked corners and all 12 crossings. The calls at one condition were these.
 
 ::
 
@@ -171,104 +171,111 @@ The table gives, for each row with a limit, the figure of least margin over all 
      - Condition
      - Margin
      - Sign-off
+   * - output_cm_error_sigma
+     - binding
+     - sigma at most 4 mV
+     - 3.999 mV
+     - fs_hot_high, 125 C, 2.97 V, 40 samples
+     - 0.00119 mV
+     - met
    * - supply_current
      - binding
      - at most 500 uA
-     - 346.9 uA
+     - 352.5 uA
      - ss_hot_low, 125 C, 3.63 V
-     - 153 uA
+     - 148 uA
      - met
    * - output_cm_error
      - binding
      - -20 to 20 mV
-     - -6.039 mV
-     - fs_hot_high, 125 C, 2.97 V
-     - 14 mV
+     - -2.953 mV
+     - fs_cold_low
+     - 17 mV
      - met
    * - output_cm_error_mismatch
      - binding
      - -20 to 20 mV, every sample
-     - -19.45 mV
-     - fs_hot_high, 125 C, 2.97 V, sample 34
-     - 0.549 mV
+     - -11.42 mV
+     - ss_hot_low_res_low, sample 36
+     - 8.58 mV
      - met
    * - dc_gain
      - binding
      - at least 60 dB
-     - 97.42 dB
+     - 98.45 dB
      - sf_hot_low
-     - 37.4 dB
+     - 38.4 dB
      - met
    * - unity_gain_frequency
      - binding
      - at least 10 MHz
-     - 16.03 MHz
+     - 16.21 MHz
      - fs_hot_high, 125 C, 2.97 V
-     - 6.03 MHz
+     - 6.21 MHz
      - met
    * - phase_margin
      - binding
      - at least 55 deg
-     - 70.43 deg
+     - 68.94 deg
      - ss_hot_low_res_low
-     - 15.4 deg
+     - 13.9 deg
      - met
    * - cm_phase_margin
      - binding
      - at least 45 deg
-     - 55.24 deg
+     - 46.64 deg
      - ss_hot_low_res_low
-     - 10.2 deg
+     - 1.64 deg
      - met
    * - wake_settling
      - binding
      - at most 3 us
-     - 0.356 us
-     - ss_hot_low, -40 C, 2.97 V
-     - 2.64 us
+     - 1.11 us
+     - fs_cold_low
+     - 1.89 us
      - met
    * - powerdown_current
      - stretch
      - at most 50 nA
-     - 4.021 nA
+     - 5.07 nA
      - sf_cold_low, 125 C, 3.63 V
-     - 46 nA
+     - 44.9 nA
      - met
    * - step_settling
      - stretch
      - at most 200 ns
-     - 49.36 ns
+     - 48.18 ns
      - ff_hot_low
-     - 151 ns
+     - 152 ns
      - met
    * - offset_sigma
      - stretch
      - sigma at most 3 mV
-     - 2.31 mV
-     - fs_hot_high, 125 C, 2.97 V, 40 samples
-     - 0.69 mV
+     - 1.987 mV
+     - sf_cold_low, 125 C, 2.97 V, 40 samples
+     - 1.01 mV
      - met
    * - cm_step_settling
      - stretch
      - at most 200 ns
-     - 199.6 ns
+     - 185.1 ns
      - ff_hot_low
-     - 0.374 ns
+     - 14.9 ns
      - met
    * - slew_rate
      - stretch
      - at least 10 V/us
-     - 15.73 V/us
+     - 15.93 V/us
      - sf_hot_low
-     - 5.73 V/us
+     - 5.93 V/us
      - met
    * - psrr_common_mode
      - stretch
      - at least 35 dB
-     - 31.23 dB
+     - 40.63 dB
      - fs_hot_high, 125 C, 2.97 V
-     - -3.77 dB
-     - missed
+     - 5.63 dB
+     - met
 
 The printed rows have no limit. Their least and greatest figures were these.
 
@@ -282,85 +289,20 @@ The printed rows have no limit. Their least and greatest figures were these.
      - Greatest
      - Condition
    * - noise_1khz
-     - 232.7 nV/rtHz
+     - 227.2 nV/rtHz
      - fs_cold_low
-     - 297.9 nV/rtHz
+     - 289.8 nV/rtHz
      - ff_cold_high, 125 C, 3.63 V
    * - noise_total
-     - 30.97 uVrms
+     - 30.28 uVrms
      - fs_cold_low
-     - 41.74 uVrms
+     - 40.72 uVrms
      - fs_hot_high, 125 C, 3.63 V
 
 Figures past a limit
 --------------------
 
-Sign-off judged these figures past their row's limit. For a row over samples the worst sample is given.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 26 22 9 14 20 12
-
-   * - Condition
-     - Row
-     - Kind
-     - Figure
-     - Limit
-     - Margin
-   * - tt, 125 C, 2.97 V
-     - psrr_common_mode
-     - stretch
-     - 34.5 dB
-     - at least 35 dB
-     - -0.504 dB
-   * - ss_hot_low, 125 C, 2.97 V
-     - psrr_common_mode
-     - stretch
-     - 32.63 dB
-     - at least 35 dB
-     - -2.37 dB
-   * - ss_hot_low, 125 C, 3.3 V
-     - psrr_common_mode
-     - stretch
-     - 33.16 dB
-     - at least 35 dB
-     - -1.84 dB
-   * - ss_hot_low, 125 C, 3.63 V
-     - psrr_common_mode
-     - stretch
-     - 33.02 dB
-     - at least 35 dB
-     - -1.98 dB
-   * - fs_hot_high, 27 C, 2.97 V
-     - psrr_common_mode
-     - stretch
-     - 34.18 dB
-     - at least 35 dB
-     - -0.824 dB
-   * - fs_hot_high, 125 C, 2.97 V
-     - psrr_common_mode
-     - stretch
-     - 31.23 dB
-     - at least 35 dB
-     - -3.77 dB
-   * - fs_hot_high, 125 C, 3.3 V
-     - psrr_common_mode
-     - stretch
-     - 32.17 dB
-     - at least 35 dB
-     - -2.83 dB
-   * - fs_hot_high, 125 C, 3.63 V
-     - psrr_common_mode
-     - stretch
-     - 32.53 dB
-     - at least 35 dB
-     - -2.47 dB
-   * - ss_hot_low_res_low
-     - psrr_common_mode
-     - stretch
-     - 32.66 dB
-     - at least 35 dB
-     - -2.34 dB
+No figure lay past its limit.
 
 Conditions without a figure
 ---------------------------

@@ -25,7 +25,7 @@ Findings on the plan
    * - R2
      - With M9 and M10 at three copies of M20 the output common mode moves by about 18 mV at -40 C, inside the 20 mV row, so the copy-ratio fault escapes.
      - High
-     - M15 and M16 are held at gm/ID of at most 11 at the coldest corner, so the fault moves the output common mode by at least 30 mV. Sizing prints the predicted effect of every fault.
+     - M15 and M16 were held at gm/ID of at most 11 at the coldest corner, so the fault moved the output common mode by at least 30 mV. Since R62 the relation holds the fault's shift itself to at least 25 mV at every corner. Sizing prints the predicted effect of every fault.
      - ``[[fault]] sink_ratio_three`` fails ``spec:output_cm_error``. In the sign-off run of 2026-12-25 it moved the output common mode by 38.0 to 62.6 mV over the five corners, where sizing had predicted 39.1 to 62.2 mV. ``test_copy_ratio_shift`` in ``tests/test_relations.py`` holds the relation to a hand value, and ``test_fault_predictions`` in ``tests/test_sizing.py`` holds the printed prediction above 20 mV at every corner.
    * - R3
      - Predictions read the sign-off report before sign-off has run, so on a clean clone the step fails or reads an old design.
@@ -380,6 +380,127 @@ Findings of the layout primitives
      - High
      - The fault builds only the amplifier's netlist, which is all that its phase margin row reads.
      - ``[[fault]] rz_short`` in ``signoff run``.
+
+Findings of the schematic over held-out seeds and conditions
+------------------------------------------------------------
+
+These findings come from runs of the amplifier as committed at 1207a03 at eight conditions inside the specification's ranges with a seed other than sign-off's, and from a gate-source sensitivity study of 29 operating points. The repair resized the common-mode path. Its figures come from runs on 2026-12-26: ``make montecarlo`` at seed 1 at commit 98ab789, ``make cm-spread`` at 3eaa1a9 and on a checkout of 1207a03, and ``make replay-sample``. The design of 98ab789 and 3eaa1a9 is the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R58
+     - At seed 4711 one sample of 40 lay outside ±20 mV at six of the eight conditions, worst -23.82 mV at fs, 125 C, 3.1 V, resistors and capacitors high (sample 47110013). Over 300 samples there the mean was -4.91 mV and the sigma 5.90 mV, so the limit sat 2.6 sigma from the mean. The sign-off seed's worst sample was 0.54 mV inside.
+     - High
+     - The common-mode path is resized: the NMOS bias mirror to L of 6 um and ten fingers a unit, the PMOS mirror to L of 8 um, the error pair to three fingers of 5/4.5 um up to the crossover relation, the sinks to L of 2.25 um, the error mirror to 3.25 um and the level shift M22 to four fingers. The binding row ``output_cm_error_sigma`` of ``signoff/amplifier.toml`` holds the sigma of 40 samples to 4.0 mV at tt, ss_hot_low and fs_hot_high.
+     - ``make montecarlo`` at seed 1 over 500 samples: sigma 3.49, 3.68, 3.66 and 3.70 mV at tt, ss_hot_low, fs_hot_high and fs_hot_3v1, and \|mean\| + 4 sigma 15.2, 17.5, 14.7 and 16.8 mV, every sample inside ±20 mV. ``output_cm_error_sigma`` in ``signoff run``. The replay of sample 47110013 below.
+   * - R60
+     - The mean at the worst conditions was -4.91 to -5.65 mV, so a sigma row alone would leave \|mean\| + 4 sigma past 20 mV.
+     - High
+     - Two causes were found by reading each branch current at the operating point. MTC, at ``ct`` about 0.43 V and gm/ID of 6.6, ran near the edge of saturation and carried 1.0 % (tt) to 1.5 % (ss_hot_low) less than MB1, -1.5 to -2.7 mV at the output. M21 copies M19 at a V_SD of 1.0 V against 1.5 V at 2.97 V and carried 1.5 % less than 3/2 of M19 at ss_hot_low, -2.7 mV, and 0.5 % more at 3.63 V. The NMOS bias mirror at gm/ID of 11 leaves MTC 0.45 % short of MB1 at ss_hot_low, and M22 at four fingers and the larger gm15 shrink the rest. The gap of M21 cannot be closed by size.
+     - ``op.vocm_error_mv`` without mismatch, from the sign-off run: -1.18, -2.79, -0.29, -1.90 and +0.06 mV at the five corners, and -1.99 mV at fs_hot_3v1 from ``make cm-spread``. Over 500 samples at seed 1 the mean is -1.21, -2.82, +0.03 and -2.01 mV at the four conditions, each within 3 mV.
+   * - R61
+     - The spread relation as first written left out MB1, MT and MTC (19 % of the variance at tt, MB1 alone 14 %) and weighted the error pair's offset by its gm, where a series gate source shows it reaches the output one to one. It predicted 4.1 to 4.2 mV against 5.16 mV.
+     - High
+     - ``relations.cm_error_spread`` sums the threshold sigma times the sensitivity of all fifteen devices that set the sink current, the bias devices included and the pair one to one, and sizing prints it at the five corners. ``make cm-spread`` gives each device's share from gate sources. On 1207a03 it gave 5.08 mV at tt against 5.16 mV over 500 samples.
+     - ``test_spread_lies_within_15_percent_of_the_monte_carlo_sigma`` (3.54 mV against 3.49 mV at tt) and ``test_spread_relation_against_the_gate_source_study`` (each sensitivity within 10 %, measured -5.1 % to +1.7 %) in ``tests/test_sizing.py``, and the hand cases of ``tests/test_relations.py``.
+   * - R62
+     - 55 % of the variance sat on the loop's own nodes, where area lowers the loop's poles, and the worst crossing had 10.2 deg of common-mode margin. The resize had no margin budget.
+     - High
+     - The common-mode phase margin keeps 49.5 deg at the five corners and 45 deg at every crossing. The crossover relation bounds gm15, and the copy-fault relation replaces the gm/ID limit of 11 of R2 by a shift of at least 25 mV at every corner. The trials in the table below set the sizes.
+     - ``cm_phase_margin`` in ``signoff run`` and ``make crossings``. ``test_copy_fault_check`` in ``tests/test_relations.py`` and ``test_copy_fault_keeps_25_mv_everywhere`` in ``tests/test_sizing.py``.
+   * - R63
+     - The mismatch draws follow the order of instances, so after a resize seed 4711's sample 13 is another draw, and a 40-sample sigma scatters by about ±11 % from the draws alone.
+     - Medium
+     - ``make sample-shifts`` reads each device's threshold shift in sample 47110013 on a checkout of 1207a03, and ``make replay-sample`` applies the shifts, scaled by the square root of the old gate area over the new, to each finger's ``delvto`` at fs_hot_3v1. Gate sources were tried first and gave -22.69 mV on the old netlist, 1.13 mV short of the sample, because the kit's threshold term also enters the mobility. Schematic and extraction are to be compared on 500 samples.
+     - The replay gives -23.75 mV on 1207a03 against -23.82 mV from ``signoff sim``, and -16.65 mV on the resized amplifier, 3.35 mV inside the row. ``tests/test_replay.py`` covers a missing or garbled shift table.
+
+The trials below were sized by ``make sizing`` with one group changed at a time from the NMOS bias mirror of trial A, and simulated with ``signoff sim`` of the op, cmloop and cmstep benches at the five corners and at the crossing ss_hot_low_res_low, and with the gate-source study at tt, ss_hot_low, fs_hot_high and fs_hot_3v1. Trial B sized the error pair past the crossover relation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 12 12 12 12
+
+   * - Trial
+     - Sizing
+     - Spread, worst condition (mV)
+     - Common-mode margin, least of five corners (deg)
+     - Common-mode margin at ss_hot_low_res_low (deg)
+     - ``vocm_error_mv`` at ss_hot_low (mV)
+   * - 1207a03
+     - as committed before the resize
+     - 5.36
+     - 60.3
+     - 55.2
+     - -5.76
+   * - A
+     - NMOS bias mirror at L of 8 um and gm/ID of 9
+     - 4.96
+     - 59.0
+     - 53.7
+     - -4.51
+   * - B
+     - A, error pair of three fingers of 5/4 um
+     - 4.05
+     - 54.6
+     - 48.7
+     - -3.20
+   * - C
+     - B, error mirror at L of 6 um, two fingers a unit
+     - 3.44
+     - 27.0
+     - 22.7
+     - -1.92
+   * - D
+     - A, error pair of three fingers of 5/5 um, error mirror at L of 6 um, one finger a unit
+     - 3.83
+     - 36.9
+     - 32.7
+     - -3.49
+   * - G
+     - A, error pair of five fingers of 5/8 um (common-mode step 225 ns at ss_hot_low)
+     - 4.27
+     - 52.3
+     - 44.8
+     - -3.76
+   * - H
+     - A, error pair of three fingers of 5/5 um, PMOS mirror at L of 8 um
+     - 4.16
+     - 56.7
+     - 50.8
+     - -3.80
+   * - I
+     - H, sinks at L of 3 um, three fingers a unit
+     - 3.68
+     - 45.9
+     - 41.6
+     - -3.74
+   * - J
+     - H, error mirror at L of 4 um
+     - 3.74
+     - 50.4
+     - 45.0
+     - -3.72
+   * - Y
+     - A, PMOS mirror at L of 8 um, error pair of three fingers of 5/4.5 um, M22 of four fingers, sinks at L of 2.5 um
+     - 3.45
+     - 48.5
+     - 43.3
+     - -3.01
+   * - final
+     - Y with the NMOS bias mirror at L of 6 um and gm/ID of 11, sinks at L of 2.25 um, error mirror at L of 3.25 um
+     - 3.75
+     - 52.2
+     - 46.6
+     - -2.79
+
+Every device of the error mirror and the sinks is on a node of the loop, ``ea``, ``eb`` or ``cmo``, whose pole falls as its gate area grows, so their spread and the common-mode margin trade one against the other. No trial reached the aim of a 500-sample sigma of at most 3.4 mV. Trials C and Y came nearest, at 3.44 and 3.45 mV of spread, and both broke the margin rows. The aim stays a listed miss with its best figure, 3.70 mV at fs_hot_3v1 over 500 samples.
 
 Cell checks
 -----------

@@ -1,14 +1,17 @@
 import csv
+import json
 from decimal import Decimal
 from pathlib import Path
 
 import pytest
 
-from almar.blocks import amplifier
+from almar import relations, spice
+from almar.blocks import amplifier, amplifier_schematic
 from almar.blocks.amplifier import (GCN_LENGTHS, GROUPS, Sizing, SizingError, Tables, checks_at, signoff_corners,
                                     table_points)
 from almar.gmid.lookup import TableError
 from almar.relations import HEADROOM_MARGIN_V, RelationError
+from almar.spread import common_mode_spread
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
@@ -206,6 +209,19 @@ def test_spread_lies_within_15_percent_of_the_monte_carlo_sigma(sizing):
     samples, sigma = int(rows[0]["samples"]), float(rows[0]["sigma"])
     assert samples >= 500
     assert abs(1e3 * sizing.spread("tt") / sigma - 1) <= 0.15
+
+
+def test_spread_relation_against_the_gate_source_study(sizing, tmp_path):
+    netlist = spice.write(amplifier_schematic.amplifier(json.loads(DESIGN.read_text())), tmp_path / "amplifier.spice")
+    studied = common_mode_spread(("tt",), DESIGN, LIMITS, netlist, folder=tmp_path / "spread")[0]["tt"]
+    points = sizing.results["tt"][2]
+    relation = relations.cm_error_sensitivities({name: points[name].gm_id for name in relations.SPREAD_DEVICES})
+    for entry in studied.contributions:
+        if entry.device in relation:
+            assert relation[entry.device] == pytest.approx(abs(entry.sensitivity), rel=0.10), entry.device
+        else:
+            assert studied.share(entry) < 0.001, entry.device
+    assert 1e3 * sizing.spread("tt") == pytest.approx(studied.total_mv, rel=0.05)
 
 
 def test_missing_or_garbled_limits(tmp_path):

@@ -24,7 +24,10 @@ The first block is the two-stage fully differential amplifier of the reference d
 | `make second-sizes` | builds a second size of each layout primitive and runs sign-off's drc, lvs and pex on them and the value comparison, outside CI |
 | `make extracted-currents` | simulates the schematic of each MOS group, the input pair and the fold sources, and Magic's extraction of it side by side at the five corners |
 | `make crossings` | runs sign-off's ten benches with `signoff sim` at the five corners over temperature and supply and at twelve crossings of the corner ranges, outside CI, and writes the document Corner crossings |
-| `make montecarlo` | runs the op bench over 500 mismatch samples at tt and 40 at ss_hot_low and fs_hot_high, and the psrr and cmrr benches over 40 at those two corners, outside CI, and writes the document Mismatch samples |
+| `make montecarlo` | runs the op bench over 500 mismatch samples at each of tt, ss_hot_low, fs_hot_high and fs_hot_3v1, and the psrr and cmrr benches over 40 at ss_hot_low and fs_hot_high, at the seed `SEED` (default 1), outside CI, and writes the document Mismatch samples |
+| `make cm-spread` | gives each sized device's sensitivity, threshold sigma and share of the output common-mode spread at tt and ss_hot_low, from a 1 mV series gate source on each device in turn, outside CI |
+| `make sample-shifts` | runs mismatch sample 47110013 of the op bench at fs_hot_3v1 on a checkout of commit 1207a03 and writes each device's threshold shift in it to `tests/cases/sample_47110013_shifts.csv`, outside CI |
+| `make replay-sample` | replays those threshold shifts, scaled to each device's present gate area, on the current netlist at fs_hot_3v1, outside CI |
 | `make wake-study` | runs the wake bench at the five corners, outside CI, and prints when each bias node arrives and which current moves it |
 | `make switch-noise` | prints the series switch's own noise at tt on the schematic, which no sign-off deck may name |
 
@@ -187,15 +190,15 @@ Each sized device is then evaluated at the 15 table points (at 3.3 V and nominal
 | Group | Devices | Unit current | L (um) | Finger (um) | Fingers | gm/ID at tt |
 |---|---|---|---|---|---|---|
 | input pair | M1, M2, MR | 2 Ib | 1 | 5 | 8 | 16.2 |
-| NMOS bias mirror | MB, MB6 (1 unit), MB1, MTC (2), MT (4) | Ib | 4 | 5 | 2 per unit | 6.7 |
-| PMOS mirror | MB7 (1), MB2 (2), M3, M4 (4), M13, M14 (8) | Ib | 4 | 5 | 2 per unit | 3.9 |
+| NMOS bias mirror | MB, MB6 (1 unit), MB1, MTC (2), MT (4) | Ib | 6 | 5 | 10 per unit | 11.2 |
+| PMOS mirror | MB7 (1), MB2 (2), M3, M4 (4), M13, M14 (8) | Ib | 8 | 5 | 4 per unit | 3.8 |
 | PMOS cascode | MB3 (1), M5, M6, MB5 (2) | Ib | 1 | 5 | 2 per unit | 9.3 |
 | NMOS cascode | M20C (1), M7, M8 (2) | Ib | 1 | 5 | 2 per unit | 13.0 |
-| sink | M20 (1), M9, M10 (2) | Ib | 2 | 5 | 2 per unit | 9.1 |
+| sink | M20 (1), M9, M10 (2) | Ib | 2.25 | 5 | 2 per unit | 8.6 |
 | second stage | M11, M12 | 8 Ib | 0.5 | 5 | 3 | 10.3 |
-| error pair | M15, M16 | Ib | 4 | 5 | 2 | 6.9 |
-| error mirror | M18 (1), M19 (2), M17, M21 (3) | Ib/3 | 3 | 2 | 1 per unit | 3.4 |
-| level shift | M22 | Ib | 0.5 | 5 | 1 | 15.0 |
+| error pair | M15, M16 | Ib | 4.5 | 5 | 3 | 7.9 |
+| error mirror | M18 (1), M19 (2), M17, M21 (3) | Ib/3 | 3.25 | 2 | 1 per unit | 3.2 |
+| level shift | M22 | Ib | 0.5 | 5 | 4 | 18.6 |
 | gcn diode | MB8 | Ib | 3.75 | 2 | 1 | 2.9 |
 
 | Part | Model | Size | Value at tt |
@@ -204,20 +207,75 @@ Each sized device is then evaluated at the 15 table points (at 3.3 V and nominal
 | CS1, CS2 | cap_mim_m3_1 | 1 unit of 11.03 x 11.03 um | 250 fF |
 | RZ1, RZ2 | res_high_po_0p35 | 1 segment of L 1.625 um | 2.58 kOhm |
 | RS1, RS2 | res_high_po_0p35 | 16 segments of L 11.595 um | 200 kOhm |
-| RP | res_high_po_0p35 | 11 segments of L 7.88 um | 96.8 kOhm |
+| RP | res_high_po_0p35 | 11 segments of L 7.91 um | 97.2 kOhm |
 
 A capacitor takes the fewest units, in a square array, whose side stays within 30 um, and the unit side that gives the value at tt. A resistor takes about the square root of its length over the 0.83 um segment pitch as its count of segments, for a near-square footprint, and the segment length that gives the value at tt with every segment's ends counted. RZ puts the nulling zero on the output pole at tt. The gcn diode is the one, of fingers of 2 and 5 um and L from 1 to 8 um, that leaves M9 the most headroom while M7 stays 50 mV clear of saturation at all 20 points. RP is the least resistor, in segments, that leaves M3 50 mV beyond its headroom rule at all 20 points. The least margins of the relations were these.
 
 | Relation | Least margin | Where |
 |---|---|---|
 | V_SD of M3 at least V_dsat + 150 mV | 50 mV | fs_hot_high |
-| V_DS of M9 at least V_dsat + 150 mV | 27 mV | fs at -40 C |
+| V_DS of M9 at least V_dsat + 150 mV | 18 mV | fs at -40 C |
 | V_SD of MB2 at least V_dsat + 150 mV | 39 mV | fs_hot_high |
 | V_SD of MB2 within 50 mV of V_SD of M3 | 39 mV | fs_hot_high |
-| omega_cm = 2 gm15 / C_c under omega_u / 2 | 1.2 MHz | ss_hot_low |
-| gm/ID of M15 at most 11 | 2.5 | ff_cold_high |
+| V_DS of MTC at least V_dsat + 50 mV | 217 mV | fs at -40 C |
+| omega_cm = 2 gm15 / C_c under omega_u / 2 | 0.09 MHz | ss at 125 C |
+| a copy ratio of three moves the output common mode by at least 25 mV | 9.0 mV | ff_cold_high |
 
-Sizing also prints the effect that the relations predict for each planted fault. A copy ratio of three moves the output common mode by 39 to 62 mV, C_c at a quarter leaves 41 to 61 deg of phase margin and shorted nulling resistors 42 to 47 deg.
+Sizing also prints the effect that the relations predict for each planted fault. A copy ratio of three moves the output common mode by 34.0 to 54.3 mV, C_c at a quarter leaves 41 to 61 deg of phase margin and shorted nulling resistors 42 to 47 deg. It prints the spread of the output common-mode error at the five corners, 3.46 to 3.67 mV, as the next section derives it.
+
+### Output common-mode error
+
+The common-mode loop balances two currents. The sinks need I_M3 + I_M4 - I_MT, which MB1 and MB2 set from `gbn`, and the error amplifier's chain delivers the current of M20, which the sinks copy twice. A current error anywhere in that balance is cancelled at the error pair, so it reaches the output common mode divided by the gm/ID of M15, while the pair's own offset reaches it one to one. The same holds for the copy-ratio fault, whose error is a third of M20's current, so the ratio of the fault's shift to the mismatch spread does not depend on the loop's transconductance.
+
+`relations.cm_error_spread` sums, in quadrature, each device's threshold sigma from the kit's mismatch model times its sensitivity below. A mirror's reference takes the gm/ID of its copies, and MB2 and M20 each feed two copies. The gate of MB drops out, because MT, MB1 and MTC all copy it.
+
+| Device | Output common-mode error per volt of its threshold |
+|---|---|
+| M15, M16 | 1 |
+| M20 | mean gm/ID of M9 and M10 over gm/ID of M15 |
+| M9, M10 | half the device's gm/ID over gm/ID of M15 |
+| MB2 | sum of the gm/ID of M3 and M4 over gm/ID of M15 |
+| M3, M4 | the device's gm/ID over gm/ID of M15 |
+| M19, M21 | gm/ID of M21 over gm/ID of M15 |
+| M17, M18 | half the gm/ID of M18 over gm/ID of M15 |
+| MB1 | twice its gm/ID over gm/ID of M15 |
+| MT, MTC | the device's gm/ID over gm/ID of M15 |
+
+`make cm-spread` measures the same sensitivities with a 1 mV series gate source on each sized device in turn, one operating point each in one ngspice run, and multiplies them by each device's threshold sigma. A test holds the relation's sensitivities within 10 % of the study's at tt, where they lie within -5.1 % and +1.7 %. The kit's threshold mismatch enters BSIM4's mobility term as well as its threshold, so per mV of threshold the figure moves up to 10 % further than per mV on the gate, most in the PMOS devices, and the gate-source figures read a few percent low.
+
+The shares of the variance were these, from `make cm-spread` on 2026-12-26 at commit 3eaa1a9 for the design as now sized, and on a checkout of 1207a03, the design before the resize.
+
+| Devices | 1207a03, tt (%) | 1207a03, ss_hot_low (%) | Now, tt (%) | Now, ss_hot_low (%) |
+|---|---|---|---|---|
+| M20, M9, M10 | 30.1 | 29.3 | 35.9 | 35.2 |
+| M17, M18, M19, M21 | 27.4 | 28.5 | 34.4 | 35.9 |
+| MB1, MT, MTC | 17.7 | 17.0 | 10.1 | 9.7 |
+| M15, M16 | 13.2 | 12.1 | 15.5 | 14.4 |
+| MB2, M3, M4 | 11.7 | 13.0 | 4.2 | 4.7 |
+| every other device | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
+| spread (mV) | 5.08 | 5.32 | 3.59 | 3.73 |
+
+M20 alone holds 24 % of the variance before the resize and 29 % after it, MB1 13 % before and 7 % after.
+
+| Spread of the output common-mode error (mV) | tt | ss_hot_low | fs_hot_high | fs_hot_3v1 |
+|---|---|---|---|---|
+| the relation, in sizing | 3.54 | 3.63 | 3.67 | |
+| `make cm-spread` | 3.59 | 3.73 | 3.71 | 3.75 |
+| 500 mismatch samples, seed 1 (`make montecarlo`) | 3.49 | 3.68 | 3.66 | 3.70 |
+
+The relation lies 1.4 % above the 500-sample sigma at tt, and a test holds it within 15 % of the figure in `doc/montecarlo.csv`.
+
+The mean, the output common-mode error without mismatch, had two causes, found by reading each branch current at the operating point. MTC sits under the error pair at `ct`, one V_GS of M15 below `vocm`, about 0.43 V, while MT and MB1 work at 0.6 to 0.65 V, and at gm/ID of 6.6 MTC was close to the edge of saturation. It carried 1.0 % less than MB1 at tt and 1.5 % less at ss_hot_low, which moved the output common mode by -1.5 and -2.7 mV. M21 copies M19 at a V_SD of vdd less `ls`, 1.0 V at 2.97 V, while M19's V_SD is its V_SG of 1.5 V, and it carried 0.6 % less than 3/2 of M19 at tt and 1.5 % less at ss_hot_low, -0.9 and -2.7 mV. At 3.63 V the gap turns over and M21 carries 0.5 % more. No size closes that gap, because `ls` is one V_GS of M20 and one of M22 above `vss`.
+
+The resize therefore works on the loop's transconductance, the area of the devices that are not on a node of the loop, and the operating point of MTC and M22.
+
+- The NMOS bias mirror takes L of 6 um, ten fingers a unit and gm/ID of 11. MTC keeps 0.22 V beyond its V_dsat + 50 mV, carries 0.45 % less than MB1 at ss_hot_low, and its current no longer follows `vss`.
+- The PMOS mirror takes L of 8 um and four fingers a unit, four times the area of MB2, M3 and M4.
+- The error pair takes three fingers of 5/4.5 um, gm/ID of 7.9 at tt. Its transconductance rises up to the crossover relation, with 0.09 MHz left at ss at 125 C.
+- M22 takes four fingers, near weak inversion, which lowers `ls` and raises the V_SD of M21.
+- The sinks take L of 2.25 um at two fingers a unit, and the error mirror 3.25 um at one finger a unit, as long as the common-mode phase margin allows.
+
+The area of the bias devices slows the wake-up, because `ib` charges `gbn` and MB1 then pulls `gbp`, each through the gates of its whole mirror.
 
 ### Benches
 
