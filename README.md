@@ -49,7 +49,7 @@ Each finger carries the drain and source areas and perimeters of the diffusion s
 | sf, -40 C | 112.1978 | 112.1978 | 0.000 pA | 117.4001 |
 | fs, 125 C | 79.3229 | 79.3229 | 0.000 pA | 86.8075 |
 
-The same run biased the fold sources with `gbp` at 1.8 V, `vdd` at 3.3 V and both drains at 1.65 V, and gave the same current from each side in the schematic and in Magic's extraction, to 1 fA: 43.260 uA at tt 27 C, 47.818 uA at ss 125 C, 42.980 uA at ff -40 C, 21.478 uA at sf -40 C and 68.956 uA at fs 125 C.
+`make extracted-currents` on 2026-12-26 at commit fe33aa3, with the fold sources at 16 fingers of 5/8 um each, biased them with `gbp` at 1.8 V, `vdd` at 3.3 V and both drains at 1.65 V, and gave the same current from each side in the schematic and in Magic's extraction, to 1 fA: 40.011 uA at tt 27 C, 45.307 uA at ss 125 C, 38.594 uA at ff -40 C, 19.360 uA at sf -40 C and 65.178 uA at fs 125 C. The input pair's figures above did not change.
 
 A capacitor of several units is written as `XCC1_u1` to `XCC1_uN` in parallel, each of the unit's W and L, and a resistor of several segments as `XRS1_s1` to `XRS1_sN` in series from `plus` to `minus` through the nets `RS1_j1` to `RS1_jN-1`, each of the segment's L. The layout draws the same units and segments, so LVS compares like with like, and each segment carries its own end resistance in simulation as in Magic's extraction. A MIM unit is at most 30 um a side, the largest that Magic's device generator draws.
 
@@ -185,7 +185,7 @@ With `pd` high the inverter MINVP and MINVN makes `pd_b` low. That opens the ser
 
 Each sized device is then evaluated at the 15 table points (at 3.3 V and nominal resistors and capacitors) and at the five sign-off corners (with their supply and the kit's resistor and MIM values from `almar/passives.py`) with the I_D/W key. The relations of `almar/relations.py` are checked at all 20 points, and a relation that fails stops sizing with its name, corner and margin.
 
-`make sizing` on 2026-12-25 gave this operating point. gm/ID is the table's figure at tt 27 C for the design current.
+`make sizing` on 2026-12-26 gave this operating point. gm/ID is the table's figure at tt 27 C for the design current.
 
 | Group | Devices | Unit current | L (um) | Finger (um) | Fingers | gm/ID at tt |
 |---|---|---|---|---|---|---|
@@ -333,97 +333,113 @@ A voltage-only break of the common-mode loop at tt, driving `cmg` through 1 F wi
 
 ### Results on the schematic
 
-`make signoff` on 2026-12-25, on the tree of the commit that split CC1 and CC2 into units and the resistors into segments, pinned to 4 cores, ran the ten benches at the five corners, and the op, psrr and cmrr benches over 40 mismatch samples at tt, on the schematic. Every binding row was met, and the stretch row psrr_common_mode missed at ss_hot_low and fs_hot_high. The table gives each row's worst figure, its corner and its margin.
+`make check` on 2026-12-26 on a clean clone of 69166e0 ran the ten benches at the five corners, the op, psrr and cmrr benches over 40 mismatch samples at tt, and the op bench over 40 samples at ss_hot_low and fs_hot_high for output_cm_error_sigma, on the schematic. Every binding and stretch row was met. The table gives each row's worst figure, its corner and its margin.
 
 | Row | Kind | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|---|
-| supply_current | binding | at most 500 uA | 333.2 uA | fs_hot_high | 166.8 uA |
-| output_cm_error | binding | -20 to 20 mV | -5.76 mV | ss_hot_low | 14.2 mV |
-| output_cm_error_mismatch | binding | -20 to 20 mV, every sample | -15.09 mV | tt, sample 34 | 4.9 mV |
-| dc_gain | binding | at least 60 dB | 107.9 dB | ss_hot_low | 47.9 dB |
-| unity_gain_frequency | binding | at least 10 MHz | 16.28 MHz | fs_hot_high | 6.28 MHz |
-| phase_margin | binding | at least 55 deg | 77.2 deg | fs_hot_high | 22.2 deg |
-| cm_phase_margin | binding | at least 45 deg | 60.3 deg | ff_cold_high | 15.3 deg |
-| wake_settling | binding | at most 3 us | 0.343 us | ss_hot_low | 2.66 us |
-| powerdown_current | stretch | at most 50 nA | 1.32 nA | fs_hot_high | 48.7 nA |
-| step_settling | stretch | at most 200 ns | 46.7 ns | ss_hot_low | 153.3 ns |
-| psrr_differential | stretch | at least 50 dB, every sample | 74.6 dB | tt, sample 29 | 24.6 dB |
-| cmrr | stretch | at least 50 dB, every sample | 72.3 dB | tt, sample 29 | 22.3 dB |
-| offset_sigma | stretch | sigma at most 3 mV | 2.24 mV | tt, 40 samples | 0.76 mV |
-| cm_step_settling | stretch | at most 200 ns | 191.3 ns | ss_hot_low | 8.7 ns |
-| slew_rate | stretch | at least 10 V/us | 16.02 V/us | fs_hot_high | 6.02 V/us |
-| psrr_common_mode | stretch | at least 35 dB | 32.53 dB | fs_hot_high | -2.47 dB, missed |
-| noise_1khz | stretch | printed | 233.2 to 297.9 nV/rtHz | | |
-| noise_total | stretch | printed | 31.0 to 41.7 uVrms | | |
+| supply_current | binding | at most 500 uA | 333.6 uA | fs_hot_high | 166.4 uA |
+| output_cm_error | binding | -20 to 20 mV | -2.79 mV | ss_hot_low | 17.2 mV |
+| output_cm_error_mismatch | binding | -20 to 20 mV, every sample | -9.21 mV | tt, sample 36 | 10.8 mV |
+| output_cm_error_sigma | binding | sigma at most 4.0 mV | 3.95 mV | ss_hot_low, 40 samples | 0.05 mV |
+| dc_gain | binding | at least 60 dB | 110.4 dB | ss_hot_low | 50.4 dB |
+| unity_gain_frequency | binding | at least 10 MHz | 16.44 MHz | fs_hot_high | 6.44 MHz |
+| phase_margin | binding | at least 55 deg | 76.0 deg | fs_hot_high | 21.0 deg |
+| cm_phase_margin | binding | at least 45 deg | 52.2 deg | ff_cold_high | 7.2 deg |
+| wake_settling | binding | at most 3 us | 1.086 us | sf_cold_low | 1.91 us |
+| powerdown_current | stretch | at most 50 nA | 2.29 nA | fs_hot_high | 47.7 nA |
+| step_settling | stretch | at most 200 ns | 45.0 ns | ss_hot_low | 155.0 ns |
+| psrr_differential | stretch | at least 50 dB, every sample | 79.5 dB | tt, sample 12 | 29.5 dB |
+| cmrr | stretch | at least 50 dB, every sample | 78.0 dB | tt, sample 12 | 28.0 dB |
+| offset_sigma | stretch | sigma at most 3 mV | 1.96 mV | tt, 40 samples | 1.04 mV |
+| cm_step_settling | stretch | at most 200 ns | 174.3 ns | ss_hot_low | 25.7 ns |
+| slew_rate | stretch | at least 10 V/us | 16.26 V/us | fs_hot_high | 6.26 V/us |
+| psrr_common_mode | stretch | at least 35 dB | 41.67 dB | ss_hot_low | 6.67 dB |
+| noise_1khz | stretch | printed | 227.6 to 289.7 nV/rtHz | | |
+| noise_total | stretch | printed | 30.3 to 40.7 uVrms | | |
 
-Every binding row stays open in `signoff/pending` until the layout is extracted. The figures moved little when RS1, RS2 and RP changed to `res_high_po` and the benches' input common mode was tied to `vocm`. The common-mode step slowed most, from 174.5 to 190.8 ns at ss_hot_low, because the detector resistors are now 200 um long and load `avg` with their body capacitance. A copy of the common-mode step bench with the plain buffer and the old node sets gave 189.4 ns on the new netlist, so the bench's input common mode is not the cause. This is the narrowest stretch margin. Splitting CC1 and CC2 into four units and RS1, RS2 and RP into segments moved the figures by less than 1 %, apart from offset_sigma, which fell from 2.43 to 2.24 mV. The netlist now holds more kit instances, each drawing its own mismatch, so the 40 samples are not the former draws. This was not traced further.
+Every binding row stays open in `signoff/pending` until the layout is extracted. The resize of the common-mode path (see Output common-mode error) moved the other rows little, apart from the wake-up, which grew from 0.343 to 1.086 us with the gate area of the bias mirrors, cm_phase_margin, whose least figure fell from 60.3 to 52.2 deg, and psrr_common_mode, which rose from 32.5 to 41.7 dB at its worst corner. The common-mode step settles faster, at 174.3 against 191.3 ns, because gm15 rose.
 
-In power-down the feeding mirror's output sits a few mV under `vdd` in triode and carries 3 pA to 0.23 nA of `idd_na`, the leakage of the open switch MS. The rest is the leakage of the block's own devices, and the total grows to 1.23 nA at ss_hot_low and 1.32 nA at fs_hot_high. The noise at 1 kHz lies far above the input pair's thermal noise, about 12 nV/rtHz by hand at tt, and is flicker noise of the thick-oxide devices. `make switch-noise` on 2026-12-25 on a230fb2 printed 5.0e-14 nV/rtHz and 2.6e-14 uVrms for the series switch at tt. The switch sits in series with the mirror's high output resistance, so its noise current circulates through its own channel and hardly reaches `gbn`.
+In power-down the feeding mirror's output sits a few mV under `vdd` in triode and carries 3 pA to 0.23 nA of `idd_na`, the leakage of the open switch MS. The rest is the leakage of the block's own devices, larger now with the bias mirrors' area, and the total grows to 2.18 nA at ss_hot_low and 2.29 nA at fs_hot_high. The noise at 1 kHz lies far above the input pair's thermal noise, about 12 nV/rtHz by hand at tt, and is flicker noise of the thick-oxide devices. `make switch-noise` on 2026-12-25 on a230fb2 printed 5.0e-14 nV/rtHz and 2.6e-14 uVrms for the series switch at tt. The switch sits in series with the mirror's high output resistance, so its noise current circulates through its own channel and hardly reaches `gbn`.
 
 | Corner | Supply (uA) | Output common mode (mV) | Gain (dB) | Unity gain (MHz) | Phase margin (deg) | Common-mode margin (deg) |
 |---|---|---|---|---|---|---|
-| tt | 327.4 | -2.55 | 114.8 | 25.09 | 85.7 | 63.9 |
-| ss_hot_low | 328.2 | -5.76 | 107.9 | 16.77 | 83.9 | 66.8 |
-| ff_cold_high | 332.2 | -0.93 | 118.1 | 36.93 | 86.1 | 60.3 |
-| sf_cold_low | 322.4 | -2.93 | 117.5 | 41.11 | 94.1 | 64.9 |
-| fs_hot_high | 333.2 | -2.42 | 109.0 | 16.28 | 77.2 | 63.0 |
+| tt | 328.5 | -1.18 | 116.7 | 25.23 | 84.5 | 56.3 |
+| ss_hot_low | 332.9 | -2.79 | 110.4 | 17.05 | 83.0 | 59.7 |
+| ff_cold_high | 332.8 | -0.29 | 119.6 | 37.02 | 84.7 | 52.2 |
+| sf_cold_low | 323.6 | -1.90 | 118.9 | 41.17 | 92.6 | 57.2 |
+| fs_hot_high | 333.6 | +0.06 | 111.8 | 16.44 | 76.0 | 55.3 |
 
 | Corner | Wake-up (us) | Power-down (nA) | Step settling (ns) | Slew (V/us) | Common-mode step (ns) | Supply rejection, common mode (dB) | Noise at 1 kHz (nV/rtHz) | Noise, 1 Hz to 1 MHz (uVrms) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.329 | 0.21 | 36.1 | 19.78 | 141.8 | 38.3 | 261.7 | 35.5 |
-| ss_hot_low | 0.343 | 1.23 | 46.7 | 16.29 | 191.3 | 32.6 | 293.1 | 41.3 |
-| ff_cold_high | 0.311 | 0.21 | 27.8 | 23.68 | 106.6 | 42.6 | 236.9 | 31.4 |
-| sf_cold_low | 0.331 | 0.17 | 31.5 | 29.23 | 135.3 | 42.1 | 233.2 | 31.0 |
-| fs_hot_high | 0.331 | 1.32 | 41.1 | 16.02 | 148.9 | 32.5 | 297.9 | 41.7 |
+| tt | 1.050 | 0.35 | 35.1 | 19.62 | 131.2 | 46.3 | 255.1 | 34.7 |
+| ss_hot_low | 1.020 | 2.18 | 45.0 | 16.66 | 174.3 | 41.7 | 284.9 | 40.2 |
+| ff_cold_high | 1.042 | 0.35 | 27.0 | 23.35 | 100.5 | 49.3 | 231.4 | 30.7 |
+| sf_cold_low | 1.086 | 0.29 | 30.9 | 28.58 | 123.7 | 47.6 | 227.6 | 30.3 |
+| fs_hot_high | 1.022 | 2.29 | 39.4 | 16.26 | 142.3 | 43.9 | 289.7 | 40.7 |
 
-The supply rejection is the worse rail's. The reference branch carried 10.0 uA at every corner, awake and asleep. The table below comes from the `signoff sim` runs of a230fb2 with the repaired benches, before the resistors changed.
+The supply rejection is the worse rail's. The reference branch carried 10.0 uA at every corner, awake and asleep. The table below comes from the logs of the same run.
 
 | Corner | Common-mode rejection of ripple on `vdd` (dB) | Common-mode rejection of ripple on `vss` (dB) | Output noise, 1 Hz to 1 GHz (uVrms) |
 |---|---|---|---|
-| tt | 48.6 | 38.3 | 150.0 |
-| ss_hot_low | 43.2 | 32.5 | 166.4 |
-| ff_cold_high | 51.6 | 42.6 | 137.4 |
-| sf_cold_low | 48.4 | 42.1 | 143.8 |
-| fs_hot_high | 47.9 | 32.5 | 165.2 |
+| tt | 50.9 | 46.3 | 149.3 |
+| ss_hot_low | 45.5 | 41.7 | 165.4 |
+| ff_cold_high | 53.8 | 49.3 | 137.0 |
+| sf_cold_low | 50.8 | 47.6 | 143.3 |
+| fs_hot_high | 50.0 | 43.9 | 164.4 |
 
-Ripple on `vss` reaches the output common mode through the error amplifier, whose 3:1 and 2:3 mirror chain hands half of any change of its tail current to M21 as if it were a differential input. At the hot corners the tail MTC sits 0.12 to 0.14 V above its V_dsat and its current moves with `vss`. The design review (R45) gives the figures. Over the 40 samples of `make montecarlo` the common-mode rejection from `vss` lies between 31.2 and 34.5 dB at ss_hot_low and between 30.9 and 34.5 dB at fs_hot_high.
+Ripple on `vss` reaches the output common mode through the error amplifier, whose 3:1 and 2:3 mirror chain hands half of any change of its tail current to M21 as if it were a differential input. At gm/ID of 6.6 and L of 4 um the tail MTC sat 0.12 to 0.14 V above its V_dsat at the hot corners, its current moved with `vss`, and psrr_common_mode missed at nine of the 57 conditions of the crossings (design review R45). Three sizings of the NMOS bias mirror were tried with `signoff sim` of the psrr bench on 2026-12-26, on trial sizings of the common-mode resize (design review R62). The row is now met at every condition of `make crossings`.
+
+| Attempt | NMOS bias mirror | Other groups changed | fs, 125 C, 2.97 V (dB) | fs_hot_3v1 (dB) | ss_hot_low (dB) |
+|---|---|---|---|---|---|
+| before the resize | L 4 um, gm/ID 6.6, 2 fingers a unit | none | 31.2 | 31.7 | 32.6 |
+| 1 | L 8 um, gm/ID 9, 8 fingers a unit | none | 35.2 | 36.1 | 36.5 |
+| 2 | L 6 um, gm/ID 11, 10 fingers a unit | PMOS mirror at L of 8 um, error pair of three fingers of 5/5 um | 38.5 | 39.7 | 39.7 |
+| 3 | L 8 um, gm/ID 12.5, 19 fingers a unit | as attempt 2 | 39.1 | 40.4 | 40.3 |
+| as sized | as attempt 2 | the whole resize | 40.6 | 41.7 | 41.7 |
 
 On the symmetric schematic the differential rejections lie at the floor, 199.96 to 200 dB, at every corner, and print as `diff_floor_db` and `cmrr_floor_db`, which no row judges. The rows psrr_differential and cmrr are judged on the mismatch samples.
 
 ### Wake-up
 
-With `pd` high the bias gates sit at the rails, and the wake bench holds both outputs at `vss` through two bench switches. When `pd` falls the switches open, the bias chain wakes one node after the other, and the differential output cannot settle before the cascode gate `gcn` has arrived. `make wake-study` runs the wake bench at the five corners, follows the bias nodes and the drain current of the device that moves each one, and takes the node's capacitance as that current times its 10 % to 90 % time over 80 % of its swing. Its run of 2026-12-25 at commit 04ddd7b gave these figures.
+With `pd` high the bias gates sit at the rails, and the wake bench holds both outputs at `vss` through two bench switches. When `pd` falls the switches open, the bias chain wakes one node after the other, and the differential output cannot settle before the cascode gate `gcn` has arrived. `make wake-study` runs the wake bench at the five corners, follows the bias nodes and the drain current of the device that moves each one, and takes the node's capacitance as that current times its 10 % to 90 % time over 80 % of its swing. Its run of 2026-12-26 at commit 3eaa1a9, on the resized amplifier, gave these figures.
 
 | Corner | gbn at 90 % (ns) | gbp at 90 % (ns) | gcn at 90 % (ns) | Differential output within 1 % (us) | Common-mode loop at 90 % (ns) |
 |---|---|---|---|---|---|
-| tt | 86 | 194 | 219 | 0.329 | 274 |
-| ss_hot_low | 86 | 200 | 220 | 0.343 | 275 |
-| ff_cold_high | 81 | 184 | 214 | 0.311 | 264 |
-| sf_cold_low | 81 | 194 | 219 | 0.331 | 279 |
-| fs_hot_high | 90 | 200 | 220 | 0.331 | 265 |
+| tt | 471 | 916 | 951 | 1.050 | 996 |
+| ss_hot_low | 451 | 896 | 936 | 1.020 | 946 |
+| ff_cold_high | 441 | 901 | 936 | 1.042 | 990 |
+| sf_cold_low | 446 | 941 | 981 | 1.086 | 1041 |
+| fs_hot_high | 471 | 896 | 926 | 1.022 | 936 |
 
-The wake time is set by the PMOS bias gate `gbp`. First `ib`, 10.4 to 11.2 uA through MS, charges `gbn` in 81 to 90 ns, into an effective 0.84 to 1.04 pF on the gates of MB, MT, MTC, MB1 and MB6. Only then does MB1 pull `gbp` from `vdd` through MR, at 18.8 to 19.6 uA into 1.35 to 1.88 pF on the gates of M3, M4, M13, M14, MB2 and MB7, which takes a further 103 to 114 ns. `gbp` carries the largest charge of the chain. MB7 then lifts `gcn` at about 5.5 uA in 20 to 30 ns, and the differential output is within 1 % 97 to 123 ns later. A test compares the capacitance of `gbn` and `gbp` at tt with two thirds of the kit's oxide capacitance over their gate area, within a factor of 1.6. The error amplifier's node `ea` is the last bias node to arrive, at 264 to 279 ns, because the outputs start at `vss` and the common-mode loop has to lift them to `vocm`. The output common mode does not enter the wake row. A shorter wake-up would need more current into `gbp`, and the row leaves a margin of 2.66 us.
+The wake time is set by the two bias gates in turn. First `ib`, 10.2 to 10.7 uA through MS, charges `gbn` in 441 to 471 ns, into an effective 5.3 to 6.4 pF on the gates of MB, MT, MTC, MB1 and MB6. Only then does MB1 pull `gbp` from `vdd` through MR, at 18.3 to 19.4 uA into 5.4 to 7.1 pF on the gates of M3, M4, M13, M14, MB2 and MB7, which takes a further 425 to 495 ns. MB7 then lifts `gcn` at about 4 uA in 30 to 40 ns, and the differential output is within 1 % about 100 ns later. A test compares the capacitance of `gbn` and `gbp` at tt with two thirds of the kit's oxide capacitance over their gate area, within a factor of 1.6. The error amplifier's node `ea` is the last bias node to arrive, at 936 to 1041 ns, because the outputs start at `vss` and the common-mode loop has to lift them to `vocm`. The output common mode does not enter the wake row.
+
+Before the resize of the common-mode path the same study gave 0.311 to 0.343 us (2026-12-25, commit 04ddd7b), with 0.84 to 1.04 pF on `gbn` and 1.35 to 1.88 pF on `gbp`. The NMOS bias mirror now has 7.5 times its former gate area and the PMOS mirror 4 times, both for the spread of the output common-mode error, and the wake row keeps a margin of 1.9 us. A shorter wake-up would need more current into `gbn` and `gbp`.
 
 After the release the wake bench runs a second transient, awake, with both outputs held at `vss` until 2 us. The input pair is then off and the fold outputs are high, the state in which the plain buffer has a second operating point below the supply range (design review R50). The run is void unless the differential output, once let go, reaches the settled value of the first transient. In the run of the wake bench at the 45 conditions of the corner study the outputs left that state in 0.10 to 0.15 us. `signoff sim signoff/amplifier.toml wake --corner fs_hot_high,ss_hot_low,tt --at temp=-40,27 --at vdd=2.6,2.7,2.97` on 2026-12-25 voided the runs at 2.6 and 2.7 V at fs at -40 and 27 C and at ss at -40 C, and at 2.6 V at ss at 27 C and at tt at -40 C, where the state holds. At 2.97 V every run left it, so the margin to the supply range is about 0.2 V at the slow PMOS corners.
 
 ### Mismatch and Monte Carlo
 
-Sign-off runs the rows with samples at tt only. `make montecarlo` runs, with `signoff sim` on the schematic and outside CI, the op bench over 500 samples at tt and 40 at each of ss_hot_low and fs_hot_high, and the psrr and cmrr benches over 40 samples at each of ss_hot_low and fs_hot_high. It judges the four rows with samples at each corner where their bench ran, and writes the document Mismatch samples, its table `doc/montecarlo.csv` and two histograms of the op figures. A row that misses at an extreme corner is printed, and would be listed in `signoff/pending`. Its run of 2026-12-25 at commit 508be5e, `make montecarlo JOBS=4` pinned to 4 cores, took 2 min 48 s and missed no row.
+Sign-off runs a row with samples at tt, or at the corners that the row names. `make montecarlo` runs, with `signoff sim` on the schematic and outside CI, the op bench over 500 samples at each of tt, ss_hot_low, fs_hot_high and fs_hot_3v1 (fs, 125 C, 3.1 V, resistors and capacitors high), and the psrr and cmrr benches over 40 samples at each of ss_hot_low and fs_hot_high. fs_hot_3v1 is not a locked corner, so the study writes `build/montecarlo/amplifier.toml`, which includes `signoff/amplifier.toml` and adds it, and stops unless `signoff validate` accepts it. `SEED` chooses the draw, 1 unless given, so that the study never reuses sign-off's samples of seed 0. The study judges the five rows with samples wherever their bench ran, and three aims of the project's own on the output common-mode error: |mean| + 4 sigma at most 20 mV, so that the row of every sample holds on any redraw, |mean| at most 3 mV and sigma at most 3.4 mV. It writes the document Mismatch samples, its table `doc/montecarlo.csv` and two histograms of the op figures. A miss is printed and listed in `signoff/pending`.
 
-| Corner | Samples | Offset sigma (mV) | Output common mode, mean (mV) | Sigma (mV) | Worst sample (mV) |
-|---|---|---|---|---|---|
-| tt | 500 | 2.27 | -3.20 | 5.16 | -18.50 |
-| ss_hot_low | 40 | 2.30 | -5.65 | 5.91 | -19.12 |
-| fs_hot_high | 40 | 2.31 | -2.28 | 5.88 | -15.48 |
+Its run of 2026-12-26 at commit 98ab789, `make montecarlo SEED=1 JOBS=5`, missed no row and the sigma aim at all four conditions.
+
+| Condition | Samples | Offset sigma (mV) | Output common mode, mean (mV) | Sigma (mV) | \|mean\| + 4 sigma (mV) | Worst sample (mV) |
+|---|---|---|---|---|---|---|
+| tt | 500 | 2.18 | -1.21 | 3.49 | 15.18 | -12.61 |
+| ss_hot_low | 500 | 2.22 | -2.82 | 3.68 | 17.52 | -14.83 |
+| fs_hot_high | 500 | 2.22 | +0.03 | 3.66 | 14.67 | +13.43 |
+| fs_hot_3v1 | 500 | 2.22 | -2.01 | 3.70 | 16.82 | -14.15 |
 
 | Corner | Samples | Supply rejection, differential, least (dB) | Common-mode rejection, least (dB) |
 |---|---|---|---|
-| ss_hot_low | 40 | 73.6 | 72.6 |
-| fs_hot_high | 40 | 74.6 | 71.7 |
+| ss_hot_low | 40 | 75.9 | 76.2 |
+| fs_hot_high | 40 | 77.1 | 75.5 |
 
-The output common-mode error is the weak figure. Its worst sample at ss_hot_low is 0.88 mV inside the row, and at tt the limit lies 3.3 sigma from the mean. The mirror ratios that reach the output common mode through the error pair are listed in the design review (R35). Both rejections are least in sample 29 at both corners, at least 21.7 dB inside their rows.
+Before the resize, the run of 2026-12-25 at commit 508be5e gave a sigma of 5.16 mV and a mean of -3.20 mV over 500 samples at tt, and seed 4711 put sample 47110013 at -23.82 mV at fs_hot_3v1 (design review R58). The sigma is now 3.49 to 3.70 mV, over the aim of 3.4 mV, which stays a listed miss (`almar:misses:cm_error_sigma_aim`). The 40 samples of sign-off's seed give 3.75, 3.95 and 3.93 mV at tt, ss_hot_low and fs_hot_high against the row's 4.0 mV, and `make crossings` gives 3.999 mV at fs_hot_high at 125 C and 2.97 V, so the row holds by its draw. A 40-sample sigma scatters by about 11 % from the draws alone.
 
-`almar/mismatch.py` works the input offset sigma out by hand from the kit's threshold mismatch, A_VT of 8.2 mV um for the nfet_g5v0d10v5 and 12.0 mV um for the pfet_g5v0d10v5, over each device's gate area. The input pair gives 1.83 mV, the sinks M9 and M10 referred to the input 1.03 mV and the fold sources M3 and M4 0.64 mV, 2.20 mV in all. The kit models no current-factor mismatch for these devices. A test holds the measured sigma of `doc/montecarlo.csv` at tt within 0.75 to 1.33 times the hand figure.
+`make replay-sample` replays sample 47110013. `make sample-shifts` reads each device's threshold shift in that sample from sign-off's own deck on a checkout of 1207a03, as the difference of `@m[vth]` with and without mismatch, and writes them to `tests/cases/sample_47110013_shifts.csv`. The replay adds each device's shift, scaled by the square root of its old gate area over the new, to the `delvto` of every finger, and runs the op bench at fs_hot_3v1 without random mismatch. On 1207a03 it gives -23.75 mV against -23.82 mV, and on the resized amplifier -16.65 mV, 3.35 mV inside the row (runs of 2026-12-26). Series gate sources in place of `delvto` gave -22.69 mV on 1207a03, because the kit's threshold term also enters BSIM4's mobility.
+
+`almar/mismatch.py` works the input offset sigma out by hand from the kit's threshold mismatch, A_VT of 8.2 mV um for the nfet_g5v0d10v5 and 12.0 mV um for the pfet_g5v0d10v5, over each device's gate area. The input pair gives 1.83 mV, the sinks M9 and M10 referred to the input 0.92 mV and the fold sources M3 and M4 0.31 mV, 2.07 mV in all. The kit models no current-factor mismatch for these devices. A test holds the measured sigma of `doc/montecarlo.csv` at tt within 0.75 to 1.33 times the hand figure.
 
 ### Corner crossings
 
@@ -431,32 +447,32 @@ The output common-mode error is the weak figure. Its worst sample at ss_hot_low 
 
 The runner reads each call's values file and what `signoff sim` printed, and writes the document Corner crossings with the least margin of each row and every condition and bench that gave no figure, with sign-off's reason. Such a condition is a miss, and the runner then exits non-zero. A figure past its limit is listed and does not stop the run. `--corners`, `--temperatures`, `--supplies`, `--cases` and `--samples` narrow a run.
 
-The document holds the run of 2026-12-25 at commit 0fede03, `make crossings JOBS=4` pinned to 4 cores with `taskset -c 4,5,6,7`, whose 114 calls took 14 min 21 s while CI held two other cores. Every bench gave its figures at all 57 conditions, and every op sample converged. Every binding row was met. Their least margins were 0.55 mV for output_cm_error_mismatch (-19.45 mV at fs_hot_high at 125 C on 2.97 V, sample 34), 15.4 deg for phase_margin and 10.2 deg for cm_phase_margin, both at the crossing ss_hot_low_res_low, and 6.03 MHz for unity_gain_frequency at fs_hot_high at 125 C on 2.97 V. The stretch row cm_step_settling held by 0.37 ns, at 199.6 ns at the crossing ff_hot_low, and psrr_common_mode missed at nine conditions, down to 31.23 dB at fs_hot_high at 125 C on 2.97 V. The run at commit 2cbff14, before CC1 and CC2 became units and the resistors segments, had given the same misses, with least margins within 0.4 deg and 0.35 ns of these.
+The document holds the run of 2026-12-26 at commit fe33aa3, `make crossings JOBS=4`, whose 114 calls took 21 min 46 s while other runs held the remaining cores. Every bench gave its figures at all 57 conditions, and every op sample converged. Every row was met, psrr_common_mode included. The least margins of the binding rows were 1.64 deg for cm_phase_margin (46.64 deg at the crossing ss_hot_low_res_low), 13.9 deg for phase_margin at the same crossing, 6.21 MHz for unity_gain_frequency at fs_hot_high at 125 C on 2.97 V, 8.58 mV for output_cm_error_mismatch and 1.2 uV for output_cm_error_sigma, 3.999 mV over 40 samples at fs_hot_high at 125 C on 2.97 V. The stretch row cm_step_settling held by 14.9 ns, at 185.1 ns at the crossing ff_hot_low, and psrr_common_mode by 5.63 dB, at 40.63 dB at fs_hot_high at 125 C on 2.97 V. The run at commit 0fede03, before the common-mode path was resized, had left cm_phase_margin 10.2 deg and cm_step_settling 0.37 ns, and psrr_common_mode had missed at nine conditions, down to 31.23 dB.
 
 ### Faults
 
-Sign-off plants each fault in a copy of the project and requires its row to fail. In the same run the three faults of the amplifier gave these figures over the five corners.
+Sign-off plants each fault in a copy of the project and requires its row to fail. In the `make check` run of 69166e0 the three faults of the amplifier gave these figures over the five corners.
 
 | Fault | Planted in | Row | Figures | Sizing's prediction |
 |---|---|---|---|---|
-| sink_ratio_three | M9 and M10 at three times the fingers of M20 in `design/amplifier.json` | output_cm_error | 38.0 to 62.6 mV | 39.1 to 62.2 mV |
-| cc1_quarter | CC1 and CC2 at a quarter of C_c in `design/amplifier.json` | phase_margin | 40.3 to 45.5 deg | 41.3 to 60.9 deg |
-| rz_short | RZ1 and RZ2 left out of the schematic, CC1 and CC2 on `o1` and `o2` | phase_margin | 39.2 to 46.0 deg | 41.5 to 46.8 deg |
+| sink_ratio_three | M9 and M10 at three times the fingers of M20 in `design/amplifier.json` | output_cm_error | 33.5 to 56.0 mV | 34.0 to 54.3 mV |
+| cc1_quarter | CC1 and CC2 at a quarter of C_c in `design/amplifier.json` | phase_margin | 37.8 to 42.8 deg | 41.4 to 60.7 deg |
+| rz_short | RZ1 and RZ2 left out of the schematic, CC1 and CC2 on `o1` and `o2` | phase_margin | 37.8 to 44.5 deg | 41.4 to 46.9 deg |
 
-The compensation faults are planted in both halves, because the differential loop gain is the mean of the two. The one-sided variants, run once with `signoff sim` on the same day, are recorded in the design review. RZ1 alone leaves 62.6 deg at its worst corner and escapes the row.
+Sizing holds the copy-ratio fault's shift to at least 25 mV at every corner, and sign-off saw 33.5 mV at its least. The compensation faults are planted in both halves, because the differential loop gain is the mean of the two. The one-sided variants, run once with `signoff sim` on 2026-12-25 before the resize of the common-mode path, are recorded in the design review. RZ1 alone leaves 62.6 deg at its worst corner and escapes the row.
 
 ### Predictions
 
-`make predictions` puts the tables' I_D and gm of the 34 sized transistors beside ngspice's operating point of the buffer at the five corners, in `build/predictions/devices.csv`. The switches, the pull-downs and pull-ups, the `pd_b` inverter and the input pair's dummies have no gm/ID target and are listed as not predicted. `make predictions-after` puts the relations' unity-gain frequency and phase margin beside sign-off's figures of each corner, in `build/predictions/amplifier.csv`, and fails when the report, its spec section or a figure is missing. A difference of more than 15 % is printed as a miss. In the CI run of 2026-12-25 on a clean clone of 26a430a, after the sign-off run of that commit, none of the 350 figures missed.
+`make predictions` puts the tables' I_D and gm of the 34 sized transistors beside ngspice's operating point of the buffer at the five corners, in `build/predictions/devices.csv`. The switches, the pull-downs and pull-ups, the `pd_b` inverter and the input pair's dummies have no gm/ID target and are listed as not predicted. `make predictions-after` puts the relations' unity-gain frequency and phase margin beside sign-off's figures of each corner, in `build/predictions/amplifier.csv`, and fails when the report, its spec section or a figure is missing. A difference of more than 15 % is printed as a miss. In the `make check` run of 2026-12-26 on a clean clone of 69166e0 none of the 350 figures missed.
 
 | Prediction | Largest difference | Where |
 |---|---|---|
-| I_D, tables against ngspice | -5.3 % (MB8 and MB7 at 10.0 against 10.57 uA) | fs_hot_high |
-| gm, tables against ngspice | -3.0 % (M11 at 637 against 657 uS) | fs_hot_high |
-| unity-gain frequency, g_m1 / C_c against sign-off | -10.1 % (36.79 against 40.92 MHz) | sf_cold_low |
-| phase margin, relations against sign-off | +6.2 % (100.2 against 94.3 deg) | sf_cold_low |
+| I_D, tables against ngspice | -4.9 % (MB8 and MB7 at 10.0 against 10.52 uA) | ff_cold_high |
+| gm, tables against ngspice | -3.4 % (M22 at 141.9 against 146.8 uS) | ss_hot_low |
+| unity-gain frequency, g_m1 / C_c against sign-off | -10.1 % (37.02 against 41.17 MHz) | sf_cold_low |
+| phase margin, relations against sign-off | +8.1 % (100.0 against 92.6 deg) | sf_cold_low |
 
-The device currents run up to 5 % above the design current where a copy works at a larger V_DS than its reference, such as M13 at V_SD = 1.98 V against MB2 at 0.68 V at fs_hot_high.
+The device currents run up to 5 % above the design current where a copy works at a larger V_DS than its reference, such as MB7 and MB8 at ff_cold_high.
 
 ## Layout primitives
 
@@ -472,12 +488,12 @@ A MIM unit is covered by a bar rather than a full met4 pad because Magic's extra
 
 ### Signed-off cells
 
-The CI run of 2026-12-25 on a clean clone of 35c0444 passed drc, lvs and pex on each cell, with the areas and wiring below. The step times come from `signoff run --only drc,lvs,pex` on each cell alone on 2026-12-25, on the layouts of that commit, pinned to 2 cores. LVS and extraction share one Magic run, which sign-off reports under both.
+The CI run of 2026-12-25 on a clean clone of 35c0444 passed drc, lvs and pex on each cell, with the areas and wiring below. The step times come from `signoff run --only drc,lvs,pex` on each cell alone on 2026-12-25, on the layouts of that commit, pinned to 2 cores. The fold sources grew with the PMOS mirror's L of 8 um, and their row comes from the same one-cell run on 2026-12-26 at commit fe33aa3. LVS and extraction share one Magic run, which sign-off reports under both.
 
 | Cell | Devices | Area (um2) | DRC (s) | LVS (s) | Extraction (s) | Wiring (fF) |
 |---|---|---|---|---|---|---|
 | `input_pair` | M1, M2, 8 fingers of 5/1 um each, 4 dummies | 292.0 | 4.7 | 1.2 | 1.2 | 34.8 |
-| `fold_sources` | M3, M4, 8 fingers of 5/4 um each, 4 dummies | 842.2 | 5.1 | 1.2 | 1.2 | 152.0 |
+| `fold_sources` | M3, M4, 16 fingers of 5/8 um each, 4 dummies | 2656.8 | 4.0 | 0.5 | 0.5 | 480.4 |
 | `miller_cap` | CC1, 4 units of 15.66 um | 1149.6 | 4.7 | 0.6 | 0.6 | 33.9 |
 | `sense_cap` | CS1, 1 unit of 11.03 um | 142.1 | 4.2 | 1.0 | 1.0 | 5.7 |
 | `nulling_resistor` | RZ1, 1 segment of 1.625 um | 17.2 | 4.3 | 1.0 | 1.0 | 1.5 |
