@@ -26,7 +26,7 @@ Findings on the plan
      - With M9 and M10 at three copies of M20 the output common mode moves by about 18 mV at -40 C, inside the 20 mV row, so the copy-ratio fault escapes.
      - High
      - M15 and M16 were held at gm/ID of at most 11 at the coldest corner, so the fault moved the output common mode by at least 30 mV. Since R62 the relation holds the fault's shift itself to at least 25 mV at every corner. Sizing prints the predicted effect of every fault.
-     - ``[[fault]] sink_ratio_three`` fails ``spec:output_cm_error``. In the sign-off run of 2026-12-25 it moved the output common mode by 38.0 to 62.6 mV over the five corners, where sizing had predicted 39.1 to 62.2 mV. ``test_copy_ratio_shift`` in ``tests/test_relations.py`` holds the relation to a hand value, and ``test_fault_predictions`` in ``tests/test_sizing.py`` holds the printed prediction above 20 mV at every corner.
+     - ``[[fault]] sink_ratio_three`` fails ``spec:output_cm_error``. In the sign-off run of ``make check`` on 2026-12-26 on a clean clone of 69166e0 it moved the output common mode by 33.5 to 56.0 mV over the five corners, where sizing had predicted 34.0 to 54.3 mV (before the resize of R58 to R63, 38.0 to 62.6 mV). ``test_copy_ratio_shift`` and ``test_copy_fault_check`` in ``tests/test_relations.py`` hold the relation to hand values, and ``test_fault_predictions`` in ``tests/test_sizing.py`` holds the printed prediction at 25 mV or more at every corner.
    * - R3
      - Predictions read the sign-off report before sign-off has run, so on a clean clone the step fails or reads an old design.
      - High
@@ -399,12 +399,12 @@ These findings come from runs of the amplifier as committed at 1207a03 at eight 
      - At seed 4711 one sample of 40 lay outside ±20 mV at six of the eight conditions, worst -23.82 mV at fs, 125 C, 3.1 V, resistors and capacitors high (sample 47110013). Over 300 samples there the mean was -4.91 mV and the sigma 5.90 mV, so the limit sat 2.6 sigma from the mean. The sign-off seed's worst sample was 0.54 mV inside.
      - High
      - The common-mode path is resized: the NMOS bias mirror to L of 6 um and ten fingers a unit, the PMOS mirror to L of 8 um, the error pair to three fingers of 5/4.5 um up to the crossover relation, the sinks to L of 2.25 um, the error mirror to 3.25 um and the level shift M22 to four fingers. The binding row ``output_cm_error_sigma`` of ``signoff/amplifier.toml`` holds the sigma of 40 samples to 4.0 mV at tt, ss_hot_low and fs_hot_high.
-     - ``make montecarlo`` at seed 1 over 500 samples: sigma 3.49, 3.68, 3.66 and 3.70 mV at tt, ss_hot_low, fs_hot_high and fs_hot_3v1, and \|mean\| + 4 sigma 15.2, 17.5, 14.7 and 16.8 mV, every sample inside ±20 mV. ``output_cm_error_sigma`` in ``signoff run``. The replay of sample 47110013 below.
+     - ``make montecarlo`` at seed 1 over 500 samples: sigma 3.49, 3.68, 3.66 and 3.70 mV at tt, ss_hot_low, fs_hot_high and fs_hot_3v1, and \|mean\| + 4 sigma 15.2, 17.5, 14.7 and 16.8 mV, every sample inside ±20 mV. ``output_cm_error_sigma`` in ``signoff run``, 3.75, 3.95 and 3.93 mV at tt, ss_hot_low and fs_hot_high over sign-off's 40 samples. The replay of sample 47110013 below.
    * - R60
      - The mean at the worst conditions was -4.91 to -5.65 mV, so a sigma row alone would leave \|mean\| + 4 sigma past 20 mV.
      - High
      - Two causes were found by reading each branch current at the operating point. MTC, at ``ct`` about 0.43 V and gm/ID of 6.6, ran near the edge of saturation and carried 1.0 % (tt) to 1.5 % (ss_hot_low) less than MB1, -1.5 to -2.7 mV at the output. M21 copies M19 at a V_SD of 1.0 V against 1.5 V at 2.97 V and carried 1.5 % less than 3/2 of M19 at ss_hot_low, -2.7 mV, and 0.5 % more at 3.63 V. The NMOS bias mirror at gm/ID of 11 leaves MTC 0.45 % short of MB1 at ss_hot_low, and M22 at four fingers and the larger gm15 shrink the rest. The gap of M21 cannot be closed by size.
-     - ``op.vocm_error_mv`` without mismatch, from the sign-off run: -1.18, -2.79, -0.29, -1.90 and +0.06 mV at the five corners, and -1.99 mV at fs_hot_3v1 from ``make cm-spread``. Over 500 samples at seed 1 the mean is -1.21, -2.82, +0.03 and -2.01 mV at the four conditions, each within 3 mV.
+     - ``op.vocm_error_mv`` without mismatch, from the sign-off run of ``make check`` on a clean clone of 69166e0: -1.18, -2.79, -0.29, -1.90 and +0.06 mV at the five corners, and -1.99 mV at fs_hot_3v1 from ``make cm-spread``. Over 500 samples at seed 1 the mean is -1.21, -2.82, +0.03 and -2.01 mV at the four conditions, each within 3 mV.
    * - R61
      - The spread relation as first written left out MB1, MT and MTC (19 % of the variance at tt, MB1 alone 14 %) and weighted the error pair's offset by its gm, where a series gate source shows it reaches the output one to one. It predicted 4.1 to 4.2 mV against 5.16 mV.
      - High
@@ -414,7 +414,7 @@ These findings come from runs of the amplifier as committed at 1207a03 at eight 
      - 55 % of the variance sat on the loop's own nodes, where area lowers the loop's poles, and the worst crossing had 10.2 deg of common-mode margin. The resize had no margin budget.
      - High
      - The common-mode phase margin keeps 49.5 deg at the five corners and 45 deg at every crossing. The crossover relation bounds gm15, and the copy-fault relation replaces the gm/ID limit of 11 of R2 by a shift of at least 25 mV at every corner. The trials in the table below set the sizes.
-     - ``cm_phase_margin`` in ``signoff run`` and ``make crossings``. ``test_copy_fault_check`` in ``tests/test_relations.py`` and ``test_copy_fault_keeps_25_mv_everywhere`` in ``tests/test_sizing.py``.
+     - ``cm_phase_margin`` in ``signoff run``, least 52.2 deg at ff_cold_high, and ``make crossings`` at fe33aa3, least 46.64 deg at ss_hot_low_res_low. ``sink_ratio_three`` moved the output common mode by 33.5 to 56.0 mV. ``test_copy_fault_check`` in ``tests/test_relations.py`` and ``test_copy_fault_keeps_25_mv_everywhere`` in ``tests/test_sizing.py``.
    * - R63
      - The mismatch draws follow the order of instances, so after a resize seed 4711's sample 13 is another draw, and a 40-sample sigma scatters by about ±11 % from the draws alone.
      - Medium

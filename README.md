@@ -547,6 +547,7 @@ Every package named in the customer request is served by the registries here. Th
 | `almar/blocks/` | cell descriptions (`input_pair`, the amplifier's schematic and the cells of its devices) and the amplifier's sizing |
 | `almar/relations.py`, `almar/passives.py` | the amplifier's design relations, and the kit's resistor and MIM figures at the sign-off corners |
 | `almar/predictions.py`, `almar/crossings.py`, `almar/ngspice.py` | the device and block predictions beside ngspice and sign-off, the corner-crossing runs, and the kit header and batch run that they share |
+| `almar/montecarlo.py`, `almar/spread.py`, `almar/replay.py`, `almar/mismatch.py` | the mismatch study, the gate-source study of the output common-mode spread, the replay of a mismatch sample's threshold shifts, and the hand offset sigma |
 | `benches/amplifier/` | the amplifier's ngspice benches |
 | `design/` | the committed sizing result, written by `make sizing` |
 | `almar/layout/` | primitives, the MOS group, capacitor and resistor generators, the GDS writer, the ring check, the centroid measurement and the passive value check |
