@@ -11,6 +11,7 @@ from almar.crossings import conditions as spoken_conditions, corner_deck
 from almar.devices import DescriptionError
 from almar.files import write_atomically
 from almar.mismatch import MODEL_OF, kit_mismatch
+from almar.montecarlo import ADDED
 from almar.ngspice import RunError, run_deck
 from almar.passives import Passives
 from almar.predictions import BENCH, NETLIST, PAIR, TRANSIENT_OP, bench_circuit, current_netlist, write_csv
@@ -22,8 +23,6 @@ SIZED = tuple(TRANSISTORS) + PAIR
 POLARITY_OF = {model: polarity for polarity, model in MODELS.items()}
 
 CONDITIONS = ("tt", "ss_hot_low")
-# name, process, vdd, temperature, res, cap, as almar.crossings lists its crossings
-ADDED = (("fs_hot_3v1", "fs", 3.1, 125, "high", "high"),)
 
 STEP_MV = 1.0
 FIGURE = "vocm_error_mv"
