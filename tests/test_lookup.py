@@ -92,16 +92,16 @@ def test_keys_agree(table):
 def test_length_interpolation_keeps_the_normalised_current(table):
     on_grid = lookup(table, 1.005, 1.65, 0.0, w=WIDE, vgs=1.0)
     between = lookup(table, 1.2, 1.65, 0.0, w=WIDE, vgs=1.0)
-    assert between.id * 1.2 == pytest.approx(on_grid.id * 1.005, rel=1e-6)
-    assert between.gds * 1.2 == pytest.approx(on_grid.gds * 1.005, rel=1e-6)
-    assert between.cgg / 1.2 == pytest.approx(on_grid.cgg / 1.005, rel=1e-6)
+    assert between.id * 1.2 == pytest.approx(on_grid.id * 1.005, rel=1e-6, abs=0)
+    assert between.gds * 1.2 == pytest.approx(on_grid.gds * 1.005, rel=1e-6, abs=0)
+    assert between.cgg / 1.2 == pytest.approx(on_grid.cgg / 1.005, rel=1e-6, abs=0)
 
 
 def test_fingers_scale_the_device(table):
     one = lookup(table, 1.0, 1.65, 0.0, w=WIDE, vgs=1.0)
     four = lookup(table, 1.0, 1.65, 0.0, w=WIDE, fingers=4, vgs=1.0)
-    assert four.id == pytest.approx(4 * one.id)
-    assert four.cgg == pytest.approx(4 * one.cgg)
+    assert four.id == pytest.approx(4 * one.id, rel=1e-6, abs=0)
+    assert four.cgg == pytest.approx(4 * one.cgg, rel=1e-6, abs=0)
     assert four.gm_id == pytest.approx(one.gm_id)
     assert four.vdsat == pytest.approx(one.vdsat)
 
@@ -113,7 +113,7 @@ def test_each_finger_width_reads_its_own_plane(tmp_path):
     table = open_table(NMOS, "tt", 27, tmp_path)
     narrow = lookup(table, 1.0, 1.65, 0.0, w=NARROW, vgs=1.2)
     wide = lookup(table, 1.0, 1.65, 0.0, w=WIDE, vgs=1.2)
-    assert narrow.id / NARROW == pytest.approx(0.9 * wide.id / WIDE, rel=1e-6)
+    assert narrow.id / NARROW == pytest.approx(0.9 * wide.id / WIDE, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("width", [4.0, 2.005, 1.995, 5.005])
@@ -181,15 +181,16 @@ def test_every_grid_point_reads_its_own_value(tmp_path):
             where = (width_index, length_index, body, drain, gate)
             for quantity in ("id", "isub", "gm", "gds", "gmb", "cgg", "cgd"):
                 stored = float(np.float32(arrays[quantity][where]))
-                assert getattr(point, quantity) / width == pytest.approx(stored, rel=1e-5), (quantity, length)
+                assert getattr(point, quantity) / width == pytest.approx(stored, rel=1e-5, abs=0), (quantity, length)
             for quantity in ("vth", "vdsat"):
-                assert getattr(point, quantity) == pytest.approx(float(np.float32(arrays[quantity][where])), rel=1e-5)
+                stored = float(np.float32(arrays[quantity][where]))
+                assert getattr(point, quantity) == pytest.approx(stored, rel=1e-5, abs=0)
 
 
 def test_substrate_current_is_its_own_quantity(table):
     point = lookup(table, 1.0, 3.0, 0.0, w=WIDE, vgs=1.5)
-    assert point.isub == pytest.approx(1e-3 * 3.0 * point.id, rel=1e-6)
-    assert point.terminal == pytest.approx(point.id + point.isub)
+    assert point.isub == pytest.approx(1e-3 * 3.0 * point.id, rel=1e-6, abs=0)
+    assert point.terminal == pytest.approx(point.id + point.isub, rel=1e-6, abs=0)
     keyed = lookup(table, 1.0, 3.0, 0.0, w=WIDE, id_per_w=point.id / WIDE)
     assert keyed.vgs == pytest.approx(1.5, abs=1e-4)
 
@@ -219,7 +220,7 @@ def test_threshold_shift_with_body_is_followed_in_weak_inversion(tmp_path):
     table = open_table(NMOS, "tt", 27, tmp_path)
     on_grid = lookup(table, 1.0, 1.65, 0.3, w=WIDE, vgs=0.7 + 0.09 - 0.1)
     between = lookup(table, 1.0, 1.65, 0.45, w=WIDE, vgs=0.7 + 0.135 - 0.1)
-    assert between.id == pytest.approx(on_grid.id, rel=1e-3)
+    assert between.id == pytest.approx(on_grid.id, rel=1e-3, abs=0)
     assert between.vth == pytest.approx(0.835, abs=1e-6)
 
 
@@ -455,9 +456,9 @@ def test_request_on_a_grid_length_ignores_its_neighbour(tmp_path):
         lookup(table, 0.925, 1.65, 0.0, w=WIDE, gm_id=ceiling * 0.99)
 
 
-def ionisation_arrays(prefactor, exponent, silent=()):
+def ionisation_arrays(prefactor, exponent, silent=(), arrays=None):
     """Substrate current by the impact ionisation law on top of the synthetic device, with A and B functions of 1/L."""
-    arrays = synthetic_arrays()
+    arrays = synthetic_arrays() if arrays is None else arrays
     _, lengths, _, vds, _ = mesh()
     inverse = 1 / lengths
     stretch = vds - arrays["vdsat"]
@@ -497,7 +498,7 @@ def test_substrate_current_follows_the_ionisation_law_inside_a_bin(tmp_path, mon
     write_synthetic(tmp_path, arrays=ionisation_arrays(kit_like_prefactor, kit_like_exponent))
     table = open_table(NMOS, "tt", 27, tmp_path)
     found, expected = law(table, l, vds, vsb, 1.5, kit_like_prefactor, kit_like_exponent)
-    assert found == pytest.approx(expected, rel=1e-4)
+    assert found == pytest.approx(expected, rel=1e-4, abs=0)
 
     # the logarithm of the same current, carried across the axes, misses by far more
     plain = log_interpolated(table, monkeypatch, l, vds, vsb, w=WIDE, vgs=1.5).isub
@@ -512,9 +513,9 @@ def test_clamped_exponent_is_followed_on_both_sides_of_34(tmp_path, ratio):
     saturation = lookup(table, 5.5, 2.0, 0.0, w=WIDE, vgs=1.5).vdsat
     vds = saturation + exponent / ratio
     found, expected = law(table, 5.5, vds, 0.0, 1.5, lambda inverse: 3.0, lambda inverse: exponent)
-    assert found == pytest.approx(expected, rel=1e-4)
+    assert found == pytest.approx(expected, rel=1e-4, abs=0)
     assert found == pytest.approx(3.0 * (vds - saturation) * math.exp(-min(ratio, 34.0))
-                                  * lookup(table, 5.5, vds, 0.0, w=WIDE, vgs=1.5).id, rel=1e-4)
+                                  * lookup(table, 5.5, vds, 0.0, w=WIDE, vgs=1.5).id, rel=1e-4, abs=0)
 
 
 def test_length_without_substrate_current_drops_out(tmp_path):
@@ -525,7 +526,7 @@ def test_length_without_substrate_current_drops_out(tmp_path):
     table = open_table(NMOS, "tt", 27, tmp_path)
     found, expected = law(table, 2.31, 3.11, 0.17, 1.5, prefactor, kit_like_exponent)
     assert expected > 0
-    assert found == pytest.approx(expected, rel=1e-4)
+    assert found == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 def test_prefactor_through_zero_inside_a_bin_gives_no_current(tmp_path):
@@ -538,14 +539,14 @@ def test_prefactor_through_zero_inside_a_bin_gives_no_current(tmp_path):
     assert lookup(table, 2.4, 3.11, 0.17, w=WIDE, vgs=1.5).isub < 1e-25
     found, expected = law(table, 2.1, 3.11, 0.17, 1.5, prefactor, kit_like_exponent)
     assert expected > 0
-    assert found == pytest.approx(expected, rel=1e-4)
+    assert found == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("l,vds", [(2.31, 3.11), (2.31, 0.33), (1.0, 3.0)])
 def test_current_off_the_law_keeps_its_logarithmic_reading(table, monkeypatch, l, vds):
     point = lookup(table, l, vds, 0.17, w=WIDE, vgs=1.5)
     assert point.isub == log_interpolated(table, monkeypatch, l, vds, 0.17, w=WIDE, vgs=1.5).isub
-    assert point.isub == pytest.approx(1e-3 * vds * point.id, rel=1e-2)
+    assert point.isub == pytest.approx(1e-3 * vds * point.id, rel=1e-2, abs=0)
 
 
 @pytest.mark.parametrize("vds", [1.3, 3.5])
@@ -553,4 +554,62 @@ def test_exponent_clamped_on_every_plane_gives_a_current_in_proportion_to_x(tmp_
     write_synthetic(tmp_path, arrays=ionisation_arrays(lambda inverse: 3 + 0 * inverse, lambda inverse: 100 + 0 * inverse))
     table = open_table(NMOS, "tt", 27, tmp_path)
     found, expected = law(table, 5.5, vds, 0.0, 1.5, lambda inverse: 3.0, lambda inverse: 100.0)
-    assert found == pytest.approx(expected, rel=1e-3)
+    assert found == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+# V_GS of each B that puts V_dsat where B / x passes 34 between the two highest drain planes
+LOWER_PLANE_CLAMPED = {85.0: 1.9, 90.0: 1.6, 95.0: 1.35, 100.0: 1.05}
+
+
+@pytest.mark.parametrize("exponent", sorted(LOWER_PLANE_CLAMPED))
+@pytest.mark.parametrize("vds", [2.0, 2.8, 3.3, 3.6])
+def test_exponent_clamped_on_the_lower_top_plane_only(tmp_path, exponent, vds):
+    vgs = LOWER_PLANE_CLAMPED[exponent]
+    write_synthetic(tmp_path, arrays=ionisation_arrays(lambda inverse: 3 + 0 * inverse,
+                                                       lambda inverse: exponent + 0 * inverse))
+    table = open_table(NMOS, "tt", 27, tmp_path)
+    saturation = lookup(table, 5.5, 3.0, 0.0, w=WIDE, vgs=vgs).vdsat
+    assert exponent / (3.0 - saturation) > 34 > exponent / (3.63 - saturation)
+    found, expected = law(table, 5.5, vds, 0.0, vgs, lambda inverse: 3.0, lambda inverse: exponent)
+    assert found == pytest.approx(expected, rel=1e-4, abs=0)
+
+
+# B falls from 120 to 100 over the window of 1.005, 1.25 and 1.5 um. At V_GS = 1.2 V the 1.005 um length is clamped
+# on all three top planes, which bound its B from below only, and the carried B comes out too small
+@pytest.mark.xfail(strict=True, reason="listed miss almar:misses:lookup_isub_clamped_window")
+def test_window_with_a_length_clamped_on_every_top_plane(tmp_path):
+    def exponent(inverse):
+        return 60 + 60 * inverse
+
+    write_synthetic(tmp_path, arrays=ionisation_arrays(lambda inverse: 3 + 0 * inverse, exponent))
+    table = open_table(NMOS, "tt", 27, tmp_path)
+    found, expected = law(table, 1.3, 3.6, 0.0, 1.2, lambda inverse: 3.0, exponent)
+    assert found == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+def test_silent_length_is_replaced_from_its_bin(tmp_path):
+    def prefactor(inverse):
+        return 400 * (1.98 - inverse) * (inverse - 1.5)
+
+    def exponent(inverse):
+        return 20 + 5 * inverse
+
+    write_synthetic(tmp_path, arrays=ionisation_arrays(prefactor, exponent))
+    table = open_table(NMOS, "tt", 27, tmp_path)
+    assert prefactor(1 / 0.5) < 0 < prefactor(1 / 0.51)
+    found, expected = law(table, 0.51, 3.2, 0.0, 1.5, prefactor, exponent)
+    assert found == pytest.approx(expected, rel=1e-4, abs=0)
+
+
+def test_drain_just_under_saturation_keeps_the_logarithmic_reading(tmp_path, monkeypatch):
+    arrays = synthetic_arrays()
+    arrays["vdsat"][:, grid.LENGTHS_UM.index(0.55)] -= 0.17
+    write_synthetic(tmp_path, arrays=ionisation_arrays(lambda inverse: 3 + 0 * inverse,
+                                                       lambda inverse: 45 + 0 * inverse, arrays=arrays))
+    table = open_table(NMOS, "tt", 27, tmp_path)
+    point = lookup(table, 0.51, 0.575, 0.0, w=WIDE, vgs=1.44)
+
+    # each length of the window lies past saturation, and only their blend of V_dsat is above V_DS
+    assert 0.575 < point.vdsat < 0.6
+    assert point.isub == log_interpolated(table, monkeypatch, 0.51, 0.575, 0.0, w=WIDE, vgs=1.44).isub
+    assert 0 < point.isub < 1e-3 * point.id

@@ -64,17 +64,16 @@ HIGH_DRAIN_POINTS = [
 ]
 
 
-# the kit's impact ionisation of a PMOS of 5 um fingers falls to zero just below 2 um at ss and just above at ff,
-# and the law cannot be carried across that edge
-EDGE_MISSES = [
-    pytest.param(Bias("pfet_g5v0d10v5", "ss", 27, 5.0, 1.95, 1.5, 3.1, 0.3), id="ss_pmos_below_2_um",
-                 marks=pytest.mark.xfail(strict=True, reason="listed miss almar:misses:lookup_isub_pmos_ss_edge")),
-    pytest.param(Bias("pfet_g5v0d10v5", "ff", 27, 5.0, 2.025, 1.5, 3.1, 0.3), id="ff_pmos_above_2_um",
-                 marks=pytest.mark.xfail(strict=True, reason="listed miss almar:misses:lookup_isub_pmos_ff_edge")),
+# the kit's impact ionisation of a PMOS of 5 um fingers falls to zero just below 2 um at ss and just above at ff, and
+# that of 2 um fingers at ff at 0.5 um, so the law is carried from the other lengths of the bin
+SILENT_NEIGHBOURS = [
+    pytest.param(Bias("pfet_g5v0d10v5", "ss", 27, 5.0, 1.95, 1.5, 3.1, 0.3), id="ss_pmos_below_2_um"),
+    pytest.param(Bias("pfet_g5v0d10v5", "ff", 27, 5.0, 2.025, 1.5, 3.1, 0.3), id="ff_pmos_above_2_um"),
+    pytest.param(Bias("pfet_g5v0d10v5", "ff", 27, 2.0, 0.51, 1.6329, 3.1984, 1.1868), id="ff_pmos_beside_0_5_um"),
 ]
 
 
-@pytest.mark.parametrize("bias", FORMER_MISSES + HIGH_DRAIN_POINTS + EDGE_MISSES)
+@pytest.mark.parametrize("bias", FORMER_MISSES + HIGH_DRAIN_POINTS + SILENT_NEIGHBOURS)
 def test_lookup_at_the_worst_points_of_the_probes(tmp_path, bias):
     misses = compare(tmp_path, [bias])
     assert not misses, "lookup disagrees with ngspice beyond its limit:\n" + "\n".join(misses)

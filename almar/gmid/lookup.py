@@ -25,6 +25,9 @@ LENGTH_POWER = {"id": 1, "isub": 1, "gm": 1, "gmb": 1, "gds": 1, "cgg": -1, "cgd
 # BSIM4 holds exp(-B / x) at exp(-34) for B / x above 34
 EXPONENT_CLAMP = 34.0
 
+# where the exponent is clamped on both top drain planes their ratios agree to interpolation error only
+FLAT_RISE = 1e-3
+
 LENGTH_ORDER = 2
 BODY_ORDER = 2
 DRAIN_ORDER = 2
@@ -269,23 +272,34 @@ def length_pieces(lengths):
     return pieces
 
 
-def length_weights(table, l):
+def length_members(table, l):
+    """Grid lengths that a request at L may be read from: the kit bin's run of lengths, or the two sides of an edge."""
     lengths = table.axes["l_um"]
-    check_range(lengths, l, "l")
-    exact = on_grid(lengths, l)
-    if exact is not None:
-        return [(exact, 1.0)]
     members = next((piece for piece in table.length_pieces
                     if lengths[piece[0]] - EDGE_TOLERANCE <= l <= lengths[piece[-1]] + EDGE_TOLERANCE), None)
     if members is None:
         # between a bin edge and the length just past it, the two sides of the edge are blended
         upper = int(np.searchsorted(lengths, l))
         members = [upper - 1, upper]
-    piece = lengths[members]
-    chosen = [members[index] for index in window(piece, l, LENGTH_ORDER)]
+    return members
+
+
+def length_window(table, l, members):
+    if len(members) == 1:
+        return [(members[0], 1.0)]
+    lengths = table.axes["l_um"]
+    chosen = [members[index] for index in window(lengths[members], l, LENGTH_ORDER)]
 
     # weigh the lengths in 1/L, as the kit's binned parameters vary with 1/L
     return list(zip(chosen, lagrange([1 / float(lengths[index]) for index in chosen], 1 / l)))
+
+
+def length_weights(table, l):
+    check_range(table.axes["l_um"], l, "l")
+    exact = on_grid(table.axes["l_um"], l)
+    if exact is not None:
+        return [(exact, 1.0)]
+    return length_window(table, l, length_members(table, l))
 
 
 def width_index(table, w):
@@ -368,6 +382,40 @@ def curve(table, width, l, share):
     return result
 
 
+def fit_law(logs, stretches, substrate, floor):
+    """B of each length and body from the three highest drain planes, with the ratio logs = ln(I_sub / (I_D x)).
+    With the lower of the two top planes clamped and the top one not, two planes fit two laws equally well, one with
+    the exponent free on both planes and one with it held at 34 on the lower plane, so the third plane decides."""
+    third, lower, upper = (logs[..., index] for index in range(3))
+    x_third, x_lower, x_upper = (stretches[..., index] for index in range(3))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        rise = upper - lower
+        free = rise / (1 / x_lower - 1 / x_upper)
+        held = x_upper * (EXPONENT_CLAMP - rise)
+        free_ok = (free > 0) & (free < EXPONENT_CLAMP * x_lower)
+        held_ok = (rise > -FLAT_RISE) & (held >= EXPONENT_CLAMP * x_lower)
+        free_miss = np.abs(upper + free / x_upper - np.minimum(free / x_third, EXPONENT_CLAMP) - third)
+        held_miss = np.abs(lower - third)
+    judged = (x_third > 0) & (substrate[..., 0] > floor)
+    # a ratio flat over all three planes fits either law, and is read as clamped rather than as B near zero
+    choose_free = free_ok & ~(held_ok & judged & (held_miss <= free_miss + FLAT_RISE))
+    exponent = np.where(choose_free, free, held)
+    fitted = (free_ok | held_ok) & np.all(substrate[..., 1:] > floor, axis=-1)
+    return exponent, fitted
+
+
+def carrying_lengths(table, width, l, share, floor):
+    """The request's length window with the lengths whose A or B is not positive left out. Such a length carries no
+    substrate current at any bias, and the window is filled up again from the other lengths of its kit bin."""
+    stored = table.curves[table.quantities.index("isub"), width]
+    top = len(table.axes["vds"])
+    exact = on_grid(table.axes["l_um"], l)
+    members = [exact] if exact is not None else length_members(table, l)
+    kept = [index for index in members
+            if not np.all(stored[np.ix_([index], share.bodies, [top - 2, top - 1])] <= floor)]
+    return length_window(table, l, kept) if kept else []
+
+
 def ionisation(table, width, l, vds, share, gate, point):
     """Substrate current per um at the gate voltage by the kit's impact ionisation law,
     I_sub = A x exp(-min(B / x, 34)) I_D with x = V_DS - V_dsat. A and B depend on the device's L and W alone and are
@@ -375,21 +423,22 @@ def ionisation(table, width, l, vds, share, gate, point):
     does not interpolate, so both are found on each plane and carried across the axes instead."""
     positions = [table.quantities.index(quantity) for quantity in ("id", "isub", "vdsat")]
     floor = np.log(FLOOR) + np.log(10)
-    pair = [len(table.axes["vds"]) - 2, len(table.axes["vds"]) - 1]
+    top = len(table.axes["vds"])
     gates = np.array([gate])
 
+    window = carrying_lengths(table, width, l, share, floor)
+    if not window:
+        return point["isub"]
+    lengths, length_shares = (list(column) for column in zip(*window))
+
     def ratios(drains):
-        planes = aligned(table, width, (share.lengths, share.bodies, drains), share.target, gates, positions)
+        planes = aligned(table, width, (lengths, share.bodies, drains), share.target, gates, positions)
         current, substrate, saturation = planes[..., 0]
         stretches = table.axes["vds"][list(drains)][None, None, :] - saturation
         with np.errstate(divide="ignore", invalid="ignore"):
             return substrate - current - np.log(np.maximum(stretches, FLOOR)), stretches, substrate
 
-    # B from the two highest drain planes, where the exponent is not clamped
-    logs, stretches, substrate = ratios(pair)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        exponent = (logs[:, :, 1] - logs[:, :, 0]) / (1 / stretches[:, :, 0] - 1 / stretches[:, :, 1])
-    fitted = (exponent > 0) & (exponent < EXPONENT_CLAMP * stretches[:, :, 0]) & np.all(substrate > floor, axis=2)
+    exponent, fitted = fit_law(*ratios([top - 3, top - 2, top - 1]), floor)
 
     # A on each plane of the request's window
     logs, stretches, substrate = ratios(share.drains)
@@ -397,21 +446,12 @@ def ionisation(table, width, l, vds, share, gate, point):
         prefactor = np.exp(logs + np.minimum(exponent[:, :, None] / stretches, EXPONENT_CLAMP))
     valid = fitted[:, :, None] & (stretches > 0) & (substrate > floor) & np.isfinite(prefactor)
 
-    # a length whose A or B is not positive carries no substrate current at any bias and drops out
-    stored = table.curves[positions[1], width][np.ix_(share.lengths, share.bodies, pair)]
-    kept = [index for index, values in enumerate(stored) if not np.all(values <= floor)]
-    if not kept:
-        return point["isub"]
-    length_shares = share.length_shares
-    if len(kept) < len(share.lengths):
-        length_shares = lagrange([1 / float(table.axes["l_um"][share.lengths[index]]) for index in kept], 1 / l)
-
     # A goes through zero inside some bins, so it is carried linearly, and a value below zero means no current
     carried_prefactor = np.einsum("i,j,k,ijk->", length_shares, share.body_shares, share.drain_shares,
-                                  np.where(valid, prefactor, 0.0)[kept])
-    carried_exponent = np.einsum("i,j,ij->", length_shares, share.body_shares, np.where(fitted, exponent, 0.0)[kept])
+                                  np.where(valid, prefactor, 0.0))
+    carried_exponent = np.einsum("i,j,ij->", length_shares, share.body_shares, np.where(fitted, exponent, 0.0))
     stretch = vds - point["vdsat"]
-    if not (np.all(valid[kept]) and stretch > 0):
+    if not (np.all(valid) and stretch > 0):
         return point["isub"]
     if carried_prefactor <= 0 or carried_exponent <= 0:
         return 0.0
