@@ -35,7 +35,7 @@ def test_described_values_by_hand():
     # 994.93 ohm/um and 963.4 ohm of ends at tt, and 2.0 fF/um2 with 0.15 fF/um of edge
     assert described_value(resistor_cell(1.625).devices[0]) == pytest.approx(994.93 * 1.625 + 963.4)
     assert described_value(resistor_cell(2.0, segments=3).devices[0]) == pytest.approx(3 * (994.93 * 2.0 + 963.4))
-    assert described_value(capacitor_cell(15.66, units=4).devices[0]) == pytest.approx(2.0e-12, rel=0.001)
+    assert described_value(capacitor_cell(15.66, units=4).devices[0]) == pytest.approx(2.0e-12, rel=0.001, abs=0)
 
 
 @pytest.mark.parametrize("percent, passes", [(1.95, True), (2.05, False), (-1.95, True), (-2.05, False)])

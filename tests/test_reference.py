@@ -71,7 +71,7 @@ def test_a_reported_error_is_an_error(kit, tmp_path):
 
 def test_a_clean_run_is_read(kit, tmp_path):
     found, = run_corner(tmp_path / "run", [NMOS], "tt", 27, fake(tmp_path, output()))
-    assert found.cgg == pytest.approx(1.5e-14)
+    assert found.cgg == pytest.approx(1.5e-14, rel=1e-6, abs=0)
 
 
 CASE = Case("n_tt_27_00", "nfet_g5v0d10v5", "tt", 27, 5.0, 1.2, 1.7, 0.4, 1.1, 10.0)

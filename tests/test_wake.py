@@ -109,7 +109,7 @@ def test_last_node_is_the_latest_in_either_order(order):
 def test_capacitance_from_current_and_slope():
     # 20 uA for 80 ns over 0.8 of a 1 V swing is 2 pF
     motion = Motion("gbp", 3.3, 2.3, (20e-9, 60e-9, 100e-9), "MB1", -20e-6)
-    assert motion.capacitance() == pytest.approx(2e-12)
+    assert motion.capacitance() == pytest.approx(2e-12, rel=1e-6, abs=0)
 
 
 def test_motions_average_the_charger_over_the_swing():
@@ -118,7 +118,7 @@ def test_motions_average_the_charger_over_the_swing():
     current = numpy.where((time > 1.0e-6) & (time < 1.1e-6), 10e-6, 0.0)
     found = motions(time, voltages, {"gbn": current}, 1e-6, nodes=("gbn",), chargers={"gbn": "MS"})
     assert found[0].current == pytest.approx(10e-6)
-    assert found[0].capacitance() == pytest.approx(1e-12, rel=0.02)
+    assert found[0].capacitance() == pytest.approx(1e-12, rel=0.02, abs=0)
 
 
 def test_waveforms_of_the_wrong_width_fail(tmp_path):
