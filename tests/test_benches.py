@@ -333,6 +333,10 @@ def supply_runs(at_tt, netlist, tmp_path_factory):
             source = next(line for line in text.splitlines() if line.startswith("vdd vdd 0 "))
             cases[f"{name}_{label}"] = (planted(text, source + "\n", f"{source}\niextra vdd 0 dc {total - measured:.9e}\n"),
                                         "tt")
+
+    # a draw that begins only once the wake bench releases power-down
+    cases["wake_after_release"] = (planted(deck("wake"), "vdd vdd 0 {vdd}\n",
+                                           "vdd vdd 0 {vdd}\niextra vdd 0 pwl(0 0 5.01u 0 5.02u 2m)\n"), "tt")
     return run_all(cases, netlist, tmp_path_factory.mktemp("supply"))
 
 
@@ -349,6 +353,11 @@ def test_supply_current_just_over_1_ma_voids_the_run(supply_runs, name):
     result = supply_runs[f"{name}_past"]
     assert result.voided and "false start" in result.errors[0]
     assert not set(FIGURES[name]) - {"idd_ua"} & set(result.figures)
+
+
+def test_draw_of_2_ma_after_the_release_voids_the_wake_run(supply_runs):
+    result = supply_runs["wake_after_release"]
+    assert result.voided and "false start" in result.errors[0]
 
 
 STEP_SOURCE = "vsig sig 0 pwl(0 -0.2 50n -0.2 51n 0.2)"

@@ -41,6 +41,13 @@ def test_each_unit_is_a_capm_of_the_described_size(tmp_path, units, w, l):
     assert {(box.width(), box.height()) for box in boxes} == {(round(w * 1000), round(l * 1000))}
 
 
+@pytest.mark.parametrize("units, multiplier", [(1, 2), (2, 3)])
+def test_copies_under_a_multiplier_are_drawn_as_more_units(tmp_path, units, multiplier):
+    device = Capacitor("CC1", MODEL, w=8.0, l=8.0, top="z1", bottom="outp", units=units, multiplier=multiplier)
+    layout, top = drawn(tmp_path, Cell("miller_cap", ("z1", "outp"), [device]))
+    assert region(layout, top, layers.CAPM).count() == units * multiplier
+
+
 @pytest.mark.parametrize("units, w, l", SIZES)
 def test_one_bottom_plate_encloses_units_kept_apart(tmp_path, units, w, l):
     layout, top = drawn(tmp_path, capacitor_cell(units, w, l))

@@ -202,6 +202,13 @@ def test_worst_in_both_orders():
     assert relations.worst([short, slack]) is short
 
 
+def test_worst_of_equal_margins_is_the_first():
+    first = Check("headroom M9", "tt", -0.010, "V")
+    second = Check("headroom M3", "ss_hot_low", -0.010, "V")
+    assert relations.worst([first, second]) is first
+    assert relations.worst([second, first]) is second
+
+
 def test_worst_takes_a_margin_that_could_not_be_worked_out():
     slack = Check("headroom M9", "tt", 0.020, "V")
     unknown = Check("headroom M3", "ss_hot_low", math.nan, "V")

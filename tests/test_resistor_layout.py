@@ -168,6 +168,13 @@ def test_other_cells_are_refused(cell):
         draw_resistor(cell)
 
 
+@pytest.mark.parametrize("multiplier", [2, 3])
+def test_a_multiplier_other_than_1_is_refused(multiplier):
+    device = Resistor("RZ1", HIGH, l=1.625, plus="z1", minus="outp", bulk="vss", multiplier=multiplier)
+    with pytest.raises(ValueError, match=f"RZ1 has multiplier {multiplier}, and only 1 is drawn"):
+        draw(Cell("res_test", ("z1", "outp", "vss"), [device]))
+
+
 def test_a_model_without_a_generator_is_refused():
     with pytest.raises(ValueError, match="model sky130_fd_pr__res_high_po_0p69 of RZ1 is not drawn"):
         draw(resistor_cell("sky130_fd_pr__res_high_po_0p69", 1, 10))

@@ -217,6 +217,21 @@ def test_nmos_inside_a_p_ring_passes(tmp_path):
     assert report.checked == 1
 
 
+def test_nmos_inside_a_p_ring_on_an_n_well_fails(tmp_path):
+    # the well covers the ring and stops short of the device, whose gate stays an NMOS
+    cell = nmos_cell([RING])
+    cell.add(band(((-2.9, -2.9), (4.9, 3.9)), ((-1.6, -1.6), (3.6, 2.6)), layers.NWELL))
+    library = gdstk.Library()
+    library.add(cell)
+    path = tmp_path / "nmos.gds"
+    library.write_gds(str(path))
+
+    report = check_file(path)
+    assert report.checked == 1
+    assert not report.passed
+    assert "NMOS gate" in report.text() and "outside a closed p+ tap ring" in report.text()
+
+
 @pytest.mark.parametrize("taps", [
     [band(((-6.0, -2.5), (-2.5, 3.5)), ((-5.5, -2.0), (-3.0, 3.0)), layers.TAP),
      gdstk.rectangle((-2.5, -2.5), (4.5, -2.0))],
