@@ -94,6 +94,15 @@ class Cell:
                     f"Cell {self.name}: {owner} field {field_name} names net {net}, and {known[1]} names {known[0]}; "
                     f"they are one node in SPICE, which ignores case")
 
+        joints = {joint.lower(): (device, joint) for device in self.devices if isinstance(device, Resistor)
+                  for joint in device.joints}
+        for node, (net, where) in nodes.items():
+            if node in joints:
+                device, joint = joints[node]
+                raise DescriptionError(
+                    f"Cell {self.name}: {where} names net {net}, which the netlist writes as {joint}, the joint "
+                    f"between segments of Resistor {device.name}")
+
         touched = self.nets()
         for port in self.ports:
             if port not in touched:

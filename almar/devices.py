@@ -76,6 +76,13 @@ def _check_nets(device, names):
             _fail(device, name, f"names net {describe_name(net)}")
 
 
+def _check_apart(device, first, second):
+    # SPICE ignores case, so nets that differ in case alone are one node too
+    net = getattr(device, second)
+    if net.lower() == getattr(device, first).lower():
+        _fail(device, second, f"names net {net}, the net of field {first}, so the device is shorted")
+
+
 def _snap_sizes(device, names):
     for name in names:
         value = getattr(device, name)
@@ -154,6 +161,7 @@ class Resistor:
         _check_count(self, "segments")
         _check_count(self, "multiplier")
         _check_nets(self, self.terminals)
+        _check_apart(self, "plus", "minus")
 
     @property
     def segment_names(self):
@@ -201,6 +209,7 @@ class Capacitor:
         _check_count(self, "units")
         _check_count(self, "multiplier")
         _check_nets(self, self.terminals)
+        _check_apart(self, "top", "bottom")
 
     @property
     def unit_names(self):

@@ -300,3 +300,46 @@ def test_count_of_segments_or_units_below_one_is_refused(device):
             Resistor("R1", "sky130_fd_pr__res_high_po_0p35", l=2.0, plus="a", minus="b", bulk="vss", segments=0)
         else:
             Capacitor("C1", "sky130_fd_pr__cap_mim_m3_1", w=2.0, l=2.0, top="a", bottom="b", units=0)
+
+
+@pytest.mark.parametrize("second", ["a", "A"])
+def test_resistor_across_one_net_is_refused(second):
+    with pytest.raises(DescriptionError, match=f"Resistor R1: field minus names net {second}, the net of field plus"):
+        Resistor("R1", "sky130_fd_pr__res_high_po_0p35", l=2.0, plus="a", minus=second, bulk="vss")
+
+
+@pytest.mark.parametrize("second", ["a", "A"])
+def test_capacitor_across_one_net_is_refused(second):
+    with pytest.raises(DescriptionError, match=f"Capacitor C1: field bottom names net {second}, the net of field top"):
+        Capacitor("C1", "sky130_fd_pr__cap_mim_m3_1", w=2.0, l=2.0, top="a", bottom=second)
+
+
+def three_segments(**nets):
+    return Resistor("R1", "sky130_fd_pr__res_high_po_0p35", l=2.0, segments=3,
+                    **{"plus": "a", "minus": "b", "bulk": "vss", **nets})
+
+
+@pytest.mark.parametrize("port", ["R1_j1", "r1_J2"])
+def test_port_named_as_a_resistor_joint_is_refused(port):
+    with pytest.raises(DescriptionError, match=f"field ports names net {port}, which the netlist writes as R1_j"):
+        Cell("joint", (port, "b", "vss"), [three_segments(plus=port)])
+
+
+def test_device_net_named_as_a_resistor_joint_is_refused():
+    other = Resistor("R2", "sky130_fd_pr__res_high_po_0p35", l=2.0, plus="R1_j2", minus="b", bulk="vss")
+    with pytest.raises(DescriptionError, match="Resistor R2 field plus names net R1_j2, which the netlist writes as "
+                                               "R1_j2, the joint between segments of Resistor R1"):
+        Cell("joint", ("a", "b", "vss"), [three_segments(), other])
+
+
+def test_instance_net_named_as_a_resistor_joint_is_refused():
+    inner = Cell("inner", ("p", "q"), [Capacitor("C1", "sky130_fd_pr__cap_mim_m3_1", w=2.0, l=2.0, top="p", bottom="q")])
+    with pytest.raises(DescriptionError, match="instance X1 field connections\\[p\\] names net R1_j1"):
+        Cell("joint", ("a", "b", "vss"), [three_segments()],
+             [Instance("X1", inner, {"p": "R1_j1", "q": "b"})])
+
+
+def test_net_beside_the_joints_of_a_resistor_is_kept():
+    cell = Cell("joint", ("a", "b", "vss", "R1_j3"), [three_segments(),
+                Resistor("R2", "sky130_fd_pr__res_high_po_0p35", l=2.0, plus="R1_j3", minus="b", bulk="vss")])
+    assert "XR2 R1_j3 b vss" in spice.netlist(cell)
