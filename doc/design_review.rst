@@ -502,6 +502,51 @@ The trials below were sized by ``make sizing`` with one group changed at a time 
 
 Every device of the error mirror and the sinks is on a node of the loop, ``ea``, ``eb`` or ``cmo``, whose pole falls as its gate area grows, so their spread and the common-mode margin trade one against the other. No trial reached the aim of a 500-sample sigma of at most 3.4 mV. Trials C and Y came nearest, at 3.44 and 3.45 mV of spread, and both broke the margin rows. The aim stays a listed miss with its best figure, 3.70 mV at fs_hot_3v1 over 500 samples.
 
+Findings of the probe of the checks at 1207a03
+----------------------------------------------
+
+These findings come from a probe of main at 1207a03 that compared the lookup with single-device ngspice runs, applied small changes one at a time to copies of the project's checks and generators, and gave the netlist writer descriptions that it should refuse. The figures of the repairs come from runs on 2026-12-26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R59
+     - A PMOS of 2 um fingers at ff, 27 C, L = 0.51 um, V_SD = 3.1984 V, V_SB = 1.1868 V and V_SG = 1.6329 V read a substrate current of 4.08 uA against 2.85 uA from ngspice, 43 % high, and its terminal current 3.5 % high. The kit gives this device no substrate current at 0.5 um, so that length dropped out, and A and B were carried on a straight line through 0.525 and 0.55 um, while A bends sharply down to its zero just above 0.5 um.
+     - Medium
+     - The window of lengths is filled again from the nearest lengths of the same kit bin that carry substrate current, so A and B keep a quadratic in 1/L. The point reads 1.56 % low. The two listed misses beside the 2 um edge pass with the same repair, at +0.57 % and +3.15 %, and their rows left ``signoff/pending``.
+     - ``ff_pmos_beside_0_5_um``, ``ss_pmos_below_2_um`` and ``ff_pmos_above_2_um`` in ``test_lookup_at_the_worst_points_of_the_probes``, and ``test_silent_length_is_replaced_from_its_bin`` in ``tests/test_lookup.py``. ``make bench-lookup`` gave the same figures as before.
+   * - R64
+     - Six planted changes passed the whole suite: a ring check that takes a p+ tap ring inside an n-well as the ring of an NMOS, a wake bench that reads its supply current at 4 us while asleep, a capacitor generator that draws ``units`` copies and ignores ``multiplier``, a resistor generator that refuses only a multiplier below 1, ``worst()`` keeping the last of equal margins, and a lookup without its guard against a request below V_dsat.
+     - High
+     - A test was written for each, with a case that only the change lets through. The wake test draws 2 mA from ``vdd`` from 5.01 us on, after the release.
+     - ``test_nmos_inside_a_p_ring_on_an_n_well_fails``, ``test_draw_of_2_ma_after_the_release_voids_the_wake_run``, ``test_copies_under_a_multiplier_are_drawn_as_more_units``, ``test_a_multiplier_other_than_1_is_refused``, ``test_worst_of_equal_margins_is_the_first`` and ``test_drain_just_under_saturation_keeps_the_logarithmic_reading``. Each change was applied to the working tree, and its test failed.
+   * - R65
+     - Where the exponent of the ionisation law is clamped on the 3.0 V plane and not on the 3.63 V plane, the two planes fit a free law as well as a held one. On a synthetic table the lookup read 0 for a constant B of 85 to 95 and 0.62 to 1.71 times the law for B = 100. The kit's tables hold such planes at gate voltages above about 3 V, 29,736 of 1,178,876 planes with a fitted law.
+     - Medium
+     - The 2.6 V plane decides between the two laws, and a ratio that is flat over the three planes is read as held. For B of 85 to 100 the lookup follows the law within 1e-6. A length clamped on all three top planes bounds B from below only, and where such a length shares a window with others the carried B is too small. On a synthetic table this reads 16.6 % low. No plane of the kit's 30 tables is clamped on both top planes, and the case is a listed miss.
+     - ``test_exponent_clamped_on_the_lower_top_plane_only``, 16 cases, and ``test_window_with_a_length_clamped_on_every_top_plane``, listed as ``almar:misses:lookup_isub_clamped_window``, in ``tests/test_lookup.py``.
+   * - R66
+     - The description accepted a resistor or a capacitor whose two terminals are one net, and a port or net named like the joint of a resistor's segments. A port ``R1_j1`` beside ``R1`` of three segments wrote ``XR1_s1 R1_j1 R1_j1``, which shorted the first segment without a word.
+     - High
+     - A resistor or capacitor refuses one net on both terminals, in either case. A cell refuses a port, a device's net or an instance's net that the netlist writes as the joint of one of its resistors.
+     - ``test_resistor_across_one_net_is_refused``, ``test_capacitor_across_one_net_is_refused`` and the three joint cases in ``tests/test_description.py``.
+   * - R67
+     - The README's opening said that the schematic met every binding and stretch row while psrr_common_mode missed at ss_hot_low and fs_hot_high, and named only the input pair as laid out.
+     - Low
+     - The opening names the sign-off run at 69166e0 and the crossings at fe33aa3, after which every row that the benches judge was met, the unmeasured area row, the missed sigma aim and the six signed-off cells.
+     - None. The figures come from the runs that the opening names.
+   * - R68
+     - ``pytest.approx`` adds an absolute tolerance of 1e-12 unless it is given one, so comparisons of substrate currents near 1e-18 A and of capacitances near 1e-12 F passed whatever the value. ``test_exponent_clamped_on_every_plane_gives_a_current_in_proportion_to_x`` passed on the lookup before R65, which read that current wrong, and the listed miss of R65 passed too.
+     - High
+     - Each comparison whose value lies where 1e-12 outweighs its relative tolerance takes ``abs=0``. They were found by a run of the whole suite with a wrapper of ``approx`` that recorded them. 25 comparisons in ``tests/test_lookup.py``, ``tests/test_passive_values.py``, ``tests/test_reference.py`` and ``tests/test_wake.py`` now take it. A second run with an absolute tolerance of 0 on every comparison that names none passed.
+     - The same tests. On the lookup before R65 the comparison of the clamped case fails.
+
 Cell checks
 -----------
 
@@ -516,7 +561,7 @@ The input pair and the fold sources are held to measurements of ALMAR's own. The
    * - The cell as built
      - ring check passes, centroids coincide
      - ``tests/test_rings.py``, ``tests/test_centroid.py``
-   * - The ring removed, a one-grid-step gap in the ring, an NMOS inside an n+ ring, a missing or garbled GDS
+   * - The ring removed, a one-grid-step gap in the ring, an NMOS inside an n+ ring or inside a p+ ring that sits on an n-well, a missing or garbled GDS
      - ring check fails
      - ``tests/test_rings.py``
    * - One M1 gate moved by 40 nm in x or in y (centroids 5 nm apart)

@@ -2,7 +2,9 @@
 
 ALMAR designs analog blocks for the SKY130 3.3 V thick-oxide devices, `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`. A block is described once as typed Python dataclasses (`Mos`, `Resistor`, `Capacitor` and `Cell`), and every view is written from that description. The SPICE netlist uses the kit's device lines, one instance per finger, and the GDS is drawn by ALMAR's own thick-oxide primitives through gdstk. Sizing is done by gm/ID from tables that ALMAR sweeps in ngspice.
 
-The first block is the two-stage fully differential amplifier of the reference design, ported to 3.3 V. It is sized, and its schematic meets every binding and stretch row that its ten benches judge at all five corners and over 40 mismatch samples. Its input pair `input_pair` is laid out and passes DRC and LVS. The whole layout and the comparator follow in later release steps.
+The first block is the two-stage fully differential amplifier of the reference design, ported to 3.3 V and sized by gm/ID. Its schematic met every binding row and every stretch row that its ten benches judge, at the five corners and over 40 mismatch samples, in the sign-off run of `make check` on a clean clone of 69166e0, and at the 57 conditions of `make crossings` at fe33aa3. The area stretch row is not measured yet. Over 500 mismatch samples of `make montecarlo` at seed 1 at 98ab789, the sigma of the output common-mode error is 3.49 to 3.70 mV at four conditions, inside the row's 4.0 mV and above the design's aim of 3.4 mV, which stays a listed miss.
+
+Six cells of the amplifier are laid out and pass sign-off's DRC, LVS and extraction: the input pair, the fold sources, the Miller and sense capacitors, and the nulling and sense resistors. The other device groups, the whole amplifier layout, the rows after extraction and the comparator are not built yet, and each stands in `signoff/pending`.
 
 ## Set-up and use
 
@@ -53,7 +55,7 @@ Each finger carries the drain and source areas and perimeters of the diffusion s
 
 A capacitor of several units is written as `XCC1_u1` to `XCC1_uN` in parallel, each of the unit's W and L, and a resistor of several segments as `XRS1_s1` to `XRS1_sN` in series from `plus` to `minus` through the nets `RS1_j1` to `RS1_jN-1`, each of the segment's L. The layout draws the same units and segments, so LVS compares like with like, and each segment carries its own end resistance in simulation as in Magic's extraction. A MIM unit is at most 30 um a side, the largest that Magic's device generator draws.
 
-Names that SPICE would misread are refused: a name that is not a letter or underscore followed by letters, digits or underscores, two ports, nets or devices that differ only in case, a cell named in the kit's `sky130_fd_` namespace, and two different cells of one name. A netlist or GDS written to a folder is refused, and a failed write leaves no file.
+Names that SPICE would misread are refused: a name that is not a letter or underscore followed by letters, digits or underscores, two ports, nets or devices that differ only in case, a cell named in the kit's `sky130_fd_` namespace, and two different cells of one name. A resistor or capacitor whose two terminals are one net is refused, and so is a port or net that the netlist would write as the joint between a resistor's segments, such as `RS1_j1` in a cell that holds `RS1` of several segments. A netlist or GDS written to a folder is refused, and a failed write leaves no file.
 
 ## gm/ID tables
 
@@ -94,11 +96,15 @@ The kit's models give the substrate current by the BSIM4 impact ionisation law
 
 I_sub = A · x · exp(-min(B / x, 34)) · I_D, with x = V_DS - V_dsat,
 
-where A and B depend on the device's L and W alone and are binned in 1/L. In the PMOS both pass through zero near L = 2 um, where I_sub rises to half of I_D and then falls to nothing. Neither I_sub nor its logarithm interpolates across such a bin, and the clamp of the exponent at 34 bends it along V_DS. The lookup therefore finds B on each plane from its two highest drain voltages, 3.0 and 3.63 V, and A on each plane at its own drain voltage. It carries A and B across L, V_SB and V_DS with the weights of the other quantities, A linearly because it can change sign, and evaluates the law at the request. A zero or negative A or B gives no substrate current, as in the kit. A length whose substrate current is zero at every bias drops out of the weights. This happens at 2.0 um for a PMOS of 5 um fingers at ss and at 2.005 um at ff, and at 0.5 um for a PMOS of 2 um fingers at ff. Where the law cannot be fitted, below V_dsat or where a plane holds no substrate current, its logarithm is interpolated as before.
+where A and B depend on the device's L and W alone and are binned in 1/L. In the PMOS both pass through zero near L = 2 um, where I_sub rises to half of I_D and then falls to nothing. Neither I_sub nor its logarithm interpolates across such a bin, and the clamp of the exponent at 34 bends it along V_DS.
+
+The lookup therefore finds B on each plane of L and V_SB from its three highest drain voltages, 2.6, 3.0 and 3.63 V, and A on each plane at its own drain voltage. The two highest planes fit two laws, one with the exponent free on both and one with it held at 34 on the 3.0 V plane. Where both fit, the law that better predicts the 2.6 V plane is taken, and a ratio I_sub / (x I_D) that is flat over all three planes is read as held. The held law is found in the kit's tables at gate voltages above about 3 V, where V_dsat leaves x near 1 V. A and B are carried across L, V_SB and V_DS with the weights of the other quantities, A linearly because it can change sign, and the law is evaluated at the request. A zero or negative A or B gives no substrate current, as in the kit.
+
+A length whose substrate current is zero at every bias drops out, and the window is filled again from the nearest lengths of the same kit bin that carry current, so that A and B keep a quadratic in 1/L. This happens at 2.0 um for a PMOS of 5 um fingers at ss and at 2.005 um at ff, and at 0.5 um for a PMOS of 2 um fingers at ff. Where the law cannot be fitted, below V_dsat of the request or of a plane, or where a plane holds no substrate current, the logarithm is interpolated instead.
 
 ### Accuracy
 
-The off-grid test draws 100 cases with seed 7 over both devices, all five processes, the three temperatures and both finger widths, with L, V_GS, V_DS and V_SB off the grid and a rough overdrive from -0.1 to 1.3 V. The first 60 cases take V_DS from the overdrive, and at least 0.3 V, up to 3.63 V, and the last 40 take V_DS from 2.5 to 3.63 V. Each case is looked up with the V_GS key and compared with the same device simulated alone in ngspice, and the gm/ID that ngspice gives at the V_GS that the gm/ID key returned is compared with the request. gm and gds are judged at least 50 mV above ngspice's V_dsat, and the substrate current from 2.5 V of V_DS, where it adds to the terminal current. ngspice's C_gg is taken from the gate current of an AC run at 1 MHz, apart from the operating-point capacitances that the table stores. `make bench-lookup` on 2026-12-25 gave these errors, with no case past its limit.
+The off-grid test draws 100 cases with seed 7 over both devices, all five processes, the three temperatures and both finger widths, with L, V_GS, V_DS and V_SB off the grid and a rough overdrive from -0.1 to 1.3 V. The first 60 cases take V_DS from the overdrive, and at least 0.3 V, up to 3.63 V, and the last 40 take V_DS from 2.5 to 3.63 V. Each case is looked up with the V_GS key and compared with the same device simulated alone in ngspice, and the gm/ID that ngspice gives at the V_GS that the gm/ID key returned is compared with the request. gm and gds are judged at least 50 mV above ngspice's V_dsat, and the substrate current from 2.5 V of V_DS, where it adds to the terminal current. ngspice's C_gg is taken from the gate current of an AC run at 1 MHz, apart from the operating-point capacitances that the table stores. `make bench-lookup` on 2026-12-26, on the lookup of design review R59, gave these errors, with no case past its limit. They are the figures of its run of 2026-12-25 on the former lookup.
 
 | Quantity | Cases judged | Median | 90th percentile | Worst | Limit |
 |---|---|---|---|---|---|
@@ -124,7 +130,7 @@ The same test holds eleven points where the former lookup missed, and each now l
 
 Probes outside the tests drew 800 further off-grid points over both devices, all five processes, the three temperatures, both finger widths, L from 0.5 to 8 um and overdrives up to 1.3 V: 300 with V_DS from 0.3 to 3.63 V and 500 with V_DS from 2.5 to 3.63 V. On 2026-12-25 I_D lay within 1.1 % of ngspice at every point, gm within 1.0 % and gds within 3.9 % wherever they are judged, and the substrate current within 6 % at all 610 points from 2.5 V of V_DS but one. That point, a PMOS of 5 um fingers at ff 125 C and L = 2.043 um, read it 34 % high, 2.6 % in the terminal current. Below 2.5 V of V_DS the substrate current missed 10 % at 13 points, all of them with a substrate current below 1e-8 of I_D.
 
-Within about 0.07 um of the 2 um edge the substrate current of a PMOS of 5 um fingers cannot be followed, because the kit's A and B pass through zero between two grid lengths. Two points stand in the fixed-gate test as listed misses. At ss 27 C, L = 1.95 um, V_SG = 1.5 V, V_SD = 3.1 V and V_SB = 0.3 V the lookup reads it 16 % low, 5.3 % in the terminal current (`almar:misses:lookup_isub_pmos_ss_edge`). At ff 27 C and L = 2.025 um at the same bias it reads it 105 % high, 12 % in the terminal current (`almar:misses:lookup_isub_pmos_ff_edge`). A PMOS that sees a high V_SD is better kept out of the lengths from 1.9 to 2.1 um.
+Three points beside a length without substrate current stand in the same test, whose run on 2026-12-26 gave the figures here. At ss 27 C, L = 1.95 um, V_SG = 1.5 V, V_SD = 3.1 V and V_SB = 0.3 V a PMOS of 5 um fingers reads it 0.57 % high, and at ff 27 C and L = 2.025 um at the same bias 3.15 % high. Before the window was filled again from the bin they read 16 % low and 105 % high and were listed misses. A PMOS of 2 um fingers at ff 27 C, L = 0.51 um, V_SD = 3.1984 V, V_SB = 1.1868 V and V_SG = 1.6329 V reads it 1.56 % low, where the lookup before read it 43 % high (design review R59). The probe of 800 points above was not run again on this lookup.
 
 For the g5v0d10v5 devices the kit's sf corner shifts V_th of the NMOS by -45 mV and of the PMOS by -80 mV, so sf is a fast NMOS with a slow PMOS and fs the reverse. At -40 C and V_GS = 1.0 V the NMOS carries 17.2 uA at sf and 7.3 uA at tt. Relations and corner studies take each corner from the tables and never from its name.
 
