@@ -519,18 +519,18 @@ These findings come from a probe of main at 1207a03 that compared the lookup wit
    * - R59
      - A PMOS of 2 um fingers at ff, 27 C, L = 0.51 um, V_SD = 3.1984 V, V_SB = 1.1868 V and V_SG = 1.6329 V read a substrate current of 4.08 uA against 2.85 uA from ngspice, 43 % high, and its terminal current 3.5 % high. The kit gives this device no substrate current at 0.5 um, so that length dropped out, and A and B were carried on a straight line through 0.525 and 0.55 um, while A bends sharply down to its zero just above 0.5 um.
      - Medium
-     - The window of lengths is filled again from the nearest lengths of the same kit bin that carry substrate current, so A and B keep a quadratic in 1/L. The point reads 1.56 % low. The two listed misses beside the 2 um edge pass with the same repair, at +0.57 % and +3.15 %, and their rows left ``signoff/pending``.
-     - ``ff_pmos_beside_0_5_um``, ``ss_pmos_below_2_um`` and ``ff_pmos_above_2_um`` in ``test_lookup_at_the_worst_points_of_the_probes``, and ``test_silent_length_is_replaced_from_its_bin`` in ``tests/test_lookup.py``. ``make bench-lookup`` gave the same figures as before.
+     - The window of lengths is filled again from the nearest lengths of the same kit bin that carry substrate current, so A and B keep a quadratic in 1/L. The point reads 1.56 % low. The two listed misses beside the 2 um edge pass with the same repair, at +0.57 % and +3.15 %, and their rows left ``signoff/pending``. Where only one length of a bin carries current, A is held at its value there. A synthetic law read 5.8 times high 2 nm above the zero of its A in that case, a listed miss. In the kit's 30 tables only 0.5, 2.0 and 2.005 um carry no substrate current, and each leaves three or more lengths of its bin that do.
+     - ``ff_pmos_beside_0_5_um``, ``ss_pmos_below_2_um`` and ``ff_pmos_above_2_um`` in ``test_lookup_at_the_worst_points_of_the_probes``, ``test_silent_length_is_replaced_from_its_bin`` and ``test_prefactor_near_its_zero_with_one_length_of_the_bin_left``, listed as ``almar:misses:lookup_isub_zero_beside_one_length``, in ``tests/test_lookup.py``. ``make bench-lookup`` gave the same figures as before.
    * - R64
      - Six planted changes passed the whole suite: a ring check that takes a p+ tap ring inside an n-well as the ring of an NMOS, a wake bench that reads its supply current at 4 us while asleep, a capacitor generator that draws ``units`` copies and ignores ``multiplier``, a resistor generator that refuses only a multiplier below 1, ``worst()`` keeping the last of equal margins, and a lookup without its guard against a request below V_dsat.
      - High
      - A test was written for each, with a case that only the change lets through. The wake test draws 2 mA from ``vdd`` from 5.01 us on, after the release.
      - ``test_nmos_inside_a_p_ring_on_an_n_well_fails``, ``test_draw_of_2_ma_after_the_release_voids_the_wake_run``, ``test_copies_under_a_multiplier_are_drawn_as_more_units``, ``test_a_multiplier_other_than_1_is_refused``, ``test_worst_of_equal_margins_is_the_first`` and ``test_drain_just_under_saturation_keeps_the_logarithmic_reading``. Each change was applied to the working tree, and its test failed.
    * - R65
-     - Where the exponent of the ionisation law is clamped on the 3.0 V plane and not on the 3.63 V plane, the two planes fit a free law as well as a held one. On a synthetic table the lookup read 0 for a constant B of 85 to 95 and 0.62 to 1.71 times the law for B = 100. The kit's tables hold such planes at gate voltages above about 3 V, 29,736 of 1,178,876 planes with a fitted law.
+     - Where the exponent of the ionisation law is clamped on the 3.0 V plane and not on the 3.63 V plane, the two planes fit a free law as well as a held one. On a synthetic table the lookup read 0 for a constant B of 85 to 95 and 0.62 to 1.71 times the law for B = 100.
      - Medium
-     - The 2.6 V plane decides between the two laws, and a ratio that is flat over the three planes is read as held. For B of 85 to 100 the lookup follows the law within 1e-6. A length clamped on all three top planes bounds B from below only, and where such a length shares a window with others the carried B is too small. On a synthetic table this reads 16.6 % low. No plane of the kit's 30 tables is clamped on both top planes, and the case is a listed miss.
-     - ``test_exponent_clamped_on_the_lower_top_plane_only``, 16 cases, and ``test_window_with_a_length_clamped_on_every_top_plane``, listed as ``almar:misses:lookup_isub_clamped_window``, in ``tests/test_lookup.py``.
+     - The 2.6 V plane decides between the two laws, and a ratio that is flat over the three planes to within 0.02 is read as held. For B of 85 to 100 the lookup follows the law within 1e-6. A length clamped on all three top planes bounds B from below only, and with such a length in a window the carried B came out too small, 16.6 % low on a synthetic table. Its B is now carried from the other lengths of the window wherever that lies above the bound. The tolerance of 0.02 covers the cubic along V_GS, which bent the top plane's ratio 0.6 % below the next where B / x passed 34 between two gate steps, so that no law was fitted and the current read twice the law. ``test_drawn_laws_are_followed_within_5_percent`` draws A and B straight in 1/L for twelve synthetic tables and asks each at 150 off-grid points, and the worst error is 0.9 %. On a first draw of this kind the lookup before this repair read up to 1.5e7 times the law. Two planes of the kit's tables are read as clamped on all three planes, and 29,905 of 1,178,878 fitted planes take the held law.
+     - ``test_exponent_clamped_on_the_lower_top_plane_only``, 16 cases, ``test_window_with_a_length_clamped_on_every_top_plane``, ``test_top_plane_bent_by_the_clamp_between_gate_steps`` and ``test_drawn_laws_are_followed_within_5_percent`` in ``tests/test_lookup.py``.
    * - R66
      - The description accepted a resistor or a capacitor whose two terminals are one net, and a port or net named like the joint of a resistor's segments. A port ``R1_j1`` beside ``R1`` of three segments wrote ``XR1_s1 R1_j1 R1_j1``, which shorted the first segment without a word.
      - High
@@ -542,7 +542,7 @@ These findings come from a probe of main at 1207a03 that compared the lookup wit
      - The opening names the sign-off run at 69166e0 and the crossings at fe33aa3, after which every row that the benches judge was met, the unmeasured area row, the missed sigma aim and the six signed-off cells.
      - None. The figures come from the runs that the opening names.
    * - R68
-     - ``pytest.approx`` adds an absolute tolerance of 1e-12 unless it is given one, so comparisons of substrate currents near 1e-18 A and of capacitances near 1e-12 F passed whatever the value. ``test_exponent_clamped_on_every_plane_gives_a_current_in_proportion_to_x`` passed on the lookup before R65, which read that current wrong, and the listed miss of R65 passed too.
+     - ``pytest.approx`` adds an absolute tolerance of 1e-12 unless it is given one, so comparisons of substrate currents near 1e-18 A and of capacitances near 1e-12 F passed whatever the value. ``test_exponent_clamped_on_every_plane_gives_a_current_in_proportion_to_x`` passed on the lookup before R65, which read that current wrong, and the window of R65 that read 16.6 % low passed too.
      - High
      - Each comparison whose value lies where 1e-12 outweighs its relative tolerance takes ``abs=0``. They were found by a run of the whole suite with a wrapper of ``approx`` that recorded them. 25 comparisons in ``tests/test_lookup.py``, ``tests/test_passive_values.py``, ``tests/test_reference.py`` and ``tests/test_wake.py`` now take it. A second run with an absolute tolerance of 0 on every comparison that names none passed.
      - The same tests. On the lookup before R65 the comparison of the clamped case fails.

@@ -1,4 +1,5 @@
 import math
+import random
 
 import numpy as np
 import pytest
@@ -575,8 +576,7 @@ def test_exponent_clamped_on_the_lower_top_plane_only(tmp_path, exponent, vds):
 
 
 # B falls from 120 to 100 over the window of 1.005, 1.25 and 1.5 um. At V_GS = 1.2 V the 1.005 um length is clamped
-# on all three top planes, which bound its B from below only, and the carried B comes out too small
-@pytest.mark.xfail(strict=True, reason="listed miss almar:misses:lookup_isub_clamped_window")
+# on all three top planes, which bound its B from below only
 def test_window_with_a_length_clamped_on_every_top_plane(tmp_path):
     def exponent(inverse):
         return 60 + 60 * inverse
@@ -585,6 +585,67 @@ def test_window_with_a_length_clamped_on_every_top_plane(tmp_path):
     table = open_table(NMOS, "tt", 27, tmp_path)
     found, expected = law(table, 1.3, 3.6, 0.0, 1.2, lambda inverse: 3.0, exponent)
     assert found == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+# at L = 2.5 um B / x passes 34 on the top plane between two steps of V_GS, where the cubic along V_GS bends the ratio
+# of that plane a little below the ratio of the one under it
+def test_top_plane_bent_by_the_clamp_between_gate_steps(tmp_path):
+    def prefactor(inverse):
+        return 7.2 - 0.4 * inverse
+
+    def exponent(inverse):
+        return 81.1 + 48.8 * inverse
+
+    write_synthetic(tmp_path, arrays=ionisation_arrays(prefactor, exponent))
+    table = open_table(NMOS, "tt", 27, tmp_path)
+    found, expected = law(table, 3.2, 3.42, 0.0, 1.66, prefactor, exponent)
+    assert found == pytest.approx(expected, rel=1e-2, abs=0)
+
+
+# A and B straight in 1/L, drawn so that B / x passes 34 inside the drain range at many lengths and gate voltages,
+# and A stays positive up to 1/L = 2 so that no length drops out
+@pytest.mark.parametrize("draw", range(12))
+def test_drawn_laws_are_followed_within_5_percent(tmp_path, draw):
+    chooser = random.Random(draw)
+    exponent_at, exponent_slope = chooser.uniform(30, 120), chooser.uniform(-40, 80)
+    prefactor_at = chooser.uniform(1, 10)
+    prefactor_slope = chooser.uniform(-0.45 * prefactor_at, 4)
+
+    def exponent(inverse):
+        return exponent_at + exponent_slope * inverse
+
+    def prefactor(inverse):
+        return prefactor_at + prefactor_slope * inverse
+
+    write_synthetic(tmp_path, arrays=ionisation_arrays(prefactor, exponent))
+    table = open_table(NMOS, "tt", 27, tmp_path)
+    errors = []
+    for _ in range(150):
+        l = math.exp(chooser.uniform(math.log(0.52), math.log(7.5)))
+        vgs, vds = chooser.uniform(0.9, 2.6), chooser.uniform(2.0, 3.62)
+        found, expected = law(table, l, vds, 0.0, vgs, prefactor, exponent)
+        if expected > 0:
+            errors.append(abs(found / expected - 1))
+    assert len(errors) > 100
+    assert max(errors) < 0.05
+
+
+# A reaches zero at 0.987 um, so of the bin from 0.805 to 1.0 um only 1.0 um carries current and A is held at its
+# value there, 5.8 times the law 2 nm above the zero
+@pytest.mark.xfail(strict=True, reason="listed miss almar:misses:lookup_isub_zero_beside_one_length")
+def test_prefactor_near_its_zero_with_one_length_of_the_bin_left(tmp_path):
+    def prefactor(inverse):
+        return 1.51 - 1.49 * inverse
+
+    def exponent(inverse):
+        return 116.0 + 73.7 * inverse
+
+    write_synthetic(tmp_path, arrays=ionisation_arrays(prefactor, exponent))
+    table = open_table(NMOS, "tt", 27, tmp_path)
+    assert [prefactor(1 / length) > 0 for length in (0.805, 0.9, 0.95, 1.0)] == [False, False, False, True]
+    found, expected = law(table, 0.989, 2.3, 0.0, 1.07, prefactor, exponent)
+    assert expected > 0
+    assert found == pytest.approx(expected, rel=0.1, abs=0)
 
 
 def test_silent_length_is_replaced_from_its_bin(tmp_path):

@@ -25,8 +25,9 @@ LENGTH_POWER = {"id": 1, "isub": 1, "gm": 1, "gmb": 1, "gds": 1, "cgg": -1, "cgd
 # BSIM4 holds exp(-B / x) at exp(-34) for B / x above 34
 EXPONENT_CLAMP = 34.0
 
-# where the exponent is clamped on both top drain planes their ratios agree to interpolation error only
-FLAT_RISE = 1e-3
+# where the exponent is clamped on both top drain planes their ratios agree only to the cubic along V_GS, which bends
+# a ratio by about 0.6 % where B / x passes 34 between two gate steps
+FLAT_RISE = 0.02
 
 LENGTH_ORDER = 2
 BODY_ORDER = 2
@@ -401,7 +402,23 @@ def fit_law(logs, stretches, substrate, floor):
     choose_free = free_ok & ~(held_ok & judged & (held_miss <= free_miss + FLAT_RISE))
     exponent = np.where(choose_free, free, held)
     fitted = (free_ok | held_ok) & np.all(substrate[..., 1:] > floor, axis=-1)
-    return exponent, fitted
+    bound = fitted & ~choose_free & (rise < FLAT_RISE)
+    return exponent, fitted, bound
+
+
+def raise_bounds(exponent, fitted, bound, inverses):
+    """A plane clamped on all three top drain planes gives only a lower bound on B, 34 times its top x. Its B is taken
+    from the other lengths of the window, carried in 1/L, wherever that lies above the bound."""
+    exponent = exponent.copy()
+    for body in range(exponent.shape[1]):
+        known = [index for index in range(len(inverses)) if fitted[index, body] and not bound[index, body]]
+        if not known:
+            continue
+        for index in np.nonzero(bound[:, body])[0]:
+            shares = lagrange([inverses[other] for other in known], inverses[index])
+            estimate = sum(share * exponent[other, body] for share, other in zip(shares, known))
+            exponent[index, body] = max(exponent[index, body], estimate)
+    return exponent
 
 
 def carrying_lengths(table, width, l, share, floor):
@@ -438,7 +455,8 @@ def ionisation(table, width, l, vds, share, gate, point):
         with np.errstate(divide="ignore", invalid="ignore"):
             return substrate - current - np.log(np.maximum(stretches, FLOOR)), stretches, substrate
 
-    exponent, fitted = fit_law(*ratios([top - 3, top - 2, top - 1]), floor)
+    exponent, fitted, bound = fit_law(*ratios([top - 3, top - 2, top - 1]), floor)
+    exponent = raise_bounds(exponent, fitted, bound, [1 / float(table.axes["l_um"][index]) for index in lengths])
 
     # A on each plane of the request's window
     logs, stretches, substrate = ratios(share.drains)

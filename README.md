@@ -98,9 +98,9 @@ I_sub = A · x · exp(-min(B / x, 34)) · I_D, with x = V_DS - V_dsat,
 
 where A and B depend on the device's L and W alone and are binned in 1/L. In the PMOS both pass through zero near L = 2 um, where I_sub rises to half of I_D and then falls to nothing. Neither I_sub nor its logarithm interpolates across such a bin, and the clamp of the exponent at 34 bends it along V_DS.
 
-The lookup therefore finds B on each plane of L and V_SB from its three highest drain voltages, 2.6, 3.0 and 3.63 V, and A on each plane at its own drain voltage. The two highest planes fit two laws, one with the exponent free on both and one with it held at 34 on the 3.0 V plane. Where both fit, the law that better predicts the 2.6 V plane is taken, and a ratio I_sub / (x I_D) that is flat over all three planes is read as held. The held law is found in the kit's tables at gate voltages above about 3 V, where V_dsat leaves x near 1 V. A and B are carried across L, V_SB and V_DS with the weights of the other quantities, A linearly because it can change sign, and the law is evaluated at the request. A zero or negative A or B gives no substrate current, as in the kit.
+The lookup therefore finds B on each plane of L and V_SB from its three highest drain voltages, 2.6, 3.0 and 3.63 V, and A on each plane at its own drain voltage. The two highest planes fit two laws, one with the exponent free on both and one with it held at 34 on the 3.0 V plane. Where both fit, the law that better predicts the 2.6 V plane is taken, and a ratio I_sub / (x I_D) that is flat over all three planes is read as held. The held law is found in the kit's tables at gate voltages above about 3 V, where V_dsat leaves x near 1 V. A plane clamped on all three drain voltages bounds B from below only, at 34 times its x at 3.63 V, and its B is then carried from the other lengths of the window wherever that lies above the bound. A and B are carried across L, V_SB and V_DS with the weights of the other quantities, A linearly because it can change sign, and the law is evaluated at the request. A zero or negative A or B gives no substrate current, as in the kit.
 
-A length whose substrate current is zero at every bias drops out, and the window is filled again from the nearest lengths of the same kit bin that carry current, so that A and B keep a quadratic in 1/L. This happens at 2.0 um for a PMOS of 5 um fingers at ss and at 2.005 um at ff, and at 0.5 um for a PMOS of 2 um fingers at ff. Where the law cannot be fitted, below V_dsat of the request or of a plane, or where a plane holds no substrate current, the logarithm is interpolated instead.
+A length whose substrate current is zero at every bias drops out, and the window is filled again from the nearest lengths of the same kit bin that carry current, so that A and B keep a quadratic in 1/L. This happens at 2.0 um for a PMOS of 5 um fingers at ss and at 2.005 um at ff, and at 0.5 um for a PMOS of 2 um fingers at ff, and each of these bins keeps three or more lengths that carry current. A bin with one such length left holds A at its value there, which reads far off near a zero of A (`almar:misses:lookup_isub_zero_beside_one_length`). Where the law cannot be fitted, below V_dsat of the request or of a plane, or where a plane holds no substrate current, the logarithm is interpolated instead.
 
 ### Accuracy
 
