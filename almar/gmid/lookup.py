@@ -274,8 +274,12 @@ def length_pieces(lengths):
 
 
 def length_members(table, l):
-    """Grid lengths that a request at L may be read from: the kit bin's run of lengths, or the two sides of an edge."""
+    """Grid lengths that a request at L may be read from: L itself on the grid, else the kit bin's run of lengths or
+    the two sides of an edge."""
     lengths = table.axes["l_um"]
+    exact = on_grid(lengths, l)
+    if exact is not None:
+        return [exact]
     members = next((piece for piece in table.length_pieces
                     if lengths[piece[0]] - EDGE_TOLERANCE <= l <= lengths[piece[-1]] + EDGE_TOLERANCE), None)
     if members is None:
@@ -297,9 +301,6 @@ def length_window(table, l, members):
 
 def length_weights(table, l):
     check_range(table.axes["l_um"], l, "l")
-    exact = on_grid(table.axes["l_um"], l)
-    if exact is not None:
-        return [(exact, 1.0)]
     return length_window(table, l, length_members(table, l))
 
 
@@ -426,9 +427,7 @@ def carrying_lengths(table, width, l, share, floor):
     substrate current at any bias, and the window is filled up again from the other lengths of its kit bin."""
     stored = table.curves[table.quantities.index("isub"), width]
     top = len(table.axes["vds"])
-    exact = on_grid(table.axes["l_um"], l)
-    members = [exact] if exact is not None else length_members(table, l)
-    kept = [index for index in members
+    kept = [index for index in length_members(table, l)
             if not np.all(stored[np.ix_([index], share.bodies, [top - 2, top - 1])] <= floor)]
     return length_window(table, l, kept) if kept else []
 
