@@ -6,10 +6,9 @@ from pathlib import Path
 from almar import spice
 from almar.blocks import amplifier_cells
 from almar.blocks.amplifier_schematic import amplifier
-from almar.blocks.input_pair import input_pair
 from almar.devices import DescriptionError
 
-CELLS = {"input_pair": input_pair, "amplifier": amplifier, **amplifier_cells.CELLS}
+CELLS = {"amplifier": amplifier, **amplifier_cells.CELLS}
 
 
 def build_cell(name):

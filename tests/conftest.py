@@ -1,8 +1,7 @@
 import gdstk
 import pytest
 
-from almar.blocks.amplifier_cells import fold_sources
-from almar.blocks.input_pair import input_pair
+from almar.blocks.amplifier_cells import fold_sources, input_pair
 from almar.layout import draw
 from almar.layout.gds import write
 

@@ -75,8 +75,8 @@ def lengthen_gates(source, target, net, step):
     return edited_copy(source, target, lengthen)
 
 
-@pytest.mark.parametrize("net, areas", [("inp", "32.32 um2 of gate against 32 um2"),
-                                        ("inn", "32 um2 of gate against 32.32 um2")], ids=["inp", "inn"])
+@pytest.mark.parametrize("net, areas", [("inp", "40.4 um2 of gate against 40 um2"),
+                                        ("inn", "40 um2 of gate against 40.4 um2")], ids=["inp", "inn"])
 def test_unequal_gate_area_on_one_centroid_fails(pair_gds, tmp_path, net, areas):
     # every finger of one device lengthened by 10 nm about its centre keeps both centroids on one point
     passed, text = check_common_centroid(lengthen_gates(pair_gds, tmp_path / "long.gds", net, 0.010))
@@ -127,7 +127,7 @@ def test_generator_draws_a_row_at_the_bus_limit(tmp_path):
     from almar.layout.rings import check_file
 
     # three met2 buses of 0.4 um at 0.3 um spacing with 0.2 um to each edge of the row
-    path = write(draw(input_pair(w=2.2)), tmp_path / "narrow.gds")
+    path = write(draw(input_pair(fingers=8, w=2.2, l=1.0)), tmp_path / "narrow.gds")
     assert check_file(path).passed
     layout, top = load(path)
     met2 = region(layout, top, layers.MET2)
@@ -143,14 +143,14 @@ def test_generator_refuses_a_row_too_narrow_for_its_buses(w):
     from almar.layout import draw
 
     with pytest.raises(ValueError, match=rf"field w = {w:g} um of M1 .* \(at least 1\.8 um\)"):
-        draw(input_pair(w=w))
+        draw(input_pair(fingers=8, w=w, l=1.0))
 
 
 def test_generator_takes_the_narrower_buses_on_a_row_of_1_8_um():
     from almar.blocks.input_pair import input_pair
     from almar.layout import draw
 
-    assert draw(input_pair(w=1.8)).top_level()[0].name == "input_pair"
+    assert draw(input_pair(fingers=8, w=1.8, l=1.0)).top_level()[0].name == "input_pair"
 
 
 def test_area_centroid_against_a_hand_calculation():

@@ -101,7 +101,7 @@ def test_bad_description_writes_nothing(tmp_path, monkeypatch):
 
 
 def test_input_pair_netlist():
-    text = spice.netlist(input_pair())
+    text = spice.netlist(input_pair(fingers=8, w=4.0, l=1.0))
     lines = text.splitlines()
     assert ".subckt input_pair inp inn d1 d2 tail vss" in lines
     for device, drain, gate in (("M1", "d1", "inp"), ("M2", "d2", "inn")):
@@ -114,7 +114,7 @@ def test_input_pair_netlist():
 
 def test_input_pair_rejects_uneven_fingers():
     with pytest.raises(ValueError, match="multiple of 8"):
-        input_pair(fingers=12)
+        input_pair(fingers=12, w=4.0, l=1.0)
 
 
 def test_own_subcircuit_instances_carry_no_multiplier():
@@ -138,13 +138,13 @@ def pair_connections():
 
 def test_two_cells_of_one_name_with_different_contents_are_refused():
     with pytest.raises(DescriptionError, match="Cell amp: field instances reaches two different cells named input_pair"):
-        Cell("amp", PORTS, instances=[Instance("X1", input_pair(), pair_connections()),
-                                      Instance("X2", input_pair(w=5.0), pair_connections())])
+        Cell("amp", PORTS, instances=[Instance("X1", input_pair(fingers=8, w=4.0, l=1.0), pair_connections()),
+                                      Instance("X2", input_pair(fingers=8, w=5.0, l=1.0), pair_connections())])
 
 
 def test_two_cells_of_one_name_are_refused_when_written_too():
-    amp = Cell("amp", PORTS, instances=[Instance("X1", input_pair(), pair_connections())])
-    amp.instances.append(Instance("X2", input_pair(l=2.0), pair_connections()))
+    amp = Cell("amp", PORTS, instances=[Instance("X1", input_pair(fingers=8, w=4.0, l=1.0), pair_connections())])
+    amp.instances.append(Instance("X2", input_pair(fingers=8, w=4.0, l=2.0), pair_connections()))
     with pytest.raises(DescriptionError, match="two different cells named input_pair"):
         spice.netlist(amp)
 
@@ -164,8 +164,8 @@ def test_cell_holding_a_cell_of_its_own_name_is_refused():
 
 
 def test_one_cell_used_twice_is_written_once():
-    amp = Cell("amp", PORTS, instances=[Instance("X1", input_pair(), pair_connections()),
-                                        Instance("X2", input_pair(), pair_connections())])
+    amp = Cell("amp", PORTS, instances=[Instance("X1", input_pair(fingers=8, w=4.0, l=1.0), pair_connections()),
+                                        Instance("X2", input_pair(fingers=8, w=4.0, l=1.0), pair_connections())])
     assert spice.netlist(amp).count(".subckt input_pair ") == 1
 
 

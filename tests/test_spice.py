@@ -3,7 +3,7 @@ import re
 import pytest
 
 from almar import spice
-from almar.blocks.input_pair import input_pair
+from almar.blocks.amplifier_cells import input_pair
 from almar.circuit import Cell
 from almar.devices import DescriptionError, Mos
 from almar.layout import layers
@@ -92,8 +92,8 @@ def test_input_pair_writes_one_line_a_finger():
     names = [line.split()[0] for line in kit]
     assert len({name.lower() for name in names}) == len(names)
     assert all(re.fullmatch(r"X[A-Za-z_][A-Za-z0-9_]*", name) for name in names)
-    assert all(" nf=1 " in line and " W=4 " in line for line in kit)
-    assert not any("nf=8" in line or "W=32" in line for line in lines)
+    assert all(" nf=1 " in line and " W=5 " in line for line in kit)
+    assert not any("nf=8" in line or "W=40" in line for line in lines)
 
 
 def test_finger_figures_add_up_to_the_drawn_diffusion(pair_gds):

@@ -15,6 +15,10 @@ def part(cell_name, names, description, design=None):
     return Cell(cell_name, tuple(ports), devices, description=description)
 
 
+def input_pair(design=None):
+    return next(instance.cell for instance in amplifier(design).instances if instance.cell.name == "input_pair")
+
+
 def fold_sources(design=None):
     return part("fold_sources", ("M3", "M4"),
                 "Fold sources M3 and M4 of the amplifier, interleaved in two rows in one n-well inside an n+ ring "
@@ -38,6 +42,7 @@ def sense_resistor(design=None):
 
 
 CELLS = {
+    "input_pair": input_pair,
     "fold_sources": fold_sources,
     "miller_cap": miller_cap,
     "sense_cap": sense_cap,

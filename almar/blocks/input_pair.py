@@ -6,7 +6,7 @@ PORTS = ("inp", "inn", "d1", "d2", "tail", "vss")
 ROWS = ("ABBA", "BAAB")
 
 
-def input_pair(fingers=8, w=4.0, l=1.0, model=NMOS):
+def input_pair(fingers, w, l, model=NMOS):
     units = sum(len(row) for row in ROWS)
     if fingers % units:
         raise ValueError(f"input_pair: fingers = {fingers} must be a multiple of {units}, "
@@ -20,5 +20,5 @@ def input_pair(fingers=8, w=4.0, l=1.0, model=NMOS):
     description = (
         f"Input pair M1 and M2 of the amplifier in common centroid, rows {' over '.join(ROWS)}, "
         f"with one dummy finger at each end of each row and the array in one p+ ring on vss. "
-        f"Until gm/ID sizing exists each device takes {fingers} fingers of W {w:g} um and L {l:g} um.")
+        f"Each device takes {fingers} fingers of W {w:g} um and L {l:g} um.")
     return Cell("input_pair", PORTS, devices, description=description)
