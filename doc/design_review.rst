@@ -380,6 +380,11 @@ Findings of the layout primitives
      - High
      - The fault builds only the amplifier's netlist, which is all that its phase margin row reads.
      - ``[[fault]] rz_short`` in ``signoff run``.
+   * - R69
+     - The laid-out input pair was drawn at 4 um fingers against the sized 5 um, and LVS matched it to a netlist of the same defaults.
+     - Medium
+     - The cell is the amplifier's own instance of the pair.
+     - ``tests/test_input_pair.py``.
 
 Findings of the schematic over held-out seeds and conditions
 ------------------------------------------------------------

@@ -41,17 +41,17 @@ The SPICE writer writes one kit instance for each finger of a `Mos`, with W the 
 
 Each finger carries the drain and source areas and perimeters of the diffusion strips that the layout draws. An end strip is 0.42 um wide and belongs to its finger alone. An inner strip is 0.47 um wide and each of its two fingers takes half. Every perimeter runs round its strip, gate edges included, because every bin of the kit's g5v0d10v5 models has perMod = 1. Magic extracts the same figures for every finger of the input pair. Its dummies differ only in how Magic shares the vss diffusion among them.
 
-`make extracted-currents` on 2026-12-25 biased both gates of the input pair at 1.0 V with the tail at vss and both drains at 1.65 V, and gave these drain currents of each side. The last column is the former `W=32 nf=8` form.
+`make extracted-currents` on 2026-12-26 at 66d1613 biased both gates of the input pair at 1.0 V with the tail at vss and both drains at 1.65 V, and gave these drain currents of each side. The last column comes from the same bench on a netlist that writes each device of the pair as one `W=40 nf=8` line.
 
-| Corner | Schematic (uA) | Magic's extraction (uA) | Difference | `W=32 nf=8` (uA) |
+| Corner | Schematic (uA) | Magic's extraction (uA) | Difference | `W=40 nf=8` (uA) |
 |---|---|---|---|---|
-| tt, 27 C | 83.3157 | 83.3157 | 0.000 pA | 89.6002 |
-| ss, 125 C | 102.9999 | 102.9999 | 0.001 pA | 111.3685 |
-| ff, -40 C | 74.0133 | 74.0133 | 0.000 pA | 78.0233 |
-| sf, -40 C | 112.1978 | 112.1978 | 0.000 pA | 117.4001 |
-| fs, 125 C | 79.3229 | 79.3229 | 0.000 pA | 86.8075 |
+| tt, 27 C | 103.5797 | 103.5797 | 0.000 pA | 111.8547 |
+| ss, 125 C | 128.2012 | 128.2012 | 0.000 pA | 139.5429 |
+| ff, -40 C | 92.0153 | 92.0153 | 0.000 pA | 97.0108 |
+| sf, -40 C | 137.6035 | 137.6035 | 0.000 pA | 146.3386 |
+| fs, 125 C | 99.5530 | 99.5530 | 0.001 pA | 108.5494 |
 
-`make extracted-currents` on 2026-12-26 at commit fe33aa3, with the fold sources at 16 fingers of 5/8 um each, biased them with `gbp` at 1.8 V, `vdd` at 3.3 V and both drains at 1.65 V, and gave the same current from each side in the schematic and in Magic's extraction, to 1 fA: 40.011 uA at tt 27 C, 45.307 uA at ss 125 C, 38.594 uA at ff -40 C, 19.360 uA at sf -40 C and 65.178 uA at fs 125 C. The input pair's figures above did not change.
+The same run biased the fold sources, at 16 fingers of 5/8 um each, with `gbp` at 1.8 V, `vdd` at 3.3 V and both drains at 1.65 V, and gave the same current from each side in the schematic and in Magic's extraction, to 1 fA: 40.011 uA at tt 27 C, 45.307 uA at ss 125 C, 38.594 uA at ff -40 C, 19.360 uA at sf -40 C and 65.178 uA at fs 125 C.
 
 A capacitor of several units is written as `XCC1_u1` to `XCC1_uN` in parallel, each of the unit's W and L, and a resistor of several segments as `XRS1_s1` to `XRS1_sN` in series from `plus` to `minus` through the nets `RS1_j1` to `RS1_jN-1`, each of the segment's L. The layout draws the same units and segments, so LVS compares like with like, and each segment carries its own end resistance in simulation as in Magic's extraction. A MIM unit is at most 30 um a side, the largest that Magic's device generator draws.
 
@@ -494,11 +494,11 @@ A MIM unit is covered by a bar rather than a full met4 pad because Magic's extra
 
 ### Signed-off cells
 
-The CI run of 2026-12-25 on a clean clone of 35c0444 passed drc, lvs and pex on each cell, with the areas and wiring below. The step times come from `signoff run --only drc,lvs,pex` on each cell alone on 2026-12-25, on the layouts of that commit, pinned to 2 cores. The fold sources grew with the PMOS mirror's L of 8 um, and their row comes from the same one-cell run on 2026-12-26 at commit fe33aa3. LVS and extraction share one Magic run, which sign-off reports under both.
+The CI run of 2026-12-25 on a clean clone of 35c0444 passed drc, lvs and pex on each cell, with the areas and wiring below. The step times come from `signoff run --only drc,lvs,pex` on each cell alone on 2026-12-25, on the layouts of that commit, pinned to 2 cores. The rows of the fold sources and of the input pair come from the same one-cell run on 2026-12-26, at fe33aa3 and at 66d1613. LVS and extraction share one Magic run, which sign-off reports under both.
 
 | Cell | Devices | Area (um2) | DRC (s) | LVS (s) | Extraction (s) | Wiring (fF) |
 |---|---|---|---|---|---|---|
-| `input_pair` | M1, M2, 8 fingers of 5/1 um each, 4 dummies | 292.0 | 4.7 | 1.2 | 1.2 | 34.8 |
+| `input_pair` | M1, M2, 8 fingers of 5/1 um each, 4 dummies | 331.6 | 5.3 | 1.3 | 1.3 | 38.8 |
 | `fold_sources` | M3, M4, 16 fingers of 5/8 um each, 4 dummies | 2656.8 | 4.0 | 0.5 | 0.5 | 480.4 |
 | `miller_cap` | CC1, 4 units of 15.66 um | 1149.6 | 4.7 | 0.6 | 0.6 | 33.9 |
 | `sense_cap` | CS1, 1 unit of 11.03 um | 142.1 | 4.2 | 1.0 | 1.0 | 5.7 |
