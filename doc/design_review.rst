@@ -317,6 +317,11 @@ These findings come from a review of the amplifier's benches against its circuit
      - High
      - RS1, RS2 and RP are ``res_high_po``, whose body is linear, at 200.05 um, 200.05 um and 96.085 um, and 96.09 um since R51 and R52 moved the lookup. The sizing chose RP again for the same 50 mV beyond the headroom of M3. Every awake bench except the wake bench feeds back the outputs' difference around ``vocm``, as the common-mode loop bench already did, so the input common mode is held at ``vocm`` while the differential loop is the buffer's, and no deck carries node sets. The wake bench keeps the plain buffer. After its power-down release it runs a second transient, awake, with both outputs held at ``vss`` until 2 us, and its run is void unless the outputs then reach the settled output of the first transient. At the 45 conditions in range the outputs leave that state in 0.10 to 0.15 us. It holds below range, at 2.6 and 2.7 V at fs at -40 C and 27 C and at ss at -40 C, and at 2.6 V at ss at 27 C and at tt at -40 C.
      - ``signoff sim`` of the ten benches at the five corners at -40, 27 and 125 C and 2.97, 3.3 and 3.63 V gave every figure at all 45 conditions, on 2026-12-25 with the changed circuit and benches. The op bench over 40 samples at each of the 45 conditions converged in all 1800 runs, with a worst output common-mode error of -19.46 mV at fs, 125 C and 2.97 V in sample 34 and an offset sigma of 2.38 to 2.51 mV. The wake bench at the 45 conditions gave every figure. ``signoff sim signoff/amplifier.toml wake --corner fs_hot_high,ss_hot_low,tt --at temp=-40,27 --at vdd=2.6,2.7,2.97`` gave the state's exit times and the void runs below range. ``test_no_bench_carries_node_sets``, ``test_awake_buffers_feed_back_the_difference_around_vocm`` and ``test_wake_keeps_the_buffer_and_holds_both_outputs_at_vss_while_asleep`` in ``tests/test_benches.py``.
+   * - R70
+     - The Ports table named no level for ``vocm``, the input common mode or ``pd``, though rows fail at 1.35 V, 0.9 V and a 1.8 V high respectively.
+     - Medium
+     - The table names the levels.
+     - None.
 
 Findings of the second lookup probe
 -----------------------------------

@@ -175,13 +175,13 @@ The PMOS cascode gate `gcp` is set by the diode MB3, the resistor RP and the sin
 
 | Port | Direction | Use |
 |---|---|---|
-| inp, inn | input | differential input |
+| inp, inn | input | differential input, at an input common mode of 1.65 V, at which every row is measured. At 0.9 V the unity-gain frequency fails its row at tt |
 | outp, outn | output | differential output, 2 pF on each |
 | vdd, vss | supply | 2.97 to 3.63 V |
-| vocm | bias | output common mode asked for |
+| vocm | bias | output common mode asked for, 1.65 V, at which every row is measured. At 1.35 V the common-mode phase margin fails its row at ss, 125 C and 2.97 V with resistors and capacitors low |
 | ib | bias | 10 uA fed into the pin from a PMOS mirror on `vdd` |
 | cmo, cmg | bias | the error amplifier's output at M20 and the sinks' gates, joined outside except in the common-mode loop bench |
-| pd | input | power-down, active high |
+| pd | input | power-down, active high, driven from vss to vdd. A 1.8 V high turns the amplifier off, but the inverter then conducts and the power-down current fails its row |
 
 With `pd` high the inverter MINVP and MINVN makes `pd_b` low. That opens the series switch MS between `ib` and `gbn`, so the feeding mirror falls out of saturation, and it pulls `gbn`, `gcn`, `cmo`, `cmg`, `o1` and `o2` to `vss` and `gbp`, `gcp`, `g3`, `ea` and `eb` to `vdd`. None of the power-down devices has a gm/ID target.
 
