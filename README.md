@@ -175,7 +175,7 @@ The PMOS cascode gate `gcp` is set by the diode MB3, the resistor RP and the sin
 
 | Port | Direction | Use |
 |---|---|---|
-| inp, inn | input | differential input, at an input common mode of 1.65 V, at which every row is measured. At 0.9 V the unity-gain frequency fails its row at tt |
+| inp, inn | input | differential input, at an input common mode of 1.65 V, at which every row is measured. At 0.9 V the unity-gain frequency fails its row at ss, -40 C and 2.97 V |
 | outp, outn | output | differential output, 2 pF on each |
 | vdd, vss | supply | 2.97 to 3.63 V |
 | vocm | bias | output common mode asked for, 1.65 V, at which every row is measured. At 1.35 V the common-mode phase margin fails its row at ss, 125 C and 2.97 V with resistors and capacitors low |
@@ -184,6 +184,8 @@ The PMOS cascode gate `gcp` is set by the diode MB3, the resistor RP and the sin
 | pd | input | power-down, active high, driven from vss to vdd. A 1.8 V high turns the amplifier off, but the inverter then conducts and the power-down current fails its row |
 
 With `pd` high the inverter MINVP and MINVN makes `pd_b` low. That opens the series switch MS between `ib` and `gbn`, so the feeding mirror falls out of saturation, and it pulls `gbn`, `gcn`, `cmo`, `cmg`, `o1` and `o2` to `vss` and `gbp`, `gcp`, `g3`, `ea` and `eb` to `vdd`. None of the power-down devices has a gm/ID target.
+
+The levels at which the table says a row fails come from `signoff sim` on 2026-12-26 at 5bc39c3. The common-mode loop bench at ss, 125 C and 2.97 V with resistors and capacitors low gave 44.0 deg of common-mode phase margin with `vocm` at 1.35 V. Copies of the open-loop and power-down benches, with the feedback held about 0.9 V in place of `vocm` and with `pd` at 1.8 V, gave a unity-gain frequency of 4.96 MHz at ss, -40 C and 2.97 V (14.4 MHz at tt) and a power-down current of 14.5 to 92.5 uA at tt, ss_hot_low and ff_cold_high.
 
 ### Sizing
 
