@@ -157,7 +157,7 @@ Each bench of the amplifier is one ngspice run. The table gives the wall time of
 | step | 4.9 | wake | 8.2 |
 | cmstep | 4.9 | powerdown | 1.4 |
 
-On 2026-12-26 `.ci/run` on a clean clone of f4a1802 pinned to 2 cores with `taskset -c 0,1` took 15 min 53 s with the amplifier's sizing, ten benches, 40 samples of three benches at tt and of the op bench at ss_hot_low and fs_hot_high, predictions, six cells through drc, lvs and extraction, the passive values and five faults. The unit tests took 353 s, the spec check of sign-off 196 s and its five faults 179 s. The same day a clean clone of 37e3c1d had taken 15 min 32 s, with tables of 177 s. On 2026-12-25 a clean clone of 35c0444 had taken 19 min 7 s, with tables of about 242 s and unit tests of 408 s. `make` followed by `make check` on a fresh clone with no virtual environment, pinned to 6 cores, took 3 min 34 s at f684af3.
+On 2026-12-26 `.ci/run` on a clean clone of c0b6a1a pinned to 2 cores with `taskset -c 0,1` took 22 min 0 s, with other simulations on the other cores during its first 5 min, with the amplifier's sizing, ten benches, 40 samples of three benches at tt and of the op bench at ss_hot_low and fs_hot_high, predictions, six cells through drc, lvs and extraction, the passive values and five faults. The unit tests took 506 s, the spec check of sign-off 258 s and its five faults 250 s. Earlier the same day clean clones of f4a1802 and 37e3c1d had taken 15 min 53 s and 15 min 32 s. On 2026-12-25 a clean clone of 35c0444 had taken 19 min 7 s, with tables of about 242 s and unit tests of 408 s. `make` followed by `make check` on a fresh clone with no virtual environment, pinned to 6 cores, took 3 min 34 s at f684af3.
 
 ## Amplifier
 
@@ -496,7 +496,7 @@ A MIM unit is covered by a bar rather than a full met4 pad because Magic's extra
 
 ### Signed-off cells
 
-The CI run of 2026-12-25 on a clean clone of 35c0444 passed drc, lvs and pex on each cell, with the areas and wiring below. The step times come from `signoff run --only drc,lvs,pex` on each cell alone on 2026-12-25, on the layouts of that commit, pinned to 2 cores. The rows of the fold sources and of the input pair come from the same one-cell run on 2026-12-26, at fe33aa3 and at 66d1613. LVS and extraction share one Magic run, which sign-off reports under both.
+The CI run of 2026-12-26 on a clean clone of c0b6a1a passed drc, lvs and pex on each cell, with the areas and wiring below. The step times come from `signoff run --only drc,lvs,pex` on each cell alone, pinned to 2 cores, on 2026-12-25 on the layouts of 35c0444, and on 2026-12-26 at fe33aa3 for the fold sources and at 66d1613 for the input pair. LVS and extraction share one Magic run, which sign-off reports under both.
 
 | Cell | Devices | Area (um2) | DRC (s) | LVS (s) | Extraction (s) | Wiring (fF) |
 |---|---|---|---|---|---|---|
