@@ -157,7 +157,7 @@ Each bench of the amplifier is one ngspice run. The table gives the wall time of
 | step | 4.9 | wake | 8.2 |
 | cmstep | 4.9 | powerdown | 1.4 |
 
-On 2026-12-26 `.ci/run` on a clean clone of c0b6a1a pinned to 2 cores with `taskset -c 0,1` took 22 min 0 s, with other simulations on the other cores during its first 5 min, with the amplifier's sizing, ten benches, 40 samples of three benches at tt and of the op bench at ss_hot_low and fs_hot_high, predictions, six cells through drc, lvs and extraction, the passive values and five faults. The unit tests took 506 s, the spec check of sign-off 258 s and its five faults 250 s. Earlier the same day clean clones of f4a1802 and 37e3c1d had taken 15 min 53 s and 15 min 32 s. On 2026-12-25 a clean clone of 35c0444 had taken 19 min 7 s, with tables of about 242 s and unit tests of 408 s. `make` followed by `make check` on a fresh clone with no virtual environment, pinned to 6 cores, took 3 min 34 s at f684af3.
+On 2026-12-26 `.ci/run` on a clean clone of 42e01cb pinned to 2 cores with `taskset -c 0,1` took 22 min 1 s with the amplifier's sizing, ten benches, 40 samples of three benches at tt and of the op bench at ss_hot_low and fs_hot_high, predictions, six cells through drc, lvs and extraction, the passive values and five faults. The tables took 234 s, the unit tests 496 s, the spec check of sign-off 246 s and its five faults 271 s. Earlier the same day clean clones of f4a1802 and 37e3c1d had taken 15 min 53 s and 15 min 32 s, with tables of 177 s on 37e3c1d. On 2026-12-25 a clean clone of 35c0444 had taken 19 min 7 s, with tables of about 242 s and unit tests of 408 s. `make` followed by `make check` on a fresh clone with no virtual environment, pinned to 6 cores, took 3 min 34 s at f684af3.
 
 ## Amplifier
 
