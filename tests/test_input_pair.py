@@ -27,9 +27,16 @@ def test_built_netlist_holds_the_sized_device(built, sized, name):
     assert (device.w, device.l, device.fingers) == (sized[name]["w"], sized[name]["l"], sized[name]["fingers"])
 
 
-def test_built_cell_is_the_one_the_amplifier_holds(built):
-    pair = next(instance.cell for instance in amplifier().instances if instance.cell.name == "input_pair")
-    assert spice.netlist(built) == spice.netlist(pair)
+def subcircuit(text, name):
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(f".subckt {name} "))
+    return lines[start:lines.index(f".ends {name}", start) + 1]
+
+
+def test_built_cell_is_the_one_the_amplifier_holds(built, sized):
+    written = subcircuit(spice.netlist(built), "input_pair")
+    assert written == subcircuit(spice.netlist(amplifier()), "input_pair")
+    assert sum(line.startswith("XM1_f") for line in written) == sized["M1"]["fingers"]
 
 
 @pytest.mark.parametrize("name", sorted(GATES))
